@@ -1,0 +1,84 @@
+* noise: input-referred conversion noise of the first integrator, an estimate from .noise
+* (ngspice has no periodic noise analysis). integ1 (sc_int1 with ota1) and the bias cell, with
+* the switches held in each phase by DC levels:
+*  phase 1 (P1, P1E closed): the kT/C that the sampling switches leave on Cs1 - the output is
+*    the mean bottom-plate voltage less the top plate, P side (the N side is its mirror);
+*  phase 2 (P2, DAC switches closed, D = 111): the OTA and the phase-2 switches, seen as the
+*    charge on Ci1 (the voltage across it);
+*    the gain c1 from the signal path (the AC source is VREFP, which enters the integrator as
+*    the input does); and the OTA's own input-referred density (source vota), whose flicker
+*    part the decimation filter passes.
+* Bench-only elements, noiseless (noisy=0): the source resistors, 1 GOhm across Ci1 and a
+* 1 TH inductor that closes the SC CMFB for the operating point only (both open in the band).
+* The post script (python3 -m column.noise_bench) integrates the spectra and prints
+* input_noise_uv with its switch, OTA and flicker shares.
+.param vcm=1.5 vref=0.45 u=0
+* ph = 1: phase 1; ph = 0: phase 2 (set by alterparam in the control block)
+.param ph=1
+vavdd avdd 0 {vdd}
+vcms vcms 0 {vcm}
+rcm vcms vcm 25 noisy=0
+vrps vrps 0 dc {vcm+vref} ac 1
+rrp vrps vrefp 25 noisy=0
+vrns vrns 0 {vcm-vref}
+rrn vrns vrefn 25 noisy=0
+vinps inps 0 dc {vcm+u/2} ac 1
+vinns inns 0 {vcm-u/2}
+rinp inps inp 1k noisy=0
+rinn inns inn 1k noisy=0
+* bias: PD low
+vpd pd 0 0
+vpdb pdb 0 {vdd}
+xbias ib1 ib2 pd pdb avdd 0 bias
+rib2 avdd ib2 100k noisy=0
+* phases: DC levels of phase 1 (ph = 1) or phase 2 (ph = 0)
+vp1 p1 0 {vdd*ph}
+vp1b p1b 0 {vdd*(1-ph)}
+vp1e p1e 0 {vdd*ph}
+vp1eb p1eb 0 {vdd*(1-ph)}
+vp2 p2 0 {vdd*(1-ph)}
+vp2b p2b 0 {vdd*ph}
+vrst rsti 0 {vdd*ph}
+vrstb rstib 0 {vdd*(1-ph)}
+vdp dp 0 {vdd*(1-ph)}
+vdpb dpb 0 {vdd*ph}
+vdn dn 0 0
+vdnb dnb 0 {vdd}
+* integ1 as in spice/integ1.spice, with a 0 V source between the P-side virtual ground and the
+* OTA pin: the input to which the OTA's own noise is referred (the N side carries no source)
+xnet inp inn vgp vgn x1p x1n vcm vrefp vrefn p1 p1b p1e p1eb p2 p2b rsti rstib
++ dp dpb dn dnb dp dpb dn dnb dp dpb dn dnb avdd 0 sc_int1
+vota vgp vgpo dc 0 ac 0
+xota vgn vgpo x1p x1n vcm ib1 p1 p1b p2 p2b pd pdb avdd 0 ota1
+xwvp vgp 0 cparasitic c=30f
+xwvn vgn 0 cparasitic c=30f
+xwop x1p 0 cparasitic c=40f
+xwon x1n 0 cparasitic c=40f
+* operating-point closures (open at every analysed frequency)
+rfp vgp x1p 1g noisy=0
+rfn vgn x1n 1g noisy=0
+ecm ncm 0 vol='(v(x1p)+v(x1n))/2 - v(vcm) + v(xota.vbn)'
+lcm ncm xota.cmc 1e12
+* phase-2 output: the differential voltage across Ci1. Its charge is what a cycle keeps: x1
+* also carries the OTA's momentary input noise times (Ci+Cs+Cp)/Ci, which the next cycle drops.
+ecix cix 0 vol='(v(x1p)-v(vgp))-(v(x1n)-v(vgn))'
+* phase-1 output: mean of the three bottom plates less the top plate (P side)
+eavg avg 0 vol='(v(xnet.bp0)+v(xnet.bp1)+v(xnet.bp2))/3 - v(xnet.tp)'
+.control
+noise v(avg) vinps dec 20 1 100g
+setplot noise1
+wrdata noise_ph1.txt onoise_spectrum
+* phase 2: integrate, every DAC unit at VREFP on the P side
+alterparam ph=0
+reset
+noise v(cix) vrps dec 20 1 100g
+setplot noise3
+wrdata noise_ph2_out.txt onoise_spectrum
+wrdata noise_ph2_in.txt inoise_spectrum
+* the same phase referred to the OTA's own input: its flicker maps one to one onto u, since a
+* slow OTA offset moves the charge of Cs1 once a cycle exactly as an input offset does
+noise v(cix) vota dec 20 1 100g
+setplot noise5
+wrdata noise_ota_in.txt inoise_spectrum
+.endc
+.end

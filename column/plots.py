@@ -1,0 +1,77 @@
+"""Datasheet plots from bench runs (PNG, small). Generated files: docs/img/*.png, each made by
+`python3 -m column.plots RUNS_DIR` from the run folders of a `signoff run` or `signoff sim`
+(RUNS_DIR/spec/BENCH/CORNER/...); the caption in README names the run.
+
+    converter_states.png  x1 and x2 (differential) over the converter bench at one corner
+    settle_step.png       x1 in the measured phi2 of the settle bench, with the 0.05% band
+"""
+
+import os
+import sys
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+import numpy as np  # noqa: E402
+
+from column import settle  # noqa: E402
+from column.waves import read_wrdata  # noqa: E402
+
+
+def converter_states(folder, out):
+    record = read_wrdata(os.path.join(folder, "states.txt"), ("x1", "x2"))
+    fig, ax = plt.subplots(figsize=(6.4, 2.8), dpi=100)
+    for name in ("x1", "x2"):
+        t, v = record[name]
+        ax.plot(t * 1e6, v, lw=0.6, label=name)
+    ax.set_xlabel("time (us)")
+    ax.set_ylabel("differential (V)")
+    ax.set_title("Integrator outputs over six conversions (schematic)", fontsize=9)
+    ax.legend(fontsize=8, loc="upper right")
+    ax.grid(alpha=0.3)
+    fig.tight_layout()
+    fig.savefig(out)
+    plt.close(fig)
+
+
+def settle_step(folder, out, vdd, vddd):
+    record = read_wrdata(os.path.join(folder, "settle.txt"), settle.VECTORS)
+    seconds, step, final = settle.settle(record, vdd, vddd)
+    t, x1 = record["x1"]
+    tp, p2 = record["p2"]
+    from column.waves import crossings
+    released = crossings(*record["rsti"], vdd / 2, rising=False)[0]
+    rises = crossings(tp, p2, vdd / 2, rising=True)
+    t0 = rises[rises > released][0]
+    window = (t > t0 - 2e-9) & (t < t0 + 40e-9)
+    fig, ax = plt.subplots(figsize=(6.4, 2.8), dpi=100)
+    ax.plot((t[window] - t0) * 1e9, (x1[window] - final) * 1e3, lw=0.8)
+    band = 5e-4 * abs(step) * 1e3
+    ax.axhspan(-band, band, color="g", alpha=0.2, label="0.05% of the step")
+    ax.axvline(seconds * 1e9, color="r", lw=0.8, label=f"settled: {seconds * 1e9:.1f} ns")
+    ax.set_ylim(-5, 5)
+    ax.set_xlabel("time from the P2 rise (ns)")
+    ax.set_ylabel("x1 - final (mV)")
+    ax.set_title(f"First integrator, {step:.3f} V step (schematic)", fontsize=9)
+    ax.legend(fontsize=8)
+    ax.grid(alpha=0.3)
+    fig.tight_layout()
+    fig.savefig(out)
+    plt.close(fig)
+
+
+def main(argv):
+    if len(argv) < 2:
+        raise SystemExit("usage: python3 -m column.plots RUNS_DIR [CORNER]")
+    runs, corner = argv[1], argv[2] if len(argv) > 2 else "tt"
+    levels = {"tt": (3.3, 1.2), "ss_cold": (3.0, 1.08), "ss_hot": (3.0, 1.08), "ff_hot": (3.6, 1.32)}
+    if corner not in levels:
+        raise SystemExit(f"plots: corner {corner!r} is not one of {sorted(levels)}")
+    os.makedirs("docs/img", exist_ok=True)
+    converter_states(os.path.join(runs, "spec", "converter", corner), "docs/img/converter_states.png")
+    settle_step(os.path.join(runs, "spec", "settle", "ss_hot"), "docs/img/settle_step.png", *levels["ss_hot"])
+
+
+if __name__ == "__main__":
+    main(sys.argv)

@@ -1,0 +1,93 @@
+# Design failures, their causes and fixes
+
+Each entry: what did not work, why, and what changed. Figures are schematic simulations at the
+corner named (ngspice, kit models), unless an entry says otherwise.
+
+## Issue 2: the first cut of the whole converter
+
+1. **StrongARM: the same decision at +25 mV and -25 mV.** The first comparator read its
+   output nodes straight into a NAND SR latch. The latch's input capacitance depends on its
+   state (the NMOS whose source sits on a conducting device has its channel formed), so OA
+   and OB carried unequal loads, and the faster side always won: the comparator gave OB low
+   for both signs of a 25 mV input (tt, 3.0 V). Fix: one equal inverter on each output (a
+   load that does not depend on the latch state), then a NOR SR latch. Decision 0.83 ns at
+   1 mV (tt), 1.12 ns at ss_hot.
+2. **clkgen: phases stuck or inverted.** Internal nodes named p1b, p1e, p2b beside the
+   outputs P1B, P1E, P2B: ngspice folds case, so each pair was one node. Fix: internal nodes
+   renamed (x1n, x2n, ...), and a check in the drafting step that no two nets of a cell differ
+   only in case.
+3. **clkgen: P2D high in phi1, and 10.8 ns late.** One inversion too many after the NAND that
+   makes P2D, and a delay pair of L = 4 um inverters. Fix: the NAND drives P2D through one
+   inverter; delay inverters L = 1.5 um: P2D rises 1.5 ns after P2, 7 ns after the CLK fall.
+   The non-overlap came out at 2 to 3.3 ns with 0.6 pF loads, above the plan's 1 ns: the
+   delay chains were shortened to one NOR and two drivers a side (1.95 ns, tt).
+4. **Bias: 43 uA in place of 10 uA.** The first rppd (1 x 40 um) followed the square law only
+   roughly (I ~ R^-1.6 here). Fix: 1 x 100 um: 9.7 uA at tt, 7.1 uA at ss_cold, 13.6 uA at
+   ff_hot.
+5. **Converter bench: no operating point.** The DC operating point failed (gmin and source
+   stepping) on the bench's clock buffer: the macro holds bistable elements (level shifters,
+   SR and RST latches, the sequencer's flops) that DC analysis can't settle. Fix: every
+   transistor bench of the macro starts with both supplies ramping from zero in 100 ns under
+   `uic`, with PD high, as a real power-up does; no operating point is needed.
+6. **Converter bench: a false clock pulse through the clock gate.** With trtol = 20 (tried to
+   cut the run time, see README), the kit's sg13g2_lgcp_1 latch flipped at a rising CLK edge
+   with its GATE low, and a gated clock pulse reached the sequencer during power-down. The
+   same deck with trtol 7 or 10, or reltol 1e-4, gives no pulse: a time step too long across
+   the edge, not the cell. Fix: trtol stays at its default (7); a note in the benches says why.
+   An earlier full run with trtol = 20 also ended in 'timestep too small' at 16.6 us.
+   With reltol 1e-3 and steps of 3 to 5 ns (trap or gear) the sequencer alone counted READY
+   on the 18th edge in place of the 16th, while reltol 1e-4 with 0.25 ns steps, reltol 5e-4
+   with 5 ns steps, or reltol 1e-3 with 2 ns steps all gave the 16th. The macro's benches use
+   trap with reltol 5e-4 (about as fast as the loosest setting that still gave right logic).
+7. **Noise: the kit's switches read about half of kT/C.** A lone transmission gate and a
+   0.832 pF cap_cmim give 56.6 uV in .noise at 85 C against sqrt(kT/C) = 77.1 uV: the MOS
+   model gives a switch in deep triode about half of 4kT*g_ds. Fix (of the estimate, not the
+   circuit): the switch share of the noise bench takes the larger of the .noise figure and
+   kT/Cs1 of the nominal array, and prints both.
+8. **Noise: the OTA share read from x1 and the flicker through the network's noise gain.** The
+   first noise post script integrated x1 in phase 2 (39.3 uV in all at tt, 85 C). x1 also
+   carries the OTA's momentary input noise times (Ci+Cs+Cp)/Ci, which the next cycle drops,
+   and a slow OTA offset moves Cs1's charge once a cycle exactly as an input offset does, not
+   times the noise gain. Fix: phase 2 is read as the voltage across Ci1 (the charge a cycle
+   keeps), and the flicker density is the OTA's own input-referred one (a source at its pin):
+   18.2 uV in all (switch 9.05, OTA 11.1, flicker 11.2).
+9. **Gains: the plan's starting set breaks the x2 swing.** With c1 = 1, c2 = 0.5, k1 = k2 = 2,
+   x2 reaches 1.155 V against the 0.8 V limit under +-3 sigma threshold shifts and +-1% gain
+   errors (ideal loop, column/gains.py). Fix: c2 = 3/7 (k2*c1*c2 = 6/7): max |x2| 0.652 V at
+   0.0913 mV rms quantisation error.
+10. **Converter bench: 'timestep too small' in the bench's clock buffer.** Four of five runs
+    (tt and mismatch samples) stopped at 0.02 to 6 us, each at the internal node of the kit
+    buffer that drives CLK from an ideal pulse source. One stop reproduced in seconds. It went
+    away when the buffers' supply ramps with the others, when the pulse reaches the buffer
+    through 1 kOhm and 50 fF, with gear, or with 1 ns steps (gmin did not help). Fix: the
+    bench drivers' supply ramps with AVDD and DVDD, and each stimulus reaches its buffer
+    through 1 kOhm and 50 fF (both bench-only; the macro is unchanged).
+11. **integ1 settled in 36.6 to 36.8 ns at ss_hot against 30.** The switch resistance, not the
+    OTA, set it: with 3/6 um DAC switches and a 6/12 um virtual-ground switch the RC sat inside
+    the integrating loop. Fix: DAC switches 10/20 um, virtual-ground switch 20/40 um, bottom
+    plate switch 10/20 um; sc_int2's phase-2 switches 4/8 um (1/2 um had given 27 ns). Settle
+    bench at ss_hot: 21.9 ns.
+12. **Settling read against a final value that the phase change had already moved.** In the
+    last nanosecond before P2 falls, the comparators' reset and the phase drivers move x1 by
+    about 2 mV; a final value read 0.5 ns before P2 fell lay outside the settled level and the
+    band was never met before 37 ns. Fix: the settling window closes at the CLK rise that ends
+    phi2 (column/settle.py).
+13. **Sequencer: 64 kit cells against a budget of 60.** yosys's dfflibmap puts a PD inverter
+    in front of every flop's reset pin (12 in all). Fix: opt_merge before abc, and the frame
+    state decoded from the one counter in place of a busy register: 47 cells.
+14. **Sequencer bench: the reset test passed on no reset.** PD declared as 1 gives no rising
+    edge, so no reset happened and every output was unknown. Fix: PD starts unknown and is
+    then raised, which is the reset test itself. A transistor-level checker that skipped the
+    samples after a run stopped early also passed; it now fails a run that stops short.
+15. **OTAs (first cuts).** Noise: folding sinks at L = 2 um (gm/Id 4.4) gave gamma*n_f 1.47;
+    L = 4 um sinks, a 400 uA tail and a 480 um input pair gave 1.30 to 1.43. The longer sinks
+    then sat in triode (folding node 0.47 V against a 0.49 V saturation voltage; A0 63.6 dB):
+    VCN re-derived from a cascode replica on a triode device, cascode L = 0.7 um (A0 at least
+    66.7 dB at +-1 V). CMFB sinks at L = 4 um loaded CMC with 0.5 pF (CM crossover 6 MHz):
+    1/2 um fingers, about 17 MHz. ota2's output common mode sat 55 mV low from unequal sink
+    geometries: all 1/4 um at 5 uA, -9 mV. In power-down SN sat 0.14 V above AVDD and the
+    folding nodes at about 1.4 V: pull-downs and pull-ups added on them.
+16. **OTA loop benches.** The CMFB loop can't be broken at a pin (the sense caps are inside the
+    OTA): a Norton-form injection at CMC through a replica of the sense cap. 1e12 H inductors
+    for the DC loop closure stopped a transient at ff_hot: 1 GOhm paths instead. A deck's own
+    .temp line would have overridden the corner: removed.
