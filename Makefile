@@ -66,6 +66,12 @@ signoff: all
 	@for c in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
 	  echo "signoff run $$c"; signoff run $$c -j $(SIGNOFF_JOBS) || exit 1; done
 
+# A simulator check outside CI: how often ngspice stops on a chain of the kit's MOS alone
+# (docs/failures.md, entry 17).
+.PHONY: ngspice-stops
+ngspice-stops:
+	$(PYTHON) flow/ngspice_stops.py -j $(SIGNOFF_JOBS)
+
 # The main job: the whole converter at typical, printing its decimated outputs.
 converter: all
 	signoff sim $(CONFIG) converter --corner tt

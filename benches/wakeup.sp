@@ -32,11 +32,10 @@ rinp inps inp 1k
 rinn inns inn 1k
 xdut inp inn vrefp vrefn vcm clk pd start code0 code1 valid ready avdd dvdd 0 adc_column
 xlr nr ready dvdd 0 sg13g2_inv_1
-* Integration: trapezoidal, reltol 5e-4, steps up to 5 ns. Looser settings were tried for run
-* time (design review R7) and gave wrong logic: with reltol 1e-3 and 3 to 5 ns steps the
-* sequencer's flops counted READY two edges late, and trtol 20 let the clock gate pass a pulse
-* with its enable low (docs/failures.md).
-.option method=trap reltol=5e-4
+* Integration: the sign-off default (gear, reltol 1e-4, signoff/column.toml [spice]), steps up
+* to 5 ns. Under trap with reltol 5e-4 (the converter bench's setting) ngspice stopped with
+* 'timestep too small' at ss_cold and ff_hot; gear with reltol 1e-4 runs through at every
+* corner and takes about 30 minutes here (docs/failures.md, entry 17).
 .save v(clk) v(pd) v(ready) @n.xdut.xbias.xmo1.nsg13_hv_nmos[ids] @n.xdut.xbias.xmo2.nsg13_hv_nmos[ids]
 .tran 5n {tend} uic
 .control

@@ -54,8 +54,10 @@ kit's xschemrc.
     make test           # the tests: pytest, then `signoff run` on each configuration in signoff/
 
 `make all` builds the netlists (xschem) and the sequencer (yosys onto sg13g2_stdcell); `make
-rtl-sim` runs the sequencer's RTL bench in Icarus. CI is `.ci/run`: it installs the Python
-packages, builds everything from source, runs `make test` and prints signoff/pending.
+rtl-sim` runs the sequencer's RTL bench in Icarus; `make ngspice-stops` (outside CI, a few
+minutes) counts how often ngspice stops on a chain of the kit's hv MOS alone (docs/failures.md,
+entry 17). CI is `.ci/run`: it installs the Python packages, builds everything from source,
+runs `make test` and prints signoff/pending.
 
 Tools the project needs, installed on the machine: `signoff` (the sign-off command; only its
 last line SIGNOFF PASS is signed off), ngspice 45, xschem, yosys with read_slang, Icarus
@@ -65,7 +67,9 @@ PDK_ROOT.
 ## Results
 
 Schematic simulations (ngspice 45, kit models, estimated wire loads), from one `signoff run
-signoff/column.toml` of this tree (the runs under build/signoff/column/spec). Corners: tt 3.3 V
+signoff/column.toml` of this tree (the runs under build/signoff/column/spec). The wakeup bench
+integrates with the sign-off default (gear, reltol 1e-4); the converter and powerdown benches
+with trap, reltol 5e-4, for run time (docs/failures.md, entries 6 and 17). Corners: tt 3.3 V
 27 C; ss_cold 3.0 V -40 C; ss_hot 3.0 V 85 C; ff_hot 3.6 V 85 C (logic 1.2 / 1.08 / 1.32 V).
 
 | row (limit) | bench | tt | ss_cold | ss_hot | ff_hot |
@@ -76,8 +80,8 @@ signoff/column.toml` of this tree (the runs under build/signoff/column/spec). Co
 | noise at 85 C (<= 30 uV; stretch 20) | noise | 18.3 | 17.6 | 17.6 | 19.2 |
 | pd_current (<= 1 uA) | powerdown | 0.195 | 0.162 | 0.175 | 0.705 |
 | pd_nodes_driven (<= 5 mV, project row) | powerdown | 0.063 | 0.027 | 0.088 | 0.055 |
-| bias_at_ready (<= 1 %) | wakeup | 0.0002 | no value | 0.0001 | no value |
-| ready_delay (16 cycles) | wakeup | 16 | no value | 16 | no value |
+| bias_at_ready (<= 1 %) | wakeup | 0.0002 | 0.0001 | 0.0001 | 0.0002 |
+| ready_delay (16 cycles) | wakeup | 16 | 16 | 16 | 16 |
 | bias_startup (<= 1 %) | startup | 2e-14 | 2e-14 | 0 | 2e-14 |
 | ota1_dm_pm / cm_pm (>= 60 / 45 deg) | ota1_loop | 87.8 / 90.9 | 93.3 / 91.1 | 94.7 / 91.8 | 84.9 / 91.0 |
 | ota2_dm_pm / cm_pm (>= 60 / 45 deg) | ota2_loop | 83.1 / 88.1 | 84.2 / 88.3 | 84.5 / 88.6 | 82.4 / 88.1 |

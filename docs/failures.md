@@ -91,3 +91,25 @@ corner named (ngspice, kit models), unless an entry says otherwise.
     OTA): a Norton-form injection at CMC through a replica of the sense cap. 1e12 H inductors
     for the DC loop closure stopped a transient at ff_hot: 1 GOhm paths instead. A deck's own
     .temp line would have overridden the corner: removed.
+17. **Converter and wake-up benches: ngspice stops at ss_hot, ff_hot and in the mismatch
+    samples; looser settings stop sooner.** ngspice stops with 'timestep too small' and names a
+    node of the bench's clock or PD buffer. The named node is only the first unknown in
+    ngspice's node order that has not converged: with the DUT placed first in the deck the same
+    stop names the DUT's first node (xdut.pdn), and with PD fed to three loads through separate
+    resistors it still named the pin. Cutting the circuit down (scratch decks, not kept: tt,
+    gear with reltol 1e-3 and vntol 1e-5, steps up to 1 ns, a smooth clock source) kept the
+    stop without the integrators, the quantizer, the sequencer, the bias and the clock gate,
+    and lost it only without the clock generator's 3.3 V switching: the stop comes from sg13_hv
+    MOS switching, not from any one block. A chain of twenty sg13_hv inverters alone
+    (benches/sim/hv_chain.sp, `make ngspice-stops`) shows it: under the macro benches' trap
+    with reltol 5e-4, 8 of 8 runs at eight clock phases stop within 20 us; under gear with
+    reltol 1e-4 (the sign-off default), none; the same hv chain at 1.2 V, none; a chain of
+    sg13_lv MOS at 1.2 V, none. In a scratch copy of the kit's hv model card, turning off GIDL,
+    impact ionisation, gate current, the junctions, or the bulk and gate resistances changed
+    nothing. Newton fails at an hv edge, and every shorter step then fails too; one likely
+    reason, not proven here, is that ngspice retries a failed step from the last failed
+    iterate, which the kit's PSP model (compiled Verilog-A, no voltage limiting) takes as is.
+    Not fixed in this issue: the converter at tt and ss_cold runs through under trap with
+    reltol 5e-4, and the other corners and the samples stay in signoff/pending. The next step
+    (corners and mismatch) weighs gear with reltol 1e-4, which did not stop in the chain,
+    against its run time.

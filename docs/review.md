@@ -12,7 +12,7 @@ finding whose run has not been made says so.
 | R3 | Residue u - u_hat = (x2[N] + c2*x1[N])/(c1*c2*2080). | tests/test_decimate.py (CI): the identity on the ideal loop over many inputs, to 1e-12. | passes. |
 | R4 | Reference span 0.9 V (VCM +- 0.45 V in every bench); gains chosen so that the swings hold over 100% FS (column/gains.py). | converter bench includes u = -0.79 V (CI); the +-0.798 V run is not made. | tt: -0.789808 V out (0.012 %FS); ss_cold 0.006 %FS; largest |x2| 0.39 V (tt), 0.61 V (ss_cold). |
 | R5 | CLK is gated at the pin by sg13g2_lgcp_1 (enable = not PD) ahead of the sequencer and the level shifters; the sequencer is the synthesised netlist of kit cells in every bench of the macro (spice/adc_column.spice). | powerdown bench (CI, every corner, ff_hot included): current from both supplies over ten cycles with CLK running. | 0.195 uA at tt, 0.705 uA at ff_hot (limit 1 uA). |
-| R6 | The bias start-up is a PD-gated pull-up sensing VBN: off (no current) while PD is high, armed whenever PD is low, so each PD fall re-arms it (xschem/bias.sch). | powerdown (CI); wakeup with two PD cycles (CI, ss_cold among the corners); startup with PD low through the whole supply ramp (CI, and 10 mismatch samples). | startup: within 2e-14 % of final at 1.25 us at every corner and in 10 samples; wakeup: 0.0002 % at READY (tt), 16 cycles both PD cycles; ss_cold and ff_hot give no value yet (ngspice stops in the bench's clock buffer). |
+| R6 | The bias start-up is a PD-gated pull-up sensing VBN: off (no current) while PD is high, armed whenever PD is low, so each PD fall re-arms it (xschem/bias.sch). | powerdown (CI); wakeup with two PD cycles (CI, ss_cold among the corners); startup with PD low through the whole supply ramp (CI, and 10 mismatch samples). | startup: within 2e-14 % of final at 1.25 us at every corner and in 10 samples; wakeup (gear, reltol 1e-4): within 0.0002 % of final at READY and READY on the 16th edge in both PD cycles, at every corner (ss_cold included). |
 | R7 | The converter bench's cost was measured on 12-cycle scratch runs before the other benches were written, and whole in the signoff run. | README, "Run time". | 60 minutes at tt against the 10-minute budget: unmet, in signoff/pending (converter_runtime). |
 | R8 | Cs1 = 3 units of 0.832 pF a side (2.5 pF). | ff_hot: switch 9.5, OTA 12.5, flicker 11.0, total 19.2 uV; ss_hot: 8.6, 11.0, 10.6, total 17.6 uV (limit 30). |
 | R9 | gains.py holds the swings under +-3 sigma threshold shifts (sigma 15 mV referred to y) and +-1% gain errors; StrongARM input pair 8 um2 a device. | tests/test_gains.py (CI); a comparator mismatch run for its sigma is not made in this issue. | the ideal-loop check passes (max x1 0.751 V, x2 0.652 V); the comparator's sigma is not measured yet. |
