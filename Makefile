@@ -75,3 +75,20 @@ ngspice-stops:
 # The main job: the whole converter at typical, printing its decimated outputs.
 converter: all
 	signoff sim $(CONFIG) converter --corner tt
+
+# Design review runs outside CI (docs/review.md): the converter bench at tt with the middle
+# input at u = 0 exactly, a comparator tie (R2), and with the outer inputs at -0.798 and
+# +0.798 V, beyond the edge of the range (R4). Each takes about an hour; `make -j2 review-runs`.
+.PHONY: review-runs review-u0 review-edge
+review-runs: review-u0 review-edge
+# Where ngspice stops a run early, the frames completed before the stop are decimated and
+# printed (column.converter --partial), and the target still fails: the run did not finish.
+review-u0: all
+	-signoff sim $(CONFIG) converter --corner tt --samples 0 --at u2=0 --out build/review/u0
+	SIGNOFF_VDD=3.3 SIGNOFF_VDDD=1.2 $(PYTHON) -m column.converter \
+	  build/review/u0/spec/converter/tt_u2_0.0 --partial
+review-edge: all
+	-signoff sim $(CONFIG) converter --corner tt --samples 0 --at u1=-0.798 --at u3=0.798 \
+	  --out build/review/edge
+	SIGNOFF_VDD=3.3 SIGNOFF_VDDD=1.2 $(PYTHON) -m column.converter \
+	  build/review/edge/spec/converter/tt_u1_-0.798_u3_0.798 --partial

@@ -57,7 +57,10 @@ xlr nr ready dvdd 0 sg13g2_inv_1
 * Integration: trapezoidal, reltol 5e-4, steps up to 5 ns. Looser settings were tried for run
 * time (design review R7) and gave wrong logic: with reltol 1e-3 and 3 to 5 ns steps the
 * sequencer's flops counted READY two edges late, and trtol 20 let the clock gate pass a pulse
-* with its enable low (docs/failures.md).
+* with its enable low (docs/failures.md). Re-profiled over 40 cycles at tt: reltol 1e-3, trtol
+* 10, or gear with reltol 5e-4 stopped with 'timestep too small' within 1.7 us; gear with
+* reltol 1e-4 (the sign-off default) ran the wake-up bench through at every corner, in about
+* 1.7 times trap's time: for 420 cycles, too slow for CI (docs/failures.md, entry 17).
 .option method=trap reltol=5e-4
 .save v(clk) v(code0) v(code1) v(valid) v(ready) v(inps) v(inns) i(vavdd) i(vdvdd)
 + v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n)

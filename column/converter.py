@@ -14,8 +14,11 @@ rising edge). Each run of consecutive valid codes is one frame; a frame has exac
             start edge of the first frame (three cycles before its first valid code) to the end
             of the last one.
 
-Run as `python3 -m column.converter [DIR]` (DIR defaults to $SIGNOFF_DIR); it prints
-`name = number` lines for signoff.
+Run as `python3 -m column.converter [DIR] [--partial]` (DIR defaults to $SIGNOFF_DIR); it
+prints `name = number` lines for signoff. --partial is for a run that ngspice stopped early (the
+design review runs of the Makefile): a last frame that the record's end cut short is dropped and
+counted as frames_cut, and the frames before it are printed. Either way the script exits
+non-zero unless the record holds the bench's six whole frames.
 """
 
 import os
@@ -31,8 +34,9 @@ CYCLES = 64
 VECTORS = ("clk", "code0", "code1", "valid", "ready", "inps", "inns", "iavdd", "idvdd")
 
 
-def frames(record, vddd):
-    """A list of frames: each (codes, times of the codes)."""
+def frames(record, vddd, partial=False):
+    """A list of frames: each (codes, times of the codes). With partial, a last frame whose
+    VALID is still high at the record's last falling CLK edge (a run cut short) is dropped."""
     t, clk = record["clk"]
     edges = crossings(t, clk, vddd / 2, rising=False)
     if len(edges) < CYCLES:
@@ -47,17 +51,27 @@ def frames(record, vddd):
         elif not flag and start is not None:
             found.append((codes[start:k], edges[start:k]))
             start = None
+    if partial and found and bool(valid[-1]):
+        found.pop()     # the record ended inside this frame (see cut_short)
     for codes_, _ in found:
         if len(codes_) != CYCLES:
             raise ValueError(f"a frame holds {len(codes_)} valid codes, not {CYCLES}")
     return found
 
 
-def analyse(record, vdd, vddd, span=0.9):
+def cut_short(record, vddd):
+    """True when VALID is still high at the record's last falling CLK edge: the run ended
+    inside a frame."""
+    t, clk = record["clk"]
+    edges = crossings(t, clk, vddd / 2, rising=False)
+    return bool(len(edges)) and bool(sample(*record["valid"], edges[-1:])[0] > vddd / 2)
+
+
+def analyse(record, vdd, vddd, span=0.9, partial=False):
     """Decimated values, inputs, errors (%FS) and power (mW) of every frame in the record."""
-    found = frames(record, vddd)
+    found = frames(record, vddd, partial)
     if not found:
-        raise ValueError("no frame: VALID never rose")
+        raise ValueError("no whole frame in the record (VALID never rose, or the run ended inside the first frame)")
     period = float(np.median(np.diff(found[0][1])))
     results = []
     for codes, times in found:
@@ -71,7 +85,11 @@ def analyse(record, vdd, vddd, span=0.9):
 
 
 def main(argv):
-    folder = argv[1] if len(argv) > 1 else os.environ.get("SIGNOFF_DIR", "")
+    args = [arg for arg in argv[1:] if arg != "--partial"]
+    partial = len(args) < len(argv) - 1
+    if any(arg.startswith("-") for arg in args) or len(args) > 1:
+        raise SystemExit(f"converter: usage: python3 -m column.converter [DIR] [--partial], not {argv[1:]}")
+    folder = args[0] if args else os.environ.get("SIGNOFF_DIR", "")
     if not folder:
         raise SystemExit("converter: give the run folder, or set SIGNOFF_DIR")
     try:
@@ -79,7 +97,9 @@ def main(argv):
     except (KeyError, ValueError):
         raise SystemExit("converter: SIGNOFF_VDD and SIGNOFF_VDDD must hold the supplies in volts")
     try:
-        results, power_mw = analyse(read_wrdata(os.path.join(folder, "codes.txt"), VECTORS), vdd, vddd)
+        record = read_wrdata(os.path.join(folder, "codes.txt"), VECTORS)
+        results, power_mw = analyse(record, vdd, vddd, partial=partial)
+        cut = int(partial and cut_short(record, vddd))
     except ValueError as error:
         raise SystemExit(f"converter: {error}")
     for k, result in enumerate(results, 1):
@@ -88,6 +108,8 @@ def main(argv):
         print(f"error_pct_fs_{k} = {result['error_pct_fs']:.4f}")
         print(f"first_code_{k} = {result['first_code']}")
     print(f"frames = {len(results)}")
+    if partial:
+        print(f"frames_cut = {cut}")
     print(f"max_error_pct_fs = {max(abs(result['error_pct_fs']) for result in results):.4f}")
     print(f"power_mw = {power_mw:.4f}")
     if len(results) != 6:

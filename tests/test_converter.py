@@ -97,3 +97,37 @@ def test_no_frame_is_refused():
     rec = record([], [0.0])
     with pytest.raises(ValueError):
         converter.analyse(rec, VDD, VDDD)
+
+
+def cut(rec, t_end):
+    """The record up to t_end, as a run that ngspice stopped there would leave it."""
+    return {name: (t[t <= t_end], v[t <= t_end]) for name, (t, v) in rec.items()}
+
+
+def test_partial_drops_only_a_frame_cut_short():
+    # Frames of codes 2 (+0.3 V) and 0 (-0.9 V), then a third frame stopped after 20 codes.
+    rec = record([[2] * 64, [0] * 64, [3] * 64], [0.3, -0.9, 0.9], gap=3, lead=5)
+    stopped = cut(rec, (5 + 3 + 64 + 3 + 64 + 3 + 20) * T)
+    with pytest.raises(ValueError, match="valid codes, not 64"):
+        converter.analyse(stopped, VDD, VDDD)
+    assert converter.cut_short(stopped, VDDD) and not converter.cut_short(rec, VDDD)
+    results, _ = converter.analyse(stopped, VDD, VDDD, partial=True)
+    assert [round(r["u_hat"], 9) for r in results] == [0.3, -0.9]
+    # A record that ends between frames loses nothing under partial.
+    between = cut(rec, (5 + 3 + 64 + 1.5) * T)
+    assert not converter.cut_short(between, VDDD)
+    (only,), _ = converter.analyse(between, VDD, VDDD, partial=True)
+    assert only["u_hat"] == pytest.approx(0.3, abs=1e-12)
+
+
+def test_partial_run_prints_and_still_fails(tmp_path, monkeypatch, capsys):
+    rec = record([[2] * 64, [3] * 64], [0.3, 0.9])
+    write(tmp_path / "codes.txt", cut(rec, (5 + 3 + 64 + 3 + 10) * T))
+    monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
+    monkeypatch.setenv("SIGNOFF_VDDD", str(VDDD))
+    with pytest.raises(SystemExit, match="1 frames, the bench runs 6"):
+        converter.main(["converter", str(tmp_path), "--partial"])
+    out = capsys.readouterr().out
+    assert "u_hat_1 = 0.300000" in out and "frames_cut = 1" in out
+    with pytest.raises(SystemExit, match="usage"):
+        converter.main(["converter", str(tmp_path), "--partal"])

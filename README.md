@@ -111,13 +111,16 @@ signoff run (converter at tt, settle at ss_hot; schematic).
 ## Run time
 
 Design review R7 asks that the converter bench (about 420 cycles) run in 10 minutes at tt on
-one core. Measured: 60 minutes at tt (converter bench, schematic, trap integration with reltol
-5e-4 and steps up to 5 ns, eight runs sharing eight cores). The cost is the kit's PSP transistor
-model, about 5 us a device and Newton iteration, over some 1,100 devices, of which the
-sequencer's kit cells are 576. Looser settings (reltol 1e-3, trtol 20) would have taken about
-half the time and gave wrong logic (docs/failures.md, entry 6), so the budget stands unmet in
-signoff/pending.
+one core. Measured in CI: 67 minutes at tt (converter bench, schematic, trap integration with
+reltol 5e-4 and steps up to 5 ns, on eight cores shared with the other runs). The cost is the
+kit's PSP transistor model: scratch profiling runs of 40 cycles (not kept) took about 5 ms a
+Newton iteration over some 1,100 devices, of which the sequencer's kit cells are 576, and 4.5
+iterations a time point. Looser settings (reltol 1e-3) ran in about a third of the time, but they
+stop with 'timestep too small' within 2 us; gear with reltol 1e-4 ran the wake-up bench
+through at every corner but took about 1.7 times trap's time there (docs/failures.md, entries 6
+and 17). The budget stands unmet in
+signoff/pending (converter_runtime).
 
-CI (`.ci/run` on a clean clone of commit c3eb20d, empty HOME, eight cores) took 65 minutes;
-its converter run at tt took 60 minutes (00:18 to 01:19), the other converter runs in parallel
-with it, and its verdict was SIGNOFF OPEN with every miss in signoff/pending.
+CI (`.ci/run` on a clean clone, empty HOME, eight cores) took CI_MINUTES minutes; its verdict was
+SIGNOFF OPEN with every miss in signoff/pending. The wake-up bench, now under gear with reltol
+1e-4, takes about 30 minutes a corner in parallel with the converter runs.
