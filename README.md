@@ -121,6 +121,8 @@ through at every corner but took about 1.7 times trap's time there (docs/failure
 and 17). The budget stands unmet in
 signoff/pending (converter_runtime).
 
-CI (`.ci/run` on a clean clone, empty HOME, eight cores) took CI_MINUTES minutes; its verdict was
-SIGNOFF OPEN with every miss in signoff/pending. The wake-up bench, now under gear with reltol
-1e-4, takes about 30 minutes a corner in parallel with the converter runs.
+CI (`.ci/run` on a clean clone of commit 4a15f5d, empty HOME, eight cores) took 96 minutes,
+sharing the machine with the two design review runs and, at its end, a second CI run; its
+verdict was SIGNOFF OPEN, 14 of 24 spec items passed, with every miss in signoff/pending. The
+wake-up bench, now under gear with reltol 1e-4, takes about 30 minutes a corner in parallel
+with the converter runs.
