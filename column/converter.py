@@ -51,8 +51,8 @@ def frames(record, vddd, partial=False):
         elif not flag and start is not None:
             found.append((codes[start:k], edges[start:k]))
             start = None
-    if partial and found and bool(valid[-1]):
-        found.pop()     # the record ended inside this frame (see cut_short)
+    if partial and found and cut_short(record, vddd):
+        found.pop()     # the record ended inside this frame
     for codes_, _ in found:
         if len(codes_) != CYCLES:
             raise ValueError(f"a frame holds {len(codes_)} valid codes, not {CYCLES}")
