@@ -12,6 +12,7 @@
 * 1 TH inductor that closes the SC CMFB for the operating point only (both open in the band).
 * The post script (python3 -m column.noise_bench) integrates the spectra and prints
 * input_noise_uv with its switch, OTA and flicker shares.
+.include ../spice/integ1.spice
 .param vcm=1.5 vref=0.45 u=0
 * ph = 1: phase 1; ph = 0: phase 2 (set by alterparam in the control block)
 .param ph=1
@@ -44,26 +45,22 @@ vdp dp 0 {vdd*(1-ph)}
 vdpb dpb 0 {vdd*ph}
 vdn dn 0 0
 vdnb dnb 0 {vdd}
-* integ1 as in spice/integ1.spice, with a 0 V source between the P-side virtual ground and the
-* OTA pin: the input to which the OTA's own noise is referred (the N side carries no source)
-xnet inp inn vgp vgn x1p x1n vcm vrefp vrefn p1 p1b p1e p1eb p2 p2b rsti rstib
-+ dp dpb dn dnb dp dpb dn dnb dp dpb dn dnb avdd 0 sc_int1
+* integ1 itself, so that the drawn core is what is analysed once it exists. The probe source
+* vota sits between the P-side virtual ground and the OTA pin: the input to which the OTA's own
+* noise is referred. The N side joins VGN to VGNA directly.
+xi1 inp inn vgp vgn vgpo vgn x1p x1n vcm vrefp vrefn ib1 p1 p1b p1e p1eb p2 p2b rsti rstib
++ dp dpb dn dnb dp dpb dn dnb dp dpb dn dnb pd pdb avdd 0 integ1
 vota vgp vgpo dc 0 ac 0
-xota vgn vgpo x1p x1n vcm ib1 p1 p1b p2 p2b pd pdb avdd 0 ota1
-xwvp vgp 0 cparasitic c=30f
-xwvn vgn 0 cparasitic c=30f
-xwop x1p 0 cparasitic c=40f
-xwon x1n 0 cparasitic c=40f
 * operating-point closures (open at every analysed frequency)
 rfp vgp x1p 1g noisy=0
 rfn vgn x1n 1g noisy=0
-ecm ncm 0 vol='(v(x1p)+v(x1n))/2 - v(vcm) + v(xota.vbn)'
-lcm ncm xota.cmc 1e12
+ecm ncm 0 vol='(v(x1p)+v(x1n))/2 - v(vcm) + v(xi1.xota.vbn)'
+lcm ncm xi1.xota.cmc 1e12
 * phase-2 output: the differential voltage across Ci1. Its charge is what a cycle keeps: x1
 * also carries the OTA's momentary input noise times (Ci+Cs+Cp)/Ci, which the next cycle drops.
 ecix cix 0 vol='(v(x1p)-v(vgp))-(v(x1n)-v(vgn))'
 * phase-1 output: mean of the three bottom plates less the top plate (P side)
-eavg avg 0 vol='(v(xnet.bp0)+v(xnet.bp1)+v(xnet.bp2))/3 - v(xnet.tp)'
+eavg avg 0 vol='(v(xi1.xnet.bp0)+v(xi1.xnet.bp1)+v(xi1.xnet.bp2))/3 - v(xi1.xnet.tp)'
 .control
 noise v(avg) vinps dec 20 1 100g
 setplot noise1

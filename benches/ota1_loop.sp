@@ -3,7 +3,8 @@ ota1 loop bench: integ1 network in its integrating state (P2), differential and 
 * output, Cs1 (3 units) from each input through the P2 transmission gate and the DAC gate to
 * VREFP / VREFN (25 Ohm), 0.3 pF of wiring and switch parasitics at each input (0.2 pF wire
 * plus the switches' own, about 0.1 pF), 50 fF of wire
-* and off-switch load at each output (integ2 and the summer sample in phi1, not in phi2).
+* and off-switch load at each output (integ2 and the summer sample in phi1, not in phi2), plus
+* the OTA's own output wiring (10 fF a side; the folding nodes' few fF are left out).
 * Loop gains by Tian's method (voltage and current injection; exact for bilateral loops):
 *  - differential loop: broken at the OTA inputs (series sources vip/vin, shunt sources iip/iin);
 *  - CMFB loop: broken at CMC between the two Cc sense caps and the sink gates. The series
@@ -65,7 +66,7 @@ xtp1p csrp p2b vgp avdd sg13_hv_pmos w={2*wvg} l=0.45u ng=1
 xcsp csrp cslp cap_cmim w=70.5u l=23.5u
 xtp2n cslp p2 vrefp 0 sg13_hv_nmos w={wdac} l=0.45u ng=1
 xtp2p cslp p2b vrefp avdd sg13_hv_pmos w={2*wdac} l=0.45u ng=1
-xcop outp 0 cparasitic c=50f
+xcop outp 0 cparasitic c=60f
 * ---- N side
 xcin vgn outp cap_cmim w={nci*23.5u} l=23.5u
 xcpn vgn 0 cparasitic c=0.2p
@@ -74,7 +75,7 @@ xtn1p csrn p2b vgn avdd sg13_hv_pmos w={2*wvg} l=0.45u ng=1
 xcsn csrn csln cap_cmim w=70.5u l=23.5u
 xtn2n csln p2 vrefn 0 sg13_hv_nmos w={wdac} l=0.45u ng=1
 xtn2p csln p2b vrefn avdd sg13_hv_pmos w={2*wdac} l=0.45u ng=1
-xcon outn 0 cparasitic c=50f
+xcon outn 0 cparasitic c=60f
 
 * ---- DC closure for the operating point: 1 GOhm paths, negligible from 1 kHz up (Ci is
 *      64 MOhm at 1 kHz, CMC is below 1 MOhm at the CMFB crossover)

@@ -39,7 +39,7 @@ vinps inps 0 pwl(0 0 100n {vcm+u/2})
 vinns inns 0 pwl(0 0 100n {vcm-u/2})
 rinp inps inp 1k
 rinn inns inn 1k
-xi1 inp inn x1p x1n vcm vrefp vrefn ib1 p1 p1b p1e p1eb p2 p2b rsti rstib
+xi1 inp inn x1vp x1vn x1vp x1vn x1p x1n vcm vrefp vrefn ib1 p1 p1b p1e p1eb p2 p2b rsti rstib
 + dp0 dpb0 dn0 dnb0 dp1 dpb1 dn1 dnb1 dp2 dpb2 dn2 dnb2 pdo pdob avdd 0 integ1
 xi2 x1p x1n x2p x2n vcm ib2 p1 p1b p1e p1eb p2 p2b rsti rstib pdo pdob avdd 0 integ2
 xq inp inn x1p x1n x2p x2n vcm vrefp vrefn p1 p1b p2d p2db ck q0 q1 q2 ql0 ql1 ql2 avdd dvdd 0 quantizer

@@ -22,7 +22,7 @@ xclk CLK33 RST33 PD33 D0 D1 D2 P1 P1B P1E P1EB P2 P2B P2D P2DB CK RSTI RSTIB
 * bias
 xbias IB1 IB2 PDO PDOB AVDD VSS bias
 * loop: integ1, integ2, quantizer (input feedforward: the summer takes u from the pins)
-xi1 INP INN X1P X1N VCM VREFP VREFN IB1 P1 P1B P1E P1EB P2 P2B RSTI RSTIB
+xi1 INP INN X1VP X1VN X1VP X1VN X1P X1N VCM VREFP VREFN IB1 P1 P1B P1E P1EB P2 P2B RSTI RSTIB
 + DP0 DPB0 DN0 DNB0 DP1 DPB1 DN1 DNB1 DP2 DPB2 DN2 DNB2 PDO PDOB AVDD VSS integ1
 xi2 X1P X1N X2P X2N VCM IB2 P1 P1B P1E P1EB P2 P2B RSTI RSTIB PDO PDOB AVDD VSS integ2
 xq INP INN X1P X1N X2P X2N VCM VREFP VREFN P1 P1B P2D P2DB CK D0 D1 D2 DL0 DL1 DL2

@@ -329,23 +329,3 @@ C {lab_pin.sym} 6780 1100 0 0 {name=l298 sig_type=std_logic lab=PDB}
 C {lab_pin.sym} 6820 1130 0 1 {name=l299 sig_type=std_logic lab=SN}
 C {lab_pin.sym} 6820 1100 0 1 {name=l300 sig_type=std_logic lab=AVDD}
 T {PD: cascode source SN to AVDD} 6890 1080 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 7900 -900 0 0 {name=CP1 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 7900 -930 0 1 {name=l301 sig_type=std_logic lab=OUTP}
-C {lab_pin.sym} 7900 -870 0 1 {name=l302 sig_type=std_logic lab=VSS}
-T {wire load estimate on OUTP} 7990 -920 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 7900 -700 0 0 {name=CP2 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 7900 -730 0 1 {name=l303 sig_type=std_logic lab=OUTN}
-C {lab_pin.sym} 7900 -670 0 1 {name=l304 sig_type=std_logic lab=VSS}
-T {wire load estimate on OUTN} 7990 -720 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 7900 -500 0 0 {name=CP3 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 7900 -530 0 1 {name=l305 sig_type=std_logic lab=FP}
-C {lab_pin.sym} 7900 -470 0 1 {name=l306 sig_type=std_logic lab=VSS}
-T {wire load estimate on FP} 7990 -520 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 7900 -300 0 0 {name=CP4 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 7900 -330 0 1 {name=l307 sig_type=std_logic lab=FN}
-C {lab_pin.sym} 7900 -270 0 1 {name=l308 sig_type=std_logic lab=VSS}
-T {wire load estimate on FN} 7990 -320 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 7900 -100 0 0 {name=CP5 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 7900 -130 0 1 {name=l309 sig_type=std_logic lab=CMC}
-C {lab_pin.sym} 7900 -70 0 1 {name=l310 sig_type=std_logic lab=VSS}
-T {wire load estimate on CMC} 7990 -120 0 0 0.2 0.2 {}
