@@ -9,7 +9,7 @@ NETLISTS := $(patsubst %,build/netlist/%.spice,$(CELLS))
 CONFIG := signoff/column.toml
 
 .PHONY: all netlist seq test converter clean
-all: netlist seq
+all: netlist seq cosim
 
 netlist: $(NETLISTS)
 
@@ -44,7 +44,8 @@ seq: build/netlist/column_seq.spice
 build/netlist/column_seq.spice: rtl/column_seq.sv flow/netlist_spice.py
 	@mkdir -p build/seq build/netlist
 	TMPDIR=/tmp yosys -q -l build/seq/yosys.log -p '$(SEQ_YS)'
-	$(PYTHON) flow/netlist_spice.py build/seq/column_seq.json $(SEQ_KIT)/spice/sg13g2_stdcell.spice -o $@
+	$(PYTHON) flow/netlist_spice.py build/seq/column_seq.json $(SEQ_KIT)/spice/sg13g2_stdcell.spice \
+	  --probe vsupply -o $@
 	@grep -qx '\.subckt column_seq $(SEQ_PORTS)' $@ || { echo "$@: port order is not $(SEQ_PORTS)"; rm -f $@; exit 1; }
 	@grep -E '^ +[0-9]+ .* cells$$' build/seq/column_seq.stat | awk '{print "column_seq: " $$1 " kit cells (budget < 60)"}'
 
@@ -66,29 +67,88 @@ signoff: all
 	@for c in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
 	  echo "signoff run $$c"; signoff run $$c -j $(SIGNOFF_JOBS) || exit 1; done
 
-# A simulator check outside CI: how often ngspice stops on a chain of the kit's MOS alone
-# (docs/failures.md, entry 17).
-.PHONY: ngspice-stops
-ngspice-stops:
-	$(PYTHON) flow/ngspice_stops.py -j $(SIGNOFF_JOBS)
-
 # The main job: the whole converter at typical, printing its decimated outputs.
 converter: all
-	signoff sim $(CONFIG) converter --corner tt
+	signoff sim $(CONFIG) converter --corner tt --samples 0
 
-# Design review runs outside CI (docs/review.md): the converter bench at tt with the middle
-# input at u = 0 exactly, a comparator tie (R2), and with the outer inputs at -0.798 and
-# +0.798 V, beyond the edge of the range (R4). Each takes about an hour; `make -j2 review-runs`.
-.PHONY: review-runs review-u0 review-edge
-review-runs: review-u0 review-edge
-# Where ngspice stops a run early, the frames completed before the stop are decimated and
-# printed (column.converter --partial), and the target still fails: the run did not finish.
+# Design review runs outside CI (doc/design_review.rst), the converter bench at tt, each input
+# a run of its own:
+#   review-r1     u = -0.72 and +0.72 V: comparator input at the first strobe, first code, x2 (R1)
+#   review-u0     u = 0 exactly, a comparator tie: CODE against the driver nodes every cycle (R2)
+#   review-edge   u = -0.798 and +0.798 V, beyond the edge of the range (R4)
+#   review-phase  u = 0.013 V with the clock and every stimulus shifted by 13.7 and 41.3 ns
+#                 against the supply ramp and ngspice's time grid (the integration's robustness)
+# `make -j4 review-runs` runs them side by side; each prints what the bench prints.
+REVIEW := signoff sim $(CONFIG) converter --corner tt --samples 0
+.PHONY: review-runs review-r1 review-u0 review-edge review-phase
+review-runs: review-r1 review-u0 review-edge review-phase
+review-r1: all
+	$(REVIEW) --at u=-0.72,0.72 --out build/review/r1
 review-u0: all
-	-signoff sim $(CONFIG) converter --corner tt --samples 0 --at u2=0 --out build/review/u0
-	SIGNOFF_VDD=3.3 SIGNOFF_VDDD=1.2 $(PYTHON) -m column.converter \
-	  build/review/u0/spec/converter/tt_u2_0.0 --partial
+	$(REVIEW) --at u=0 --out build/review/u0
 review-edge: all
-	-signoff sim $(CONFIG) converter --corner tt --samples 0 --at u1=-0.798 --at u3=0.798 \
-	  --out build/review/edge
-	SIGNOFF_VDD=3.3 SIGNOFF_VDDD=1.2 $(PYTHON) -m column.converter \
-	  build/review/edge/spec/converter/tt_u1_-0.798_u3_0.798 --partial
+	$(REVIEW) --at u=-0.798,0.798 --out build/review/edge
+review-phase: all
+	$(REVIEW) --at u=0.013 --at t0=23.7e-9,51.3e-9 --out build/review/phase
+
+# ---- column_seq co-simulated (converter bench) -----------------------------------------------
+# A simulation view of the synthesised netlist: the kit's cell Verilog does not compile in
+# Icarus (its specify blocks), so yosys reads the cells' functions from the typical Liberty and
+# flattens the netlist into plain gates and flops. lgcp_1 has an internal pin with no function
+# (-ignore_miss_func); the sequencer holds no clock gate.
+.PHONY: cosim
+cosim: build/cosim/column_seq.vvp
+
+COSIM_YS := read_liberty -ignore_miss_func $(SEQ_LIB); read_verilog build/seq/column_seq.v; \
+  hierarchy -top column_seq; flatten; proc; opt_clean; check -assert; \
+  write_verilog -noattr build/cosim/column_seq_sim.v
+
+build/cosim/column_seq.vvp: build/netlist/column_seq.spice benches/cosim/column_seq_cosim.v
+	@mkdir -p build/cosim
+	TMPDIR=/tmp yosys -q -l build/cosim/yosys.log -p '$(COSIM_YS)'
+	iverilog -g2012 -Wall -Wno-timescale -o $@ benches/cosim/column_seq_cosim.v build/cosim/column_seq_sim.v
+
+# ---- integ1 layout: Magic draws it from layout/integ1.tcl; klayout renders the datasheet's PNG --
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+.PHONY: layout layout-png extract
+layout: build/layout/integ1.gds
+all: layout extract
+
+build/layout/integ1.gds: layout/integ1.tcl
+	@mkdir -p build/layout
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/integ1.tcl integ1.gds \
+	  > integ1.log 2>&1; status=$$?; grep '^integ1:' integ1.log; \
+	  test $$status -eq 0 && grep -q '^integ1: writing' integ1.log && test -s integ1.gds \
+	  || { echo "magic failed: see build/layout/integ1.log"; rm -f integ1.gds; exit 1; }
+
+# The extracted integ1 that the benches simulate: signoff's extraction of the layout, with each
+# MOS's fingers merged into one device (signoff/*.toml: extracted).
+extract: build/extracted/integ1_merged.spice
+
+build/extracted/integ1_merged.spice: build/layout/integ1.gds flow/merge_fingers.py spice/integ1.spice \
+  build/netlist/sc_int1.spice build/netlist/ota1.spice
+	signoff extract signoff/integ1.toml integ1
+	$(PYTHON) flow/merge_fingers.py build/extracted/integ1.spice -o $@
+
+layout-png: build/layout/integ1.gds layout/png.py
+	$${PYTHON_EXE:-python3} layout/png.py build/layout/integ1.gds doc/img/integ1_layout.png
+
+# ---- crossings (outside CI) ---------------------------------------------------------------------
+# Each block's shortest bench once, one nominal sample, at the corners that the specification's
+# ranges allow beyond the sign-off ones (crossings/column.toml), two runs at a time. Every figure
+# goes to doc/crossings.md, failures too: a stopped run or a missed row fails the target after
+# the page is written.
+CROSSINGS := sf_cold fs_hot ss_cold_rc ff_hot_rc
+CROSSING_BENCHES := settle ota1_loop ota2_loop $(if $(wildcard benches/comparator.sp),comparator) \
+  startup wakeup powerdown noise
+CROSSINGS_JOBS ?= 2
+.PHONY: crossings
+crossings: all
+	@test -f benches/comparator.sp || echo "crossings: benches/comparator.sp is absent, so the comparator is left out"
+	@for corner in $(CROSSINGS); do \
+	  echo "crossings: $$corner: $(CROSSING_BENCHES)"; \
+	  signoff sim crossings/column.toml $(CROSSING_BENCHES) --corner $$corner --samples 0 \
+	    -j $(CROSSINGS_JOBS) --out build/crossings/$$corner || echo "crossings: $$corner: signoff sim failed"; \
+	done
+	$(PYTHON) -m column.crossings build/crossings --config crossings/column.toml --corners $(CROSSINGS) \
+	  --benches $(CROSSING_BENCHES) --findings crossings/findings.md -o doc/crossings.md

@@ -6,6 +6,15 @@
 .include ../spice/integ1.spice
 .include ../spice/integ2.spice
 .include ../spice/quantizer.spice
+* the leaf cells around integ1, for a configuration that lists integ1 alone (signoff drops
+* these copies where the cells are listed)
+.include ../build/netlist/sc_int2.spice
+.include ../build/netlist/ota2.spice
+.include ../build/netlist/summer.spice
+.include ../build/netlist/strongarm.spice
+.include ../build/netlist/clkgen.spice
+.include ../build/netlist/levelshift.spice
+.include ../build/netlist/bias.spice
 .param vddd=1.2 tck=78.125n t0=10n vcm=1.5 vref=0.45 u=-0.5
 * supplies ramp from zero (no operating point: the latches start from a driven state)
 vavdd avdd 0 pwl(0 0 100n {vdd})

@@ -1,13 +1,17 @@
-* wakeup: the whole macro through two PD cycles. The supplies ramp from zero with PD high; PD
-* falls 20 ns before rising CLK edge 3 (READY is due at edge 18), rises after edge 30 for six
-* cycles and falls again before edge 39 (READY due at edge 54); the run ends at edge 80.
-* The post script (python3 -m column.bias_check wakeup) prints ready_cycles for each PD fall and
-* bias_error_pct: the bias output currents (the drain currents of the sinks that feed the OTAs'
-* diodes) at each READY rise against their final values, and fails a final current outside
-* the design band.
+* wakeup: the whole macro through two PD cycles, the sequencer on transistors
+* The supplies ramp from zero with PD high; PD falls 20 ns before rising CLK edge 3 (READY is
+* due at edge 18), rises after edge 32 for six cycles and falls again before edge 41 (READY due
+* at edge 56); the run ends 20 ns after edge 56. The post script (python3 -m column.bias_check
+* wakeup) prints ready_cycles for each PD fall and bias_error_pct: the bias output currents
+* (the drain currents of the sinks that feed the OTAs' diodes) at each READY rise against their
+* final values, the average over the 0.5 us before PD rises, and fails a final current outside
+* the design band. seq_power_uw is the sequencer's own DVDD power over the wake-up count of the
+* first PD cycle, clock running (the converter bench co-simulates the sequencer and leaves it
+* out of its power).
+.include ../build/netlist/column_seq.spice
 .include ../spice/adc_column.spice
 .param vddd=1.2 tck=78.125n t0=10n vcm=1.5 vref=0.45 u=0.1
-.param tpd1='t0+3*tck-20n' tpr='t0+30*tck+20n' tpd2='t0+39*tck-20n' tend='t0+80*tck'
+.param tpd1='t0+3*tck-20n' tpr='t0+32*tck+20n' tpd2='t0+41*tck-20n' tend='t0+56*tck+20n'
 vavdd avdd 0 pwl(0 0 100n {vdd})
 vdvdd dvdd 0 pwl(0 0 100n {vddd})
 vdrv vdrv 0 pwl(0 0 100n {vddd})
@@ -32,14 +36,17 @@ rinp inps inp 1k
 rinn inns inn 1k
 xdut inp inn vrefp vrefn vcm clk pd start code0 code1 valid ready avdd dvdd 0 adc_column
 xlr nr ready dvdd 0 sg13g2_inv_1
+* sequencer power over edges 3 to 18 (counting, clock running)
+.meas tran iseq avg i(v.xdut.xseq.vsupply) from='t0+3*tck' to='t0+18*tck'
+.meas tran seq_power_uw param='iseq*vddd*1e6'
 * Integration: the sign-off default (gear, reltol 1e-4, signoff/column.toml [spice]), steps up
-* to 5 ns. Under trap with reltol 5e-4 (the converter bench's setting) ngspice stopped with
-* 'timestep too small' at ss_cold and ff_hot; gear with reltol 1e-4 runs through at every
-* corner and takes about 30 minutes here (docs/failures.md, entry 17).
-.save v(clk) v(pd) v(ready) @n.xdut.xbias.xmo1.nsg13_hv_nmos[ids] @n.xdut.xbias.xmo2.nsg13_hv_nmos[ids]
+* to 5 ns.
+.save v(clk) v(pd) v(ready) i(v.xdut.xseq.vsupply)
++ @n.xdut.xbias.xmo1.nsg13_hv_nmos[ids] @n.xdut.xbias.xmo2.nsg13_hv_nmos[ids]
 .tran 5n {tend} uic
 .control
 run
+rusage all
 wrdata wakeup.txt v(clk) v(pd) v(ready) @n.xdut.xbias.xmo1.nsg13_hv_nmos[ids] @n.xdut.xbias.xmo2.nsg13_hv_nmos[ids]
 * batch mode would run the netlist's analysis a second time after this block: stop here
 quit

@@ -3,7 +3,9 @@
 Bias currents are measured in the real mirror loads: the drain currents of the bias cell's
 output sinks (MO1 into ota1's diode, MO2 into ota2's), as the benches save them.
 
-    final_k      = time average of current k over the last FINAL_WINDOW of the record
+    final_k      = time average of current k over FINAL_WINDOW, ending at the record's end
+                   (startup) or at the PD rise that ends the first awake period (wakeup, whose
+                   record ends at the second READY)
     error_k(t)   = |I_k(t) - final_k| / final_k * 100 %
     bias_error   = max over k of error_k(t_check)
 
@@ -31,17 +33,30 @@ FINAL_WINDOW = 0.5e-6
 CURRENTS = ("ib1", "ib2")
 
 
-def finals(record):
+def finals(record, end=None):
+    """Average of each current over FINAL_WINDOW up to end (default: the record's end)."""
     out = {}
     for name in CURRENTS:
         t, i = record[name]
-        out[name] = average(t, i, t[-1] - FINAL_WINDOW, t[-1])
+        stop = t[-1] if end is None else end
+        if stop - FINAL_WINDOW < t[0] or stop > t[-1]:
+            raise ValueError(f"the final window ending at {stop * 1e9:.1f} ns lies outside the record")
+        out[name] = average(t, i, stop - FINAL_WINDOW, stop)
     return out
 
 
-def bias_error_pct(record, times):
+def awake_end(record, vddd):
+    """The first PD rise after a PD fall: the end of the first awake period."""
+    falls = crossings(*record["pd"], vddd / 2, rising=False)
+    rises = crossings(*record["pd"], vddd / 2, rising=True)
+    if len(falls) == 0 or len(rises[rises > falls[0]]) == 0:
+        raise ValueError("PD does not fall and rise again in the record")
+    return float(rises[rises > falls[0]][0])
+
+
+def bias_error_pct(record, times, end=None):
     """(worst error in % at the given times, finals in uA, whether every final is in band)."""
-    final = finals(record)
+    final = finals(record, end)
     in_band = all(BAND_UA[0] <= value * 1e6 <= BAND_UA[1] for value in final.values())
     worst = 0.0
     for name in CURRENTS:
@@ -80,6 +95,7 @@ def main(argv):
             record = read_wrdata(os.path.join(folder, "wakeup.txt"), ("clk", "pd", "ready") + CURRENTS)
             cycles = ready_cycles(record, vddd)
             times = [t_ready for _, t_ready in cycles]
+            end = awake_end(record, vddd)
             for count, _ in cycles:
                 print(f"ready_cycles = {count}")
         else:
@@ -90,7 +106,8 @@ def main(argv):
             if len(up) == 0:
                 raise ValueError("the supply never came up")
             times = [float(up[0]) + 1.25e-6]
-        worst, final, in_band = bias_error_pct(record, times)
+            end = None
+        worst, final, in_band = bias_error_pct(record, times, end)
     except (KeyError, ValueError) as error:
         raise SystemExit(f"bias_check: {error}")
     for name, value in final.items():

@@ -14,15 +14,31 @@ rising edge). Each run of consecutive valid codes is one frame; a frame has exac
             start edge of the first frame (three cycles before its first valid code) to the end
             of the last one.
 
+decisions.txt holds, in the same way, the three comparator driver nodes and the three
+comparator inputs (differential) from the summer:
+
+    v(xdut.d0) v(xdut.d1) v(xdut.d2) s0 s1 s2
+
+and states.txt the integrator outputs x1 and x2 (differential). From them:
+
+    code_mismatches  valid cycles whose CODE differs from the popcount of the driver nodes at
+                     the CLK rise that registered it (the DAC and the logic read the same node)
+    first_y_v_k      the middle comparator's input at the first strobe of frame k, referred to
+                     y by the summer's division (Cb + Ck1 + Ck2)/Cb: b*u, since both
+                     integrators start from reset
+    first_s<j>_mv_k  each comparator's own input at that strobe, in mV
+    max_abs_x1_v, max_abs_x2_v   the largest integrator swings over the whole frames
+
 Run as `python3 -m column.converter [DIR] [--partial]` (DIR defaults to $SIGNOFF_DIR); it
 prints `name = number` lines for signoff. --partial is for a run that ngspice stopped early (the
 design review runs of the Makefile): a last frame that the record's end cut short is dropped and
 counted as frames_cut, and the frames before it are printed. Either way the script exits
-non-zero unless the record holds the bench's six whole frames.
+non-zero unless the record holds the bench's two whole frames.
 """
 
 import os
 import sys
+import tomllib
 
 import numpy as np
 
@@ -31,7 +47,10 @@ from column.waves import at as sample, average, crossings, read_wrdata
 
 FS_V = 1.6
 CYCLES = 64
+FRAMES = 2
 VECTORS = ("clk", "code0", "code1", "valid", "ready", "inps", "inns", "iavdd", "idvdd")
+DECISIONS = ("d0", "d1", "d2", "s0", "s1", "s2")
+STATES = ("x1", "x2")
 
 
 def frames(record, vddd, partial=False):
@@ -84,6 +103,41 @@ def analyse(record, vdd, vddd, span=0.9, partial=False):
     return results, power * 1e3
 
 
+def decisions(record, decided, vdd, vddd, found):
+    """(code mismatches over the frames, [(s0, s1, s2) at the first strobe of each frame])."""
+    period = float(np.median(np.diff(found[0][1])))
+    mismatches, first = 0, []
+    for codes, times in found:
+        registered = times - period / 2
+        count = sum((sample(*decided[name], registered) > vdd / 2).astype(int) for name in ("d0", "d1", "d2"))
+        mismatches += int(np.sum(count != codes))
+        strobe = times[0] - period - 0.5e-9
+        first.append(tuple(float(sample(*decided[name], strobe)) for name in ("s0", "s1", "s2")))
+    return mismatches, first
+
+
+def swings(states, found):
+    """Largest |x1| and |x2| from the first frame's start to the last frame's end."""
+    period = float(np.median(np.diff(found[0][1])))
+    begin, end = found[0][1][0] - 3.5 * period, found[-1][1][-1] + 0.5 * period
+    out = []
+    for name in STATES:
+        t, v = states[name]
+        inside = (t >= begin) & (t <= end)
+        if not inside.any():
+            raise ValueError(f"states.txt holds no {name} inside the frames")
+        out.append(float(np.max(np.abs(v[inside]))))
+    return out
+
+
+def summer_division(path=None):
+    """(Cb + Ck1 + Ck2)/Cb of the middle comparator, from column/gains.toml."""
+    path = path or os.path.join(os.path.dirname(__file__), "gains.toml")
+    with open(path, "rb") as stream:
+        units = tomllib.load(stream)["units"]
+    return (units["cb"] + units["ck1"] + units["ck2"] + abs(units["cr"][1])) / units["cb"]
+
+
 def main(argv):
     args = [arg for arg in argv[1:] if arg != "--partial"]
     partial = len(args) < len(argv) - 1
@@ -100,20 +154,32 @@ def main(argv):
         record = read_wrdata(os.path.join(folder, "codes.txt"), VECTORS)
         results, power_mw = analyse(record, vdd, vddd, partial=partial)
         cut = int(partial and cut_short(record, vddd))
-    except ValueError as error:
+        found = frames(record, vddd, partial)
+        decided = read_wrdata(os.path.join(folder, "decisions.txt"), DECISIONS)
+        mismatches, first = decisions(record, decided, vdd, vddd, found)
+        division = summer_division()
+        states = read_wrdata(os.path.join(folder, "states.txt"), STATES)
+        swing1, swing2 = swings(states, found)
+    except (ValueError, KeyError, OSError) as error:
         raise SystemExit(f"converter: {error}")
     for k, result in enumerate(results, 1):
         print(f"u_in_{k} = {result['u']:.6f}")
         print(f"u_hat_{k} = {result['u_hat']:.6f}")
         print(f"error_pct_fs_{k} = {result['error_pct_fs']:.4f}")
         print(f"first_code_{k} = {result['first_code']}")
+        print(f"first_y_v_{k} = {first[k - 1][1] * division:.4f}")
+        for j, value in enumerate(first[k - 1]):
+            print(f"first_s{j}_mv_{k} = {value * 1e3:.2f}")
     print(f"frames = {len(results)}")
     if partial:
         print(f"frames_cut = {cut}")
+    print(f"code_mismatches = {mismatches}")
+    print(f"max_abs_x1_v = {swing1:.4f}")
+    print(f"max_abs_x2_v = {swing2:.4f}")
     print(f"max_error_pct_fs = {max(abs(result['error_pct_fs']) for result in results):.4f}")
     print(f"power_mw = {power_mw:.4f}")
-    if len(results) != 6:
-        raise SystemExit(f"converter: {len(results)} frames, the bench runs 6")
+    if len(results) != FRAMES:
+        raise SystemExit(f"converter: {len(results)} frames, the bench runs {FRAMES}")
 
 
 if __name__ == "__main__":

@@ -1,4 +1,4 @@
-"""Datasheet plots from bench runs (PNG, small). Generated files: docs/img/*.png, each made by
+"""Datasheet plots from bench runs (PNG, small). Generated files: doc/img/*.png, each made by
 `python3 -m column.plots RUNS_DIR` from the run folders of a `signoff run` or `signoff sim`
 (RUNS_DIR/spec/BENCH/CORNER/...); the caption in README names the run.
 
@@ -68,9 +68,9 @@ def main(argv):
     levels = {"tt": (3.3, 1.2), "ss_cold": (3.0, 1.08), "ss_hot": (3.0, 1.08), "ff_hot": (3.6, 1.32)}
     if corner not in levels:
         raise SystemExit(f"plots: corner {corner!r} is not one of {sorted(levels)}")
-    os.makedirs("docs/img", exist_ok=True)
-    converter_states(os.path.join(runs, "spec", "converter", corner), "docs/img/converter_states.png")
-    settle_step(os.path.join(runs, "spec", "settle", "ss_hot"), "docs/img/settle_step.png", *levels["ss_hot"])
+    os.makedirs("doc/img", exist_ok=True)
+    converter_states(os.path.join(runs, "spec", "converter", corner), "doc/img/converter_states.png")
+    settle_step(os.path.join(runs, "spec", "settle", "ss_hot"), "doc/img/settle_step.png", *levels["ss_hot"])
 
 
 if __name__ == "__main__":

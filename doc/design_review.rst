@@ -1,35 +1,137 @@
-Design review: cases from the second review of the plan
-=======================================================
+Design review
+=============
 
-The second review read the plan and the specification; it simulated nothing. Each case that
-held for the plan is entered here in the project's own words, with what now shows it. The
-project's whole review table (the first review's findings R1 to R9 and these cases) is
-docs/review.md.
+This is the project's one review table. It holds each finding of the plan's reviews (R1 to R9
+before the first circuit, R10 to R16 after the first landing) and the two cases of the second
+review of the first landing, with what the design does about each, the test or run that shows
+it, and what that run showed. Runs outside CI are make targets. Every figure names its run and
+says whether it comes from the schematic or the extracted integ1 (the rest of the macro is
+schematic everywhere). CI below means `signoff run signoff/column.toml` on a clean clone.
 
-Case 1: bias rows that pass with a generator that never started
-----------------------------------------------------------------
+.. list-table::
+   :header-rows: 1
+   :widths: 5 10 30 25 30
 
-Held. A bias line's voltage compared with its own final value says nothing when the
-generator never started: a line that sits still at its off level is 0 % from its final value.
-The same test on a PMOS gate line also hides a tail current 20 % off, since the current goes
-with the square of the overdrive.
-
-Now: the wakeup and startup benches compare currents, not voltages. They take the drain
-currents of the bias cell's output sinks, which feed the OTAs' own diodes (the real mirror
-loads). A run whose final current lies outside 6 to 16 uA (design 10 uA) prints a bias error
-of 100 % and fails (column/bias_check.py). The startup bench holds PD low through the whole
-supply ramp, so the start-up must work without a PD fall. The start-up is a PD-gated pull-up
-that senses the NMOS gate line; it is armed whenever PD is low.
-
-Case 2: CLK stopped high before power-down leaves the comparator inputs floating
----------------------------------------------------------------------------------
-
-Held for the plan: with CLK stopped high, the pin clock gate stays open (its latch is opaque
-while CLK is high), clkgen would stay in phi1, and the summer's nodes are reset only in phi2.
-
-Now: clkgen gates CLK with the level-shifted PD itself (c = CLK and not PD; CK = not CLK and
-not PD). PD therefore forces the phi2 state (P2 = P2D = 1, P1 = P1E = 0), the summer reset
-closed, and the comparators in reset, whatever CLK does. The powerdown bench has a second part
-in which CLK stops high before PD rises. It averages the current again, and it measures the
-six comparator inputs against VCM. The project's own row pd_nodes_driven (at most 5 mV) holds
-that figure.
+   * - id
+     - severity
+     - what the design does
+     - test or run
+     - what it showed
+   * - R1
+     - high
+     - The summer's sum nodes and far plates reset on P2D in every phi2, never on RST_INT
+       (xschem/summer.sch). clkgen passes RST_INT through a latch that is transparent only in
+       phi1, so the Ci1 and Ci2 reset releases in phi1, before the frame's first phi2.
+     - `make review-r1` (the converter at tt, u = -0.72 and +0.72 V): first_y_v, the middle
+       comparator's input at the first strobe referred to y, first_code and max_abs_x2_v. The
+       converter bench prints the same figures in every CI run.
+     - RESULT_R1
+   * - R2
+     - high
+     - Each StrongARM ends in a NOR SR latch with no invalid state and one full-swing driver
+       node D, which both clkgen's DAC gates and the down-shift to the sequencer read.
+     - The project's row code_matches_dac (CI, every converter run): cycles whose CODE differs
+       from the popcount of the three driver nodes. `make review-u0`: u = 0 exactly, a tie.
+     - RESULT_R2
+   * - R3
+     - high
+     - Residue u - u_hat = (x2[N] + c2*x1[N])/(c1*c2*2080).
+     - tests/test_decimate.py (CI): the identity on the ideal loop over many inputs, to 1e-12.
+     - Passes.
+   * - R4
+     - high
+     - Reference span 0.9 V (VCM +- 0.45 V in every bench); gains chosen so that the swings
+       hold over 100% FS (column/gains.py).
+     - The converter at u = -0.79 V (CI, every corner and sample); `make review-edge`
+       (u = -0.798 and +0.798 V at tt).
+     - RESULT_R4
+   * - R5
+     - medium
+     - CLK is gated at the pin by sg13g2_lgcp_1 (enable = not PD) ahead of the sequencer and
+       the level shifters; the powerdown and wakeup benches run the sequencer as kit cells on
+       transistors.
+     - powerdown (CI, every corner): current from both supplies with CLK running.
+     - RESULT_R5
+   * - R6
+     - high
+     - The bias start-up is a PD-gated pull-up: off while PD is high, armed whenever PD is low,
+       so each PD fall re-arms it.
+     - powerdown; wakeup with two PD cycles (CI, ss_cold among the corners); startup with PD
+       low through the supply ramp (CI, every corner and 10 samples).
+     - RESULT_R6
+   * - R7
+     - medium
+     - Superseded by R10 and R11: the converter bench runs one DC input a run.
+     - README.md, run time.
+     - See R10 and R11.
+   * - R8
+     - medium
+     - Cs1 = 3 units of 0.832 pF a side (2.5 pF); the noise bench prints the switch, OTA and
+       flicker shares.
+     - noise (CI, every corner at 85 C, extracted integ1).
+     - RESULT_R8
+   * - R9
+     - high
+     - gains.py holds the swings under +-3 sigma threshold shifts referred to y and +-1% gain
+       errors; the comparator's offset referred to y has its own row (R16).
+     - tests/test_gains.py (CI); the comparator bench (R16).
+     - RESULT_R9
+   * - R10
+     - high
+     - Gear with reltol 1e-4 in every transient bench; the converter converts one DC input a
+       run; the sequencer's synthesised netlist is co-simulated (d_cosim, Icarus) behind
+       bridges and kit buffers in the converter bench, on transistors in powerdown and
+       wakeup.
+     - Every converter run of CI (4 corners, 4 samples, 3 inputs); `make review-phase` (the
+       clock and stimuli shifted by 13.7 and 41.3 ns).
+     - RESULT_R10
+   * - R11
+     - medium
+     - Each bench budgeted in CPU minutes; wakeup ends at the second READY; integ1.toml runs
+       beside column.toml.
+     - CI on a clean clone, total and per bench, in README.md.
+     - RESULT_R11
+   * - R12
+     - medium
+     - integ1 exposes its virtual grounds (VGP, VGN) and the OTA's input pins (VGPA, VGNA) as
+       ports; the noise bench instantiates integ1 and puts its probe source between VGP and
+       VGPA, so settle, noise and the converter all hold the drawn core.
+     - Each bench's run.sp and cells.spice in CI: the extracted integ1.
+     - RESULT_R12
+   * - R13
+     - medium
+     - The converter's post script prints the transistor figures first; the model's
+       agreement figure is not built yet (signoff/pending, model_agreement).
+     - Comes with the model.
+     - Not run yet.
+   * - R14
+     - medium
+     - model_ramp takes the unit sigma from the kit's cap_cmim mismatch card for the drawn
+       unit; not built yet.
+     - Comes with the model.
+     - Not run yet.
+   * - R15
+     - low
+     - One documentation folder, doc/, and this one review table.
+     - This table.
+     - docs/ is gone; its review table is merged here.
+   * - R16
+     - high
+     - A comparator bench with 10 fixed-seed samples and the project's own row
+       comparator_offset (sigma referred to y at most 15 mV).
+     - comparator (CI, 10 samples at tt, and the corners without mismatch).
+     - RESULT_R16
+   * - case 1
+     - high
+     - Bias currents are measured in the real mirror loads, with a band around the design
+       value; startup holds PD low through the whole supply ramp.
+     - startup and wakeup (CI): a final current outside 6 to 16 uA prints a bias error of
+       100 %.
+     - RESULT_C1
+   * - case 2
+     - medium
+     - clkgen gates CLK with PD, so PD forces the phi2 state: summer reset closed and the
+       comparators in reset, whatever CLK does.
+     - powerdown part B (CI, every corner): CLK stops high before PD rises; the project's row
+       pd_nodes_driven (at most 5 mV).
+     - RESULT_C2

@@ -8,7 +8,11 @@ given supply nets and writes only X lines: the benches include the kit's cells t
 It fails, and writes nothing, on any cell that is not in the kit, any pin that the kit cell
 lacks or that is left open, any constant or undriven bit, and any net with two port names.
 
+With --probe, the cells' supply pins go to an inner net fed from the supply port through a
+0 V source of that name, an ammeter from which a bench reads the block's own supply current.
+
 usage: netlist_spice.py DESIGN.json KIT.spice -o OUT.spice [--top NAME] [--vdd DVDD] [--vss VSS]
+                        [--probe VNAME]
 """
 import argparse
 import json
@@ -52,6 +56,7 @@ def main():
     ap.add_argument("--top", default=None)
     ap.add_argument("--vdd", default="DVDD")
     ap.add_argument("--vss", default="VSS")
+    ap.add_argument("--probe", default=None)
     a = ap.parse_args()
 
     kit = kit_subckts(a.kit)
@@ -100,6 +105,9 @@ def main():
 
     if not all(c.get("port_directions") for c in mod["cells"].values()):
         fail("a cell has no port directions: read the Liberty (read_liberty -lib) before write_json")
+    supply = f"{a.vdd}_cells" if a.probe else a.vdd
+    if a.probe and (supply in taken or not re.fullmatch(r"[Vv]\w+", a.probe)):
+        fail(f"probe {a.probe!r}: must be a source name V..., and {supply} a free net")
     out, driven = [], set()
     for k, (iname, c) in enumerate(sorted(mod["cells"].items())):
         ctype = c["type"]
@@ -112,7 +120,7 @@ def main():
         nets = []
         for pin in kit[ctype]:
             if pin == "VDD":
-                nets.append(a.vdd)
+                nets.append(supply)
             elif pin == "VSS":
                 nets.append(a.vss)
             elif pin not in conns or len(conns[pin]) != 1:
@@ -135,7 +143,10 @@ def main():
     text = [f"* {top}: {len(out)} kit cells (sg13g2_stdcell), written by flow/netlist_spice.py",
             f"* from {os.path.basename(a.json)}; cell pin order from {os.path.basename(a.kit)}.",
             "* The kit's cell netlists are not included here: the bench includes them.",
-            f".subckt {top} {' '.join(ports)} {a.vdd} {a.vss}"] + out + [".ends", ""]
+            f".subckt {top} {' '.join(ports)} {a.vdd} {a.vss}"]
+    if a.probe:
+        text += ["* supply current probe", f"{a.probe} {a.vdd} {supply} 0"]
+    text += out + [".ends", ""]
     tmp = a.output + ".tmp"
     with open(tmp, "w") as f:
         f.write("\n".join(text))

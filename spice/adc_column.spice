@@ -1,8 +1,8 @@
-* adc_column: the converter macro. Pins as in docs/interfaces.md and the plan.
+* adc_column: the converter macro. Pins as in doc/interfaces.md.
 * CLK is gated at the pin by the kit clock gate (enable = not PD) ahead of the sequencer and the
-* level shifters (review R5). The sequencer is the synthesised netlist of kit cells
-* (build/netlist/column_seq.spice, made by `make seq`), so that its current is in every figure.
-.include ../build/netlist/column_seq.spice
+* level shifters (review R5). The deck includes the sequencer: the synthesised netlist of kit
+* cells (build/netlist/column_seq.spice, `make seq`) where its current counts, or its
+* co-simulated view (spice/column_seq_cosim.spice) in the converter bench.
 .include integ1.spice
 .include integ2.spice
 .include quantizer.spice

@@ -8,11 +8,4 @@
 xnet INP INN VGP VGN OUTP OUTN VCM VREFP VREFN P1 P1B P1E P1EB P2 P2B RSTI RSTIB
 + DP0 DPB0 DN0 DNB0 DP1 DPB1 DN1 DNB1 DP2 DPB2 DN2 DNB2 AVDD VSS sc_int1
 xota VGNA VGPA OUTP OUTN VCM IB P1 P1B P2 P2B PD PDB AVDD VSS ota1
-* estimated wire loads until the layout exists (kit cparasitic): virtual grounds run from the
-* cap array to the OTA (about 150 um of Metal2 each), outputs to integ2 and the summer, plus
-* the OTA's own output wiring (10 fF a side)
-xwvp VGP VSS cparasitic c=30f
-xwvn VGN VSS cparasitic c=30f
-xwop OUTP VSS cparasitic c=50f
-xwon OUTN VSS cparasitic c=50f
 .ends integ1

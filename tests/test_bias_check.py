@@ -56,3 +56,31 @@ def test_missing_ready_fails():
     rec = clock_record(3 * T - 20e-9, 100)
     with pytest.raises(ValueError, match="READY never rose"):
         bias_check.ready_cycles(rec, VDDD)
+
+
+def test_final_window_ends_at_the_pd_rise():
+    # two awake periods: the currents settle to 10 and 8 uA while awake, and read zero while
+    # PD is high; the finals come from the window before the PD rise, not the record's end
+    t = np.linspace(0, 4e-6, 40001)
+    pd = np.where((t < 0.2e-6) | ((t > 2.5e-6) & (t < 3e-6)), VDDD, 0.0)
+    awake = pd < VDDD / 2
+    rec = {name: (t, np.where(awake, f, 0.0)) for name, f in zip(bias_check.CURRENTS, (10e-6, 8e-6))}
+    rec["pd"] = (t, pd)
+    end = bias_check.awake_end(rec, VDDD)
+    assert end == pytest.approx(2.5e-6, abs=1e-9)
+    _, final, ok = bias_check.bias_error_pct(rec, [2e-6], end)
+    assert final["ib1"] == pytest.approx(10, rel=1e-3) and final["ib2"] == pytest.approx(8, rel=1e-3) and ok
+
+
+def test_pd_that_never_rises_again_fails():
+    t = np.linspace(0, 4e-6, 4001)
+    rec = {"pd": (t, np.where(t < 0.2e-6, VDDD, 0.0))}
+    with pytest.raises(ValueError, match="PD does not fall and rise again"):
+        bias_check.awake_end(rec, VDDD)
+
+
+def test_final_window_outside_the_record_fails():
+    t = np.linspace(0, 4e-6, 4001)
+    rec = {name: (t, np.full_like(t, 1e-5)) for name in bias_check.CURRENTS}
+    with pytest.raises(ValueError, match="outside the record"):
+        bias_check.finals(rec, 0.3e-6)

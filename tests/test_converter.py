@@ -33,10 +33,17 @@ def record(frame_codes, inputs, iavdd=-1e-3, idvdd=-1e-4, gap=3, lead=5):
     return {name: (np.array(times), np.array(values)) for name, values in columns.items()}
 
 
-def write(path, rec):
-    names = converter.VECTORS
+def write(path, rec, names=converter.VECTORS):
     rows = np.column_stack([part for name in names for part in rec[name]])
     np.savetxt(path, rows, fmt="%.9e")
+
+
+def write_run(folder, rec):
+    """The three records of a run: codes, decisions that agree with them, flat states."""
+    write(folder / "codes.txt", rec)
+    write(folder / "decisions.txt", decided_record(rec), converter.DECISIONS)
+    t = rec["clk"][0]
+    write(folder / "states.txt", {"x1": (t, 0.1 * np.sin(t * 1e6)), "x2": (t, 0.05 + 0 * t)}, converter.STATES)
 
 
 def test_known_frames_and_power():
@@ -122,12 +129,84 @@ def test_partial_drops_only_a_frame_cut_short():
 
 def test_partial_run_prints_and_still_fails(tmp_path, monkeypatch, capsys):
     rec = record([[2] * 64, [3] * 64], [0.3, 0.9])
-    write(tmp_path / "codes.txt", cut(rec, (5 + 3 + 64 + 3 + 10) * T))
+    write_run(tmp_path, cut(rec, (5 + 3 + 64 + 3 + 10) * T))
     monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
     monkeypatch.setenv("SIGNOFF_VDDD", str(VDDD))
-    with pytest.raises(SystemExit, match="1 frames, the bench runs 6"):
+    with pytest.raises(SystemExit, match="1 frames, the bench runs 2"):
         converter.main(["converter", str(tmp_path), "--partial"])
     out = capsys.readouterr().out
     assert "u_hat_1 = 0.300000" in out and "frames_cut = 1" in out
     with pytest.raises(SystemExit, match="usage"):
         converter.main(["converter", str(tmp_path), "--partal"])
+
+
+def decided_record(rec, wrong=(), first_s1=0.0):
+    """Driver nodes that hold each cycle's decision from the strobe (CLK fall) to the next one:
+    the code read at a falling edge was registered at the rise half a period before, from the
+    nodes set at the fall before that. `wrong` lists (frame, cycle) whose node count is off by
+    one; s1 holds first_s1 everywhere."""
+    t = rec["clk"][0]
+    counts = np.zeros_like(t)
+    for f, (codes, reads) in enumerate(converter.frames(rec, VDDD, partial=True)):
+        for n, (code, read) in enumerate(zip(codes, reads)):
+            if (f, n) in wrong:
+                code = code + 1 if code < 3 else code - 1
+            counts[(t > read - T) & (t <= read)] = code
+    nodes = {f"d{k}": (t, np.where(counts > k, VDD, 0.0)) for k in range(3)}
+    nodes.update({f"s{k}": (t, np.full_like(t, first_s1)) for k in range(3)})
+    return nodes
+
+
+def test_decisions_count_mismatches_and_first_strobe():
+    frames = [[2] * 64, [1, 3] * 32]
+    rec = record(frames, [0.31, 0.05])
+    found = converter.frames(rec, VDDD)
+    good = decided_record(rec, first_s1=0.02)
+    mismatches, first = converter.decisions(rec, good, VDD, VDDD, found)
+    assert mismatches == 0
+    assert [values[1] for values in first] == pytest.approx([0.02, 0.02], abs=1e-12)
+    bad = decided_record(rec, wrong=[(0, 5), (1, 63)])
+    assert converter.decisions(rec, bad, VDD, VDDD, found)[0] == 2
+    # a comparator input that counts cycles: the first strobe is the CLK fall one period
+    # before the first code is read, so it reads the count of the cycle before that read
+    t = rec["clk"][0]
+    good["s0"] = (t, 1e-3 * np.floor(t / T))
+    _, first = converter.decisions(rec, good, VDD, VDDD, found)
+    for (codes, reads), values in zip(found, first):
+        assert values[0] == pytest.approx(1e-3 * (np.floor(reads[0] / T) - 1), abs=1e-12)
+
+
+def test_swings_take_the_largest_magnitude_of_either_sign():
+    rec = record([[2] * 64], [0.3])
+    found = converter.frames(rec, VDDD)
+    t = rec["clk"][0]
+    inside = (t > found[0][1][10]) & (t < found[0][1][11])
+    x1 = np.where(inside, -0.7, 0.2)
+    x2 = np.where(inside, 0.4, -0.1)
+    assert converter.swings({"x1": (t, x1), "x2": (t, x2)}, found) == pytest.approx([0.7, 0.4])
+    assert converter.swings({"x1": (t, -x1), "x2": (t, -x2)}, found) == pytest.approx([0.7, 0.4])
+
+
+def test_summer_division_from_the_units(tmp_path):
+    (tmp_path / "g.toml").write_text("[units]\ncb = 3\nck1 = 6\nck2 = 6\ncr = [-1, 0, 1]\n")
+    assert converter.summer_division(tmp_path / "g.toml") == pytest.approx(5.0)
+    (tmp_path / "h.toml").write_text("[units]\ncb = 3\nck1 = 6\n")
+    with pytest.raises(KeyError):
+        converter.summer_division(tmp_path / "h.toml")
+
+
+def test_main_prints_every_figure_and_needs_every_record(tmp_path, monkeypatch, capsys):
+    frames = [[2] * 64, [1] * 64]
+    rec = record(frames, [0.3, -0.3])
+    write_run(tmp_path, rec)
+    monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
+    monkeypatch.setenv("SIGNOFF_VDDD", str(VDDD))
+    converter.main(["converter", str(tmp_path)])
+    out = capsys.readouterr().out
+    for line in ("u_hat_1 = 0.300000", "u_hat_2 = -0.300000", "code_mismatches = 0",
+                 "max_abs_x2_v = 0.0500", "max_error_pct_fs = 0.0000", "frames = 2",
+                 "first_y_v_1 = 0.0000", "first_s2_mv_2 = 0.00"):
+        assert line in out
+    (tmp_path / "decisions.txt").unlink()
+    with pytest.raises(SystemExit, match="decisions.txt: no such record"):
+        converter.main(["converter", str(tmp_path)])

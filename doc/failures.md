@@ -113,3 +113,30 @@ corner named (ngspice, kit models), unless an entry says otherwise.
     reltol 5e-4, and the other corners and the samples stay in signoff/pending. The next step
     (corners and mismatch) weighs gear with reltol 1e-4, which did not stop in the chain,
     against its run time.
+
+## Issue 6: corners and mismatch, the first integrator drawn
+
+18. **Converter bench: 'timestep too small' at ss_hot, ff_hot and in the mismatch samples, and
+    hours of run time.** Trap stops on sg13_hv MOS switching at 3.3 V whatever its reltol (entry
+    17). The chain of twenty hv inverters of that entry (a reproducer kept in the project until
+    this issue) counted: trap stopped at 8 of 8 clock phases at reltol 1e-4, 2e-4 and 5e-4, and
+    at 3 or 4 of 8 with xmu 0 to 0.3; gear stopped at 8 of 8 at reltol 3e-4 and 5e-4 and at none
+    at 2e-4 and 1e-4. Fix: every transient bench of the macro runs under the sign-off default,
+    gear with reltol 1e-4 (signoff/column.toml [spice]); the converter bench converts one DC
+    input a run (wake-up and two conversions, 154 cycles), and its sequencer runs as the
+    synthesised netlist in Icarus through d_cosim, behind bridges and kit buffers. With the
+    XSPICE devices, `.option xtrtol=7` keeps trtol at 7. Counted with `rusage all` (schematic,
+    integ1 with estimated wire loads): the converter at tt, u = 0.013 V, 450,482 Newton
+    iterations and 124,440 time points for 154 cycles, 17.6 minutes on one core; the same
+    bench at ss_hot and ff_hot, u = -0.79 V, ran through (416,501 and 425,859 iterations).
+    Tried on the first 40 cycles of that bench (113,011 iterations as it stands): steps up to
+    10 ns stopped with 'timestep too small' 62 ns into the run, in the supply ramp; steps up to
+    2.5 ns, 113,473; 1 ns bridge edges, 112,528; vntol 1e-5 with abstol 1e-11, 110,063. None
+    is worth its change, so the bench keeps steps up to 5 ns. The reproducer
+    (flow/ngspice_stops.py, benches/sim/hv_chain.sp, `make ngspice-stops`) has left the
+    product: its figures are the ones above.
+19. **Wake-up bench: the final bias value needs an awake period, not the end of the record.**
+    The wake-up bench now ends at the second READY (run time), where the bias has only just
+    come up again, so the bias currents' final values are taken over the 0.5 us before PD
+    rises, at the end of the first awake period (14 cycles after the first READY). At tt it
+    took 143,878 iterations for 56 cycles, 12.1 minutes.
