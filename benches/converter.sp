@@ -27,7 +27,9 @@ vdvdd dvdd 0 pwl(0 0 100n {vddd})
 * Kit buffers on their own 1.2 V supply; each source reaches its buffer through 1 kOhm and
 * 50 fF, since an ideal edge into the buffer stopped ngspice with 'timestep too small'.
 vdrv vdrv 0 pwl(0 0 100n {vddd})
-vclks clks 0 pulse(0 {vddd} {t0-0.5n} 1n 1n {tck/2-1n} {tck})
+* The CLK source has 2 ns edges: with 1 ns edges ngspice stopped ('timestep too small') inside
+* the kit buffer at two corners. The buffer still gives CLK its own edges.
+vclks clks 0 pulse(0 {vddd} {t0-1n} 2n 2n {tck/2-2n} {tck})
 rclksr clks clksr 1k
 cclksr clksr 0 50f
 xbclk clk clksr vdrv 0 sg13g2_buf_2

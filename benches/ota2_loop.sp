@@ -1,97 +1,84 @@
-ota2 loop bench: integ2 network in its integrating state (P2), differential and CMFB loop gains
-* ota2 in integ2's phi2 network: Ci2 (nci units of 0.123 pF, 9 x 9 um) from each input to the
-* opposite output, Cs2 (ncs units) from each input through the P2 transmission gate to the
-* virtual ground, its other plate to VCM through the P2 gate, 50 fF of wiring and switch
-* parasitics at each input (30 fF wire plus the switches' own), 0.25 pF of summer load and
-* 30 fF of wire at each output. Brief's network: Ci2 = 0.5 pF (4 units), Cs2 = 0.25 pF (2).
-* Loop gains by Tian's method (voltage and current injection; exact for bilateral loops):
-*  - differential loop: broken at the OTA inputs (series sources vip/vin, shunt sources iip/iin);
-*  - CMFB loop: broken at CMC between the two Cc sense caps and the sink gates. The series
-*    source in series with each Cc is made as its Norton equivalent: a current Y(Cc)*vt from the
-*    output into CMC, Y(Cc) taken from a replica cap_cmim of the same size (xcrep); the 1 GOhm
-*    DC path into CMC (below) is broken likewise, so that T is exact at every frequency.
-* DC: 1 GOhm paths close the loops for the operating point: OUTN-INP and OUTP-INN (the reset
-* state of Ci2) and CMC = OUT_CM - VCM + VBN (the SC CMFB steady state); AC from 1 kHz.
-* Figures (schematic): dm_pm_deg (worst of Ci2/Cs2 = 4/2, 7/3 and 2/2 units), cm_pm_deg
-* (worst), a0_db, ugf_mhz and tau_ns (4/2 units), gm_ms, noise_gamma_nf, idd_ua.
-.include ../build/netlist/ota2.spice
-* hand runs only: signoff drops the kit libraries and sets vdd and the temperature per corner
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOShv.lib mos_tt
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
-.param vdd=3.3
-
-.param nci=4 ncs=2
-* on-switch widths of the P2 paths (virtual-ground gate, VCM gate), NMOS; PMOS twice: wide
-* enough that their resistance puts no zero near the crossover
-.param wvg=10u wdac=10u
+ota2 loop bench: integ2 in its integrating state (P2), differential and CMFB loop gains
 * the sense cap of ota2 (xschem/ota2.sch, C1 and C2): the replica must be the same size
 .param ccw=6u
 
-* ---- supplies, references, bias, phases (P2 state: P1 = 0, P2 = 1, PD = 0)
+* ---- supplies and references
 vdd avdd 0 {vdd}
+vddb avddb 0 {vdd}
 vcm0 vcm0 0 1.5
 rcm vcm0 vcm 25
-* the bias cell sinks 10 uA out of IB
-iib ib 0 10u
+vrp0 vrp0 0 1.95
+rrp vrp0 vrefp 25
+vrn0 vrn0 0 1.05
+rrn vrn0 vrefn 25
+
+* ---- phases held in phi2: P1 = P1E = 0, P2 = P2D = 1, RST_INT = 0, PD = 0
 vp1 p1 0 0
 vp1b p1b 0 {vdd}
+vp1e p1e 0 0
+vp1eb p1eb 0 {vdd}
 vp2 p2 0 {vdd}
 vp2b p2b 0 0
+vp2d p2d 0 {vdd}
+vp2db p2db 0 0
+vrst rsti 0 0
+vrstb rstib 0 {vdd}
 vpd pd 0 0
 vpdb pdb 0 {vdd}
 * bench temperature probe (for kT)
 btk ntk 0 v=temper
 
-* ---- DUT
-xdut inp inn outp outn vcm ib p1 p1b p2 p2b pd pdb avdd 0 ota2
+* ---- bias (own supply, so that idd_ua is integ2's current); IB1 into a resistor
+xbias ib1 ib2 pd pdb avddb 0 bias
+xwib2 ib2 0 cparasitic c=20f
+rib1 avddb ib1 100k noisy=0
 
-* ---- differential break at the inputs: V(x) - V(y) = vi, x = OTA pin, y = network node
-vip inp vgp dc 0 ac 0
-vin inn vgn dc 0 ac 0
-iip 0 inp dc 0 ac 0
-iin 0 inn dc 0 ac 0
+* ---- DUT: integ2 (sc_int2 around ota2, as in spice/integ2.spice), held in phi2
+* integ2 has no ports at the OTA pins, so the deck repeats it with the break between them. Its
+* x1 inputs, with the sampling switches open, are held at VCM.
+xnet vcm vcm vgp vgn outp outn vcm p1 p1b p1e p1eb p2 p2b rsti rstib avdd 0 sc_int2
+xota vgna vgpa outp outn vcm ib2 p1 p1b p2 p2b pd pdb avdd 0 ota2
+* integ2's estimated wire loads
+xwvp vgp 0 cparasitic c=15f
+xwvn vgn 0 cparasitic c=15f
+xwop outp 0 cparasitic c=30f
+xwon outn 0 cparasitic c=30f
 
-* ---- integ2 network, P side (top plates to the virtual ground)
-xcip vgp outn cap_cmim w={nci*9u} l=9u
-xcpp vgp 0 cparasitic c=30f
-xtp1n csrp p2 vgp 0 sg13_hv_nmos w={wvg} l=0.45u ng=1
-xtp1p csrp p2b vgp avdd sg13_hv_pmos w={2*wvg} l=0.45u ng=1
-xcsp csrp cslp cap_cmim w={ncs*9u} l=9u
-xtp2n cslp p2 vcm 0 sg13_hv_nmos w={wdac} l=0.45u ng=1
-xtp2p cslp p2b vcm avdd sg13_hv_pmos w={2*wdac} l=0.45u ng=1
-xlop outp 0 cap_cmim w=12.9u l=12.9u
-xcop outp 0 cparasitic c=30f
-* ---- N side
-xcin vgn outp cap_cmim w={nci*9u} l=9u
-xcpn vgn 0 cparasitic c=30f
-xtn1n csrn p2 vgn 0 sg13_hv_nmos w={wvg} l=0.45u ng=1
-xtn1p csrn p2b vgn avdd sg13_hv_pmos w={2*wvg} l=0.45u ng=1
-xcsn csrn csln cap_cmim w={ncs*9u} l=9u
-xtn2n csln p2 vcm 0 sg13_hv_nmos w={wdac} l=0.45u ng=1
-xtn2p csln p2b vcm avdd sg13_hv_pmos w={2*wdac} l=0.45u ng=1
-xlon outn 0 cap_cmim w=12.9u l=12.9u
-xcon outn 0 cparasitic c=30f
+* ---- differential break at the OTA pins: V(pin) - V(network) = vt
+* Loop gains by Tian's method (voltage and current injection), exact for bilateral loops.
+vbp vgpa vgp dc 0 ac 0
+vbn vgna vgn dc 0 ac 0
+ibp 0 vgpa dc 0 ac 0
+ibn 0 vgna dc 0 ac 0
 
-* ---- DC closure for the operating point: 1 GOhm paths, negligible near the crossovers (Ci2 is
-*      3 kOhm at 60 MHz, CMC below 1 MOhm at the CMFB crossover); a0 is read at the OTA pins
-rfp outn vgp 1g
-rfn outp vgn 1g
-ecm ncm 0 vol='(v(outp)+v(outn))/2 - v(vcm) + v(xdut.vbn)'
-rcmx ncm xdut.cmc 1g
+* ---- load on x2 in phi2: the summer, its x2 switches open and its branches in reset
+xls vcm vcm vcm vcm outp outn vcm vrefp vrefn s0p s0n s1p s1n s2p s2n p1 p1b p2d p2db avdd 0
++ summer
 
-* ---- CMFB break at CMC (Norton form of a source vt in series with each Cc)
+* ---- DC closure for the operating point
+* 1 GOhm across each Ci2 (its reset state) and CMC = OUT_CM - VCM + VBN (the SC CMFB steady
+* state), negligible near the crossovers: Ci2 is 1.5 kOhm at 120 MHz, CMC below 1 MOhm at the
+* CMFB crossover. a0_db is read at the OTA pins.
+rfp outp vgp 1g
+rfn outn vgn 1g
+ecm ncm 0 vol='(v(outp)+v(outn))/2 - v(vcm) + v(xota.vbn)'
+rcmx ncm xota.cmc 1g
+
+* ---- CMFB break at CMC, between the two Cc sense caps and the sink gates
+* A source vt in series with each Cc is made as its Norton equivalent, a current Y(Cc)*vt from
+* the output into CMC, with Y(Cc) from a replica cap_cmim of the same size.
 vrep nrep 0 dc 0 ac 0
 xcrep nrep nrs cap_cmim w={ccw} l={ccw}
 vrs nrs 0 0
-fcp outp xdut.cmc vrs 1
-fcn outn xdut.cmc vrs 1
+fcp outp xota.cmc vrs 1
+fcn outn xota.cmc vrs 1
 * the 1 GOhm DC path is broken the same way (a third return branch): vt/1G from ncm into CMC
-gcmx ncm xdut.cmc nrep 0 1n
-icm 0 xdut.cmc dc 0 ac 0
+gcmx ncm xota.cmc nrep 0 1n
+icm 0 xota.cmc dc 0 ac 0
 
 * ---- open-loop configuration for gm and noise (open unless altered): outputs and the network
-*      side of the input break to AC ground through 1 F and noiseless resistors, so that vip
-*      and vin drive the OTA inputs alone and the network adds no noise
+*      side of the input break to AC ground through 1 F and noiseless resistors, so that vbp
+*      and vbn drive the OTA pins alone and the network adds no noise
 rsp outp nsp 1e15 noisy=0
 csp nsp nsp2 1
 vsp nsp2 0 0
@@ -106,121 +93,98 @@ cgn ngn 0 1
 .control
 set num_threads=1
 let kb = 1.380649e-23
-set nfail = 0
-foreach ci 7 2 4
-  alterparam nci = $ci
-  if $ci = 7
-    alterparam ncs = 3
-  else
-    alterparam ncs = 2
-  end
-  reset
-  * --- differential loop, run 1: voltage injection
-  alter @vip[acmag] = 1
-  alter @vin[acmag] = -1
-  ac dec 40 1k 10g
-  set r1 = $curplot
-  let qb = (i(vip) - i(vin))/2
-  let qd = (v(inp) - v(inn))/2
-  let adm = (v(outp) - v(outn))/(v(inp) - v(inn))
-  * --- differential loop, run 2: current injection
-  alter @vip[acmag] = 0
-  alter @vin[acmag] = 0
-  alter @iip[acmag] = 1
-  alter @iin[acmag] = -1
-  ac dec 40 1k 10g
-  set r2 = $curplot
-  let qa = (i(vip) - i(vin))/2
-  let qc = (v(inp) - v(inn))/2
-  * --- CMFB loop, run 1: voltage injection (Norton form across each Cc)
-  alter @iip[acmag] = 0
-  alter @iin[acmag] = 0
-  alter @vrep[acmag] = 1
-  ac dec 40 1k 10g
-  set r3 = $curplot
-  let ycc = i(vrs)
-  let vx = v(xdut.cmc)
-  let qb = ycc*(vx - 1 - v(outp)) + ycc*(vx - 1 - v(outn)) + (vx - 1 - v(ncm))/1g
-  let qd = vx
-  * --- CMFB loop, run 2: current injection into CMC
-  alter @vrep[acmag] = 0
-  alter @icm[acmag] = 1
-  ac dec 40 1k 10g
-  let vx = v(xdut.cmc)
-  let qa = {$r3}.ycc*(vx - v(outp)) + {$r3}.ycc*(vx - v(outn)) + (vx - v(ncm))/1g
-  let qc = vx
-  alter @icm[acmag] = 0
-  let tcm = -1/(1 - 1/(2*({$r3}.qb*qc - {$r3}.qd*qa) + {$r3}.qd + qa))
-  let tdm = -1/(1 - 1/(2*({$r1}.qb*{$r2}.qc - {$r1}.qd*{$r2}.qa) + {$r1}.qd + {$r2}.qa))
-  * --- unity crossings and margins
-  let tdmm = mag(tdm)
-  let tdmp = 180/pi*cph(tdm)
-  let tcmm = mag(tcm)
-  let tcmp = 180/pi*cph(tcm)
-  let ugfd = -1
-  let ugfc = -1
-  meas ac ugfd when tdmm=1 fall=last
-  meas ac ugfc when tcmm=1 fall=last
-  if ugfd > 0
-    meas ac phd find tdmp at=ugfd
-    let pmd = 180 + phd
-  else
-    set nfail = 1
-    let pmd = -999
-  end
-  if ugfc > 0
-    meas ac phc find tcmp at=ugfc
-    let pmc = 180 + phc
-  else
-    set nfail = 1
-    let pmc = -999
-  end
-  set pmd$ci = $&pmd
-  set pmc$ci = $&pmc
-  echo "Ci2 of $ci units: differential ugf" $&ugfd "Hz, pm" $&pmd "deg; CMFB ugf" $&ugfc "Hz, pm" $&pmc "deg"
-  if $ci = 4
-    let a0v = mag({$r1}.adm)
-    let a0 = a0v[0]
-    set a0 = $&a0
-    set ugf3 = $&ugfd
-  end
-end
-if $nfail > 0
+
+* --- differential loop, run 1: voltage injection
+alter @vbp[acmag] = 1
+alter @vbn[acmag] = -1
+ac dec 40 1k 10g
+set r1 = $curplot
+let qb = (i(vbp) - i(vbn))/2
+let qd = (v(vgpa) - v(vgna))/2
+let adm = (v(outp) - v(outn))/(v(vgpa) - v(vgna))
+
+* --- differential loop, run 2: current injection
+alter @vbp[acmag] = 0
+alter @vbn[acmag] = 0
+alter @ibp[acmag] = 1
+alter @ibn[acmag] = -1
+ac dec 40 1k 10g
+set r2 = $curplot
+let qa = (i(vbp) - i(vbn))/2
+let qc = (v(vgpa) - v(vgna))/2
+
+* --- CMFB loop, run 1: voltage injection (Norton form across each Cc)
+alter @ibp[acmag] = 0
+alter @ibn[acmag] = 0
+alter @vrep[acmag] = 1
+ac dec 40 1k 10g
+set r3 = $curplot
+let ycc = i(vrs)
+let vx = v(xota.cmc)
+let qb = ycc*(vx - 1 - v(outp)) + ycc*(vx - 1 - v(outn)) + (vx - 1 - v(ncm))/1g
+let qd = vx
+
+* --- CMFB loop, run 2: current injection into CMC
+alter @vrep[acmag] = 0
+alter @icm[acmag] = 1
+ac dec 40 1k 10g
+let vx = v(xota.cmc)
+let qa = {$r3}.ycc*(vx - v(outp)) + {$r3}.ycc*(vx - v(outn)) + (vx - v(ncm))/1g
+let qc = vx
+alter @icm[acmag] = 0
+let tcm = -1/(1 - 1/(2*({$r3}.qb*qc - {$r3}.qd*qa) + {$r3}.qd + qa))
+let tdm = -1/(1 - 1/(2*({$r1}.qb*{$r2}.qc - {$r1}.qd*{$r2}.qa) + {$r1}.qd + {$r2}.qa))
+
+* --- unity crossings and margins
+let tdmm = mag(tdm)
+let tdmp = 180/pi*cph(tdm)
+let tcmm = mag(tcm)
+let tcmp = 180/pi*cph(tcm)
+let ugfd = -1
+let ugfc = -1
+meas ac ugfd when tdmm=1 fall=last
+meas ac ugfc when tcmm=1 fall=last
+if ugfd <= 0 | ugfc <= 0
   echo "ERROR: a loop-gain unity crossing was not found"
   quit 1
 end
-compose pmds values $pmd2 $pmd4 $pmd7
-compose pmcs values $pmc2 $pmc4 $pmc7
-let dm_pm_deg = vecmin(pmds)
-let cm_pm_deg = vecmin(pmcs)
-let a0_db = 20*log10($a0)
-let ugf_mhz = $ugf3/1e6
-let tau_ns = 1e9/(2*pi*$ugf3)
+meas ac phd find tdmp at=ugfd
+meas ac phc find tcmp at=ugfc
+let dm_pm_deg = 180 + phd
+let cm_pm_deg = 180 + phc
+echo "differential ugf" $&ugfd "Hz, pm" $&dm_pm_deg "deg; CMFB ugf" $&ugfc "Hz, pm" $&cm_pm_deg "deg"
+let a0v = mag({$r1}.adm)
+let a0_db = 20*log10(a0v[0])
+let ugf_mhz = ugfd/1e6
+let tau_ns = 1e9/(2*pi*ugfd)
 set dmpm = $&dm_pm_deg
 set cmpm = $&cm_pm_deg
 set a0db = $&a0_db
 set ugfm = $&ugf_mhz
 set taun = $&tau_ns
-* --- AVDD current from a short transient (loop closed, P2 state, 4/2 units)
+
+* --- AVDD current of integ2 from a short transient (loop closed, P2 state)
 tran 0.1n 200n
 meas tran iavg avg i(vdd) from=100n to=200n
 let idd_ua = -iavg*1e6
 set iddu = $&idd_ua
-* --- open loop (4/2 units): gm is the short-circuit transconductance per side (differential
-*     output current over differential input voltage)
+
+* --- open loop: gm is the short-circuit transconductance per side (differential output
+*     current over differential input voltage)
 alter rsp = 1m
 alter rsn = 1m
 alter rgp = 1m
 alter rgn = 1m
-alter @vip[acmag] = 1
-alter @vin[acmag] = -1
+alter @vbp[acmag] = 1
+alter @vbn[acmag] = -1
 ac lin 1 100k 100k
-let gm = mag((i(vsp) - i(vsn))/(v(inp) - v(inn)))
+let gm = mag((i(vsp) - i(vsn))/(v(vgpa) - v(vgna)))
 set gm = $&gm
-alter @vin[acmag] = 0
-* --- noise referred to vip (INP alone): the OTA's differential input noise density, taken
+alter @vbn[acmag] = 0
+
+* --- noise referred to vbp (one pin alone): the OTA's differential input noise density, taken
 *     above the flicker corner; gamma*n_f = (S_diff/2)*gm/(4kT), per input device
-noise v(outp,outn) vip lin 1 20meg 20meg
+noise v(outp,outn) vbp lin 1 20meg 20meg
 let sw = inoise_spectrum^2
 set sw = $&sw
 op

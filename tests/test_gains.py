@@ -147,3 +147,21 @@ def test_swings_match_the_loop_trajectories_on_both_sides():
     _, x1, x2 = ideal_loop(np.linspace(-0.8, 0.8, 401), KNOWN_GOOD, shifts=(0.1, 0.1, 0.1))
     assert m1 == np.abs(x1).max() and m2 == np.abs(x2).max()
     assert x1.max() != pytest.approx(-x1.min(), rel=1e-3) or x2.max() != pytest.approx(-x2.min(), rel=1e-3)
+
+
+def test_committed_gains_hold_the_measured_comparator():
+    # The comparator bench (schematic, tt): the outer thresholds sit 32.7 mV outward referred
+    # to y with no mismatch, and the offset sigma of 10 samples is 16.35 mV, above the 15 mV that
+    # the gains were chosen for. The committed gains still hold the swings with the outward
+    # shift and +-3 sigma on every threshold.
+    data = tomllib.loads(TOML.read_text())["gains"]
+    gains = Gains(**{name: data[name] for name in ("c1", "c2", "k1", "k2", "b")})
+    mean = np.array([-0.0327, 0.0, 0.0327])
+    shifts, errors = G.error_patterns(sigma=0.01635)
+    shifts = shifts + mean
+    m1, m2, _, _ = G.swings(gains, shifts, errors, n_inputs=401)
+    assert m1 <= G.SWING_LIMIT and m2 <= G.SWING_LIMIT
+    # the same shifts inward are the harder case, and still hold
+    m1_in, m2_in, _, _ = G.swings(gains, shifts - 2 * mean, errors, n_inputs=401)
+    assert m1_in <= G.SWING_LIMIT and m2_in <= G.SWING_LIMIT
+    assert max(m1_in, m2_in) > max(m1, m2)

@@ -212,7 +212,7 @@ C {lab_pin.sym} 640 770 0 0 {name=l129 sig_type=std_logic lab=q1}
 C {lab_pin.sym} 600 800 2 0 {name=l130 sig_type=std_logic lab=P2}
 C {lab_pin.sym} 640 830 0 0 {name=l131 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 640 800 0 0 {name=l132 sig_type=std_logic lab=VSS}
-T {delay pair, L = 1.5 um: P2D starts about 2 ns after P2, 5 ns after the CLK fall (comparator and latch budget)} 660 750 0 0 0.18 0.18 {}
+T {delay pair, L = 1.5 um: P2D starts about 2 ns after P2, 5 ns after the CLK fall (comparator and latch budget); L = 1.1 um gained integ1 0.2 ns of settling and failed a 1 mV decision at ss_cold} 660 750 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1040 800 0 0 {name=MP20 l=1.5u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1060 830 0 0 {name=l133 sig_type=std_logic lab=q1}
 C {lab_pin.sym} 1020 800 2 0 {name=l134 sig_type=std_logic lab=P2}
@@ -275,19 +275,19 @@ C {lab_pin.sym} 2320 970 0 0 {name=l177 sig_type=std_logic lab=ckn}
 C {lab_pin.sym} 2280 1000 2 0 {name=l178 sig_type=std_logic lab=CLK}
 C {lab_pin.sym} 2320 1030 0 0 {name=l179 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2320 1000 0 0 {name=l180 sig_type=std_logic lab=VSS}
-T {CK = CLK low and not PD: evaluate at the CLK fall, reset (no current) in PD} 2340 950 0 0 0.18 0.18 {}
+T {CK = CLK low and not PD and not P2D: evaluate at the CLK fall, reset (no current) in PD} 2340 950 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2720 1000 0 0 {name=MN27b l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 2740 970 0 0 {name=l181 sig_type=std_logic lab=ckn}
 C {lab_pin.sym} 2700 1000 2 0 {name=l182 sig_type=std_logic lab=PD}
 C {lab_pin.sym} 2740 1030 0 0 {name=l183 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2740 1000 0 0 {name=l184 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_hv_pmos.sym} 3140 1000 0 0 {name=MP27a l=0.45u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3140 1000 0 0 {name=MP27a l=0.45u w=6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 3160 1030 0 0 {name=l185 sig_type=std_logic lab=pp27}
 C {lab_pin.sym} 3120 1000 2 0 {name=l186 sig_type=std_logic lab=CLK}
 C {lab_pin.sym} 3160 970 0 0 {name=l187 sig_type=std_logic lab=AVDD}
 C {lab_pin.sym} 3160 1000 0 0 {name=l188 sig_type=std_logic lab=AVDD}
-C {sg13g2_pr/sg13_hv_pmos.sym} 200 1200 0 0 {name=MP27b l=0.45u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 220 1230 0 0 {name=l189 sig_type=std_logic lab=ckn}
+C {sg13g2_pr/sg13_hv_pmos.sym} 200 1200 0 0 {name=MP27b l=0.45u w=6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 220 1230 0 0 {name=l189 sig_type=std_logic lab=pp27b}
 C {lab_pin.sym} 180 1200 2 0 {name=l190 sig_type=std_logic lab=PD}
 C {lab_pin.sym} 220 1170 0 0 {name=l191 sig_type=std_logic lab=pp27}
 C {lab_pin.sym} 220 1200 0 0 {name=l192 sig_type=std_logic lab=AVDD}
@@ -598,3 +598,15 @@ C {lab_pin.sym} 1900 2630 0 0 {name=l429 sig_type=std_logic lab=DN2}
 C {lab_pin.sym} 1860 2600 2 0 {name=l430 sig_type=std_logic lab=DNB2}
 C {lab_pin.sym} 1900 2570 0 0 {name=l431 sig_type=std_logic lab=AVDD}
 C {lab_pin.sym} 1900 2600 0 0 {name=l432 sig_type=std_logic lab=AVDD}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3600 1000 0 0 {name=MP27c l=0.45u w=6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 3620 1030 0 0 {name=l433 sig_type=std_logic lab=ckn}
+C {lab_pin.sym} 3580 1000 2 0 {name=l434 sig_type=std_logic lab=P2D}
+C {lab_pin.sym} 3620 970 0 0 {name=l435 sig_type=std_logic lab=pp27b}
+C {lab_pin.sym} 3620 1000 0 0 {name=l436 sig_type=std_logic lab=AVDD}
+T {three series PMOS of 6 um drive ckn as the two of 4 um did} 3640 950 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3600 1200 0 0 {name=MN27c l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 3620 1170 0 0 {name=l437 sig_type=std_logic lab=ckn}
+C {lab_pin.sym} 3580 1200 2 0 {name=l438 sig_type=std_logic lab=P2D}
+C {lab_pin.sym} 3620 1230 0 0 {name=l439 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 3620 1200 0 0 {name=l440 sig_type=std_logic lab=VSS}
+T {P2D resets the comparators once D is latched, while the summer's reset still holds the sum nodes: a reset at the CLK rise, 1.2 ns before P2D opened, left 6 mV of the last decision on them} 3640 1150 0 0 0.18 0.18 {}

@@ -20,13 +20,13 @@ C {lab_pin.sym} 600 0 2 0 {name=l2 sig_type=std_logic lab=CK}
 C {lab_pin.sym} 640 30 0 0 {name=l3 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 640 0 0 0 {name=l4 sig_type=std_logic lab=VSS}
 T {clocked tail: fast first discharge, decision about 1 ns at 1 mV} 660 -50 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1040 0 0 0 {name=M2 l=1u w=8u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1040 0 0 0 {name=M2 l=2u w=16u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1060 -30 0 0 {name=l5 sig_type=std_logic lab=DIP}
 C {lab_pin.sym} 1020 0 2 0 {name=l6 sig_type=std_logic lab=INP}
 C {lab_pin.sym} 1060 30 0 0 {name=l7 sig_type=std_logic lab=T}
 C {lab_pin.sym} 1060 0 0 0 {name=l8 sig_type=std_logic lab=VSS}
-T {input pair 8 um2 each: sigma(dVth) = 3.5 mV at the summer node} 1080 -50 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1460 0 0 0 {name=M3 l=1u w=8u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {input pair 32 um2 each: sigma(dVth) 1.75 mV for the pair, 5.33 times that referred to y; 8 um2 gave 23 mV sigma referred to y in 10 samples} 1080 -50 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1460 0 0 0 {name=M3 l=2u w=16u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1480 -30 0 0 {name=l9 sig_type=std_logic lab=DIN}
 C {lab_pin.sym} 1440 0 2 0 {name=l10 sig_type=std_logic lab=INN}
 C {lab_pin.sym} 1480 30 0 0 {name=l11 sig_type=std_logic lab=T}
