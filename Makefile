@@ -57,15 +57,19 @@ rtl-sim:
 	@grep -qx PASS build/rtl-sim/column_seq_tb.log
 
 # ---- tests and runs ----------------------------------------------------------------------
-# The README's test command: product Python tests, then signoff on each configuration.
+# The README's test command: product Python tests, then signoff on both configurations: integ1's
+# (the drawn core alone, a few runs) beside column's (the whole macro), so that it adds no wall time.
 SIGNOFF_JOBS ?= $(shell nproc)
 .PHONY: pytest signoff
 test: pytest signoff
 pytest:
 	$(PYTHON) -m pytest -q tests
 signoff: all
-	@for c in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
-	  echo "signoff run $$c"; signoff run $$c -j $(SIGNOFF_JOBS) || exit 1; done
+	@mkdir -p build; echo "signoff run signoff/integ1.toml -j 2 (beside column.toml; its output follows column's)"; \
+	signoff run signoff/integ1.toml -j 2 > build/signoff_integ1.log 2>&1 & pid=$$!; \
+	echo "signoff run signoff/column.toml"; signoff run signoff/column.toml -j $(SIGNOFF_JOBS); c=$$?; \
+	wait $$pid; i=$$?; echo "signoff run signoff/integ1.toml"; cat build/signoff_integ1.log; \
+	test $$c -eq 0 && test $$i -eq 0
 
 # The main job: the whole converter at typical, printing its decimated outputs.
 converter: all

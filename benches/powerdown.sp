@@ -24,7 +24,7 @@ bclkx clkx 0 v='max(v(clks), v(clkh))'
 rclkxr clkx clkxr 1k
 cclkxr clkxr 0 50f
 xbclk clk clkxr vdrv 0 sg13g2_buf_2
-vpds pds 0 pwl(0 {vddd} {tpd1} {vddd} {tpd1+1n} 0 {tpd2} 0 {tpd2+1n} {vddd})
+vpds pds 0 pwl(0 {vddd} {tpd1} {vddd} {tpd1+2n} 0 {tpd2} 0 {tpd2+2n} {vddd})
 rpdsr pds pdsr 1k
 cpdsr pdsr 0 50f
 xbpd pd pdsr vdrv 0 sg13g2_buf_1
@@ -40,8 +40,7 @@ vinns inns 0 pwl(0 0 100n {vcm-u/2})
 rinp inps inp 1k
 rinn inns inn 1k
 xdut inp inn vrefp vrefn vcm clk pd start code0 code1 valid ready avdd dvdd 0 adc_column
-* Integration: the sign-off default (gear, reltol 1e-4, signoff/column.toml [spice]), steps up
-* to 5 ns.
+* Integration: the sign-off default (gear, reltol 1e-4, signoff/column.toml [spice]).
 * current from both supplies together, in uA (both sources deliver current: i() < 0)
 .meas tran ia_a avg i(vavdd) from='ta1' to='ta2'
 .meas tran id_a avg i(vdvdd) from='ta1' to='ta2'
@@ -67,7 +66,9 @@ bdev2n dev2n 0 v='abs(v(xdut.xq.s2n)-v(vcm))'
 .meas tran m2n max v(dev2n) from='tstop+2*tck' to='tend'
 .meas tran pd_node_dev_mv param='1000*max(max(max(m0p,m0n),max(m1p,m1n)),max(m2p,m2n))'
 .save v(dev0p) v(dev0n) v(dev1p) v(dev1n) v(dev2p) v(dev2n) i(vavdd) i(vdvdd) v(clk) v(pd)
-.tran 5n {tend} uic
+* Steps up to 2 ns: with 5 ns ngspice stopped ('timestep too small') in the bench's PD buffer
+* at tt (CI) and in its CLK buffer at ff_hot (doc/failures.md, entries 24 and 27).
+.tran 5n {tend} 0 2n uic
 .control
 run
 rusage all

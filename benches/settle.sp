@@ -56,6 +56,8 @@ xq inp inn x1p x1n x2p x2n vcm vrefp vrefn p1 p1b p2d p2db ck q0 q1 q2 ql0 ql1 q
 .tran 0.2n {t0+17*tck} uic
 .control
 run
+* Newton iterations and time, for the run-time table (README)
+rusage all
 wrdata settle.txt v(clk) v(p2) v(rsti) v(x1p)-v(x1n)
 * batch mode would run the netlist's analysis a second time after this block: stop here
 quit

@@ -17,6 +17,8 @@ xo2 vcm vcm o2p o2n vcm ib2 0 avdd avdd 0 0 avdd avdd 0 ota2
 .tran 5n 10u uic
 .control
 run
+* Newton iterations and time, for the run-time table (README)
+rusage all
 wrdata startup.txt v(avdd) @n.xbias.xmo1.nsg13_hv_nmos[ids] @n.xbias.xmo2.nsg13_hv_nmos[ids]
 * batch mode would run the netlist's analysis a second time after this block: stop here
 quit

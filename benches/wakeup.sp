@@ -1,22 +1,24 @@
-* wakeup: the whole macro through two PD cycles, the sequencer on transistors
+* wakeup: the whole macro through two PD cycles, the sequencer co-simulated
 * The supplies ramp from zero with PD high; PD falls 20 ns before rising CLK edge 3 (READY is
 * due at edge 18), rises after edge 32 for six cycles and falls again before edge 41 (READY due
 * at edge 56); the run ends 20 ns after edge 56. The post script (python3 -m column.bias_check
 * wakeup) prints ready_cycles for each PD fall and bias_error_pct: the bias output currents
 * (the drain currents of the sinks that feed the OTAs' diodes) at each READY rise against their
 * final values, the average over the 0.5 us before PD rises, and fails a final current outside
-* the design band. seq_power_uw is the sequencer's own DVDD power over the wake-up count of the
-* first PD cycle, clock running (the converter bench co-simulates the sequencer and leaves it
-* out of its power).
-.include ../build/netlist/column_seq.spice
+* the design band. The sequencer runs co-simulated (d_cosim, Icarus) behind bridges and kit
+* buffers, with the bench drivers of the converter bench: with the sequencer on transistors
+* ngspice stopped ('timestep too small') at a CLK edge at one corner or more in every variant
+* tried (doc/failures.md, entry 27). The sequencer's power on transistors stands in that entry.
+.include ../spice/column_seq_cosim.spice
 .include ../spice/adc_column.spice
+.model seqcosim d_cosim simulation="ivlng" sim_args=["$ROOT/build/cosim/column_seq.vvp"]
 .param vddd=1.2 tck=78.125n t0=10n vcm=1.5 vref=0.45 u=0.1
 .param tpd1='t0+3*tck-20n' tpr='t0+32*tck+20n' tpd2='t0+41*tck-20n' tend='t0+56*tck+20n'
 vavdd avdd 0 pwl(0 0 100n {vdd})
 vdvdd dvdd 0 pwl(0 0 100n {vddd})
+* Bench drivers as in the converter bench: kit buffers on their own 1.2 V supply, each source
+* through 1 kOhm and 50 fF; CLK's source has 2 ns edges.
 vdrv vdrv 0 pwl(0 0 100n {vddd})
-* The CLK source has 2 ns edges: with 1 ns edges ngspice stopped ('timestep too small') inside
-* the kit buffer at two corners. The buffer still gives CLK its own edges.
 vclks clks 0 pulse(0 {vddd} {t0-1n} 2n 2n {tck/2-2n} {tck})
 rclksr clks clksr 1k
 cclksr clksr 0 50f
@@ -38,14 +40,13 @@ rinp inps inp 1k
 rinn inns inn 1k
 xdut inp inn vrefp vrefn vcm clk pd start code0 code1 valid ready avdd dvdd 0 adc_column
 xlr nr ready dvdd 0 sg13g2_inv_1
-* sequencer power over edges 3 to 18 (counting, clock running)
-.meas tran iseq avg i(v.xdut.xseq.vsupply) from='t0+3*tck' to='t0+18*tck'
-.meas tran seq_power_uw param='iseq*vddd*1e6'
-* Integration: the sign-off default (gear, reltol 1e-4, signoff/column.toml [spice]), steps up
-* to 5 ns.
-.save v(clk) v(pd) v(ready) i(v.xdut.xseq.vsupply)
+* Integration: the sign-off default (gear, reltol 1e-4). With an XSPICE device in the deck,
+* ngspice cuts trtol to 1 and takes twice the time points; xtrtol keeps the default of 7.
+.option xtrtol=7
+.save v(clk) v(pd) v(ready)
 + @n.xdut.xbias.xmo1.nsg13_hv_nmos[ids] @n.xdut.xbias.xmo2.nsg13_hv_nmos[ids]
-.tran 5n {tend} uic
+* Steps up to 2 ns: with 5 ns this deck stopped at ss_cold (doc/failures.md, entry 27).
+.tran 5n {tend} 0 2n uic
 .control
 run
 rusage all

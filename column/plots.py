@@ -2,8 +2,11 @@
 `python3 -m column.plots RUNS_DIR` from the run folders of a `signoff run` or `signoff sim`
 (RUNS_DIR/spec/BENCH/CORNER/...); the caption in README names the run.
 
-    converter_states.png  x1 and x2 (differential) over the converter bench at one corner
-    settle_step.png       x1 in the measured phi2 of the settle bench, with the 0.05% band
+    converter_states.png  x1 and x2 (differential) over the converter bench at one corner, u = 0.013 V
+    settle_step.png       x1 in the measured phi2 of the settle bench at ss_cold (its slowest
+                          corner), with the 0.05% band
+
+Both benches hold the extracted integ1; every other block is its schematic.
 """
 
 import os
@@ -27,7 +30,7 @@ def converter_states(folder, out):
         ax.plot(t * 1e6, v, lw=0.6, label=name)
     ax.set_xlabel("time (us)")
     ax.set_ylabel("differential (V)")
-    ax.set_title("Integrator outputs over six conversions (schematic)", fontsize=9)
+    ax.set_title("Integrator outputs: wake-up and two conversions at u = 0.013 V (extracted integ1)", fontsize=9)
     ax.legend(fontsize=8, loc="upper right")
     ax.grid(alpha=0.3)
     fig.tight_layout()
@@ -53,7 +56,7 @@ def settle_step(folder, out, vdd, vddd):
     ax.set_ylim(-5, 5)
     ax.set_xlabel("time from the P2 rise (ns)")
     ax.set_ylabel("x1 - final (mV)")
-    ax.set_title(f"First integrator, {step:.3f} V step (schematic)", fontsize=9)
+    ax.set_title(f"First integrator, {step:.3f} V step at ss_cold (extracted integ1)", fontsize=9)
     ax.legend(fontsize=8)
     ax.grid(alpha=0.3)
     fig.tight_layout()
@@ -69,8 +72,11 @@ def main(argv):
     if corner not in levels:
         raise SystemExit(f"plots: corner {corner!r} is not one of {sorted(levels)}")
     os.makedirs("doc/img", exist_ok=True)
-    converter_states(os.path.join(runs, "spec", "converter", corner), "doc/img/converter_states.png")
-    settle_step(os.path.join(runs, "spec", "settle", "ss_hot"), "doc/img/settle_step.png", *levels["ss_hot"])
+    converter = os.path.join(runs, "spec", "converter", f"{corner}_u_0.013")
+    if not os.path.isdir(converter):
+        raise SystemExit(f"plots: {converter}: no converter run at u = 0.013 V")
+    converter_states(converter, "doc/img/converter_states.png")
+    settle_step(os.path.join(runs, "spec", "settle", "ss_cold"), "doc/img/settle_step.png", *levels["ss_cold"])
 
 
 if __name__ == "__main__":

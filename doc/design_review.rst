@@ -25,14 +25,23 @@ schematic everywhere). CI below means `signoff run signoff/column.toml` on a cle
      - `make review-r1` (the converter at tt, u = -0.72 and +0.72 V): first_y_v, the middle
        comparator's input at the first strobe referred to y, first_code and max_abs_x2_v. The
        converter bench prints the same figures in every CI run.
-     - RESULT_R1
+     - `make review-r1` on this tree (tt, extracted integ1, build/review/r1): at u = -0.72 V the
+       first code of both frames is 0, the middle comparator's input at the first strobe
+       -118.9 mV (first_y_v -0.595 V on the summer's nominal 1/5 scale: its parasitics
+       attenuate y by about 17 %, the thresholds' charges alike), the outer comparators'
+       inputs -17.5 and -207.9 mV; at +0.72 V the first code is 3 with the mirror values
+       (+119.1, +17.6, +208.0 mV). Largest |x2| 0.267 and 0.251 V. The first cycle decides as
+       the ideal loop does in both frames.
    * - R2
      - high
      - Each StrongARM ends in a NOR SR latch with no invalid state and one full-swing driver
        node D, which both clkgen's DAC gates and the down-shift to the sequencer read.
      - The project's row code_matches_dac (CI, every converter run): cycles whose CODE differs
        from the popcount of the three driver nodes. `make review-u0`: u = 0 exactly, a tie.
-     - RESULT_R2
+     - code_mismatches 0 in every review run (seven runs at tt, build/review) and CI_R2.
+       `make review-u0` (tt, extracted integ1): u = 0 exactly gives first code 1 (the middle
+       comparator's input +0.06 mV at the first strobe), u_hat = 0 in both frames and no
+       cycle whose CODE differs from the DAC's driver nodes.
    * - R3
      - high
      - Residue u - u_hat = (x2[N] + c2*x1[N])/(c1*c2*2080).
@@ -44,12 +53,14 @@ schematic everywhere). CI below means `signoff run signoff/column.toml` on a cle
        hold over 100% FS (column/gains.py).
      - The converter at u = -0.79 V (CI, every corner and sample); `make review-edge`
        (u = -0.798 and +0.798 V at tt).
-     - RESULT_R4
+     - `make review-edge` (tt, extracted integ1, build/review/edge): u = -0.798 and +0.798 V
+       give u_hat -0.79702 and +0.79702 V (0.0613 %FS), largest |x1| 0.614 and 0.593 V, |x2|
+       0.396 and 0.394 V, under the swing the gains were chosen for. CI_R4.
    * - R5
      - medium
      - CLK is gated at the pin by sg13g2_lgcp_1 (enable = not PD) ahead of the sequencer and
-       the level shifters; the powerdown and wakeup benches run the sequencer as kit cells on
-       transistors.
+       the level shifters; the powerdown bench runs the sequencer as kit cells on transistors,
+       so that its leakage counts.
      - powerdown (CI, every corner): current from both supplies with CLK running.
      - RESULT_R5
    * - R6
@@ -80,11 +91,14 @@ schematic everywhere). CI below means `signoff run signoff/column.toml` on a cle
      - high
      - Gear with reltol 1e-4 in every transient bench; the converter converts one DC input a
        run; the sequencer's synthesised netlist is co-simulated (d_cosim, Icarus) behind
-       bridges and kit buffers in the converter bench, on transistors in powerdown and
-       wakeup.
+       bridges and kit buffers in the converter and wakeup benches, on transistors in
+       powerdown.
      - Every converter run of CI (4 corners, 4 samples, 3 inputs); `make review-phase` (the
        clock and stimuli shifted by 13.7 and 41.3 ns).
-     - RESULT_R10
+     - `make review-phase` (tt, extracted integ1, build/review/phase): with t0 = 23.7 and
+       51.3 ns both runs went through and gave the same u_hat as t0 = 10 ns (0.012981 V,
+       0.0012 %FS) and no code mismatch. CI_R10. The wake-up and power-down benches still stop
+       at some corners (doc/failures.md, entry 27; signoff/pending).
    * - R11
      - medium
      - Each bench budgeted in CPU minutes; wakeup ends at the second READY; integ1.toml runs

@@ -1,0 +1,3 @@
+* ota1
+.subckt ota1 a b
+.ends

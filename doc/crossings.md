@@ -192,6 +192,12 @@ Every figure that each bench printed, one nominal run a corner.
 
 ## Findings
 
+**These runs predate the final quantizer and benches.** They were made on the tree before
+071c027: the summer's far plates shared by the three comparators, the comparators reset at the
+CLK rise, and the wake-up and power-down benches with their earlier drivers. They were not run
+again on this tree (signoff/pending, crossings_rerun); the comparator finding below was traced
+since, on the sign-off corners (doc/failures.md, entries 20 and 21).
+
 Every binding row that gave a value was met at the four crossings, on the schematic. Two benches
 did not give all their figures: the comparator bench found the outer comparator's trip point far
 from its threshold, and the wake-up bench stopped in its own clock driver once. The runs at

@@ -140,3 +140,97 @@ corner named (ngspice, kit models), unless an entry says otherwise.
     come up again, so the bias currents' final values are taken over the 0.5 us before PD
     rises, at the end of the first awake period (14 cycles after the first READY). At tt it
     took 143,878 iterations for 56 cycles, 12.1 minutes.
+20. **Quantizer: the outer thresholds 165 mV off, and a first code of 1 at u = -0.79 V.** The
+    comparator bench (tt, no mismatch) found the +0.6 V comparator tripping at y = 0.765 V, and
+    the converter at ss_hot gave the first code of a frame at u = -0.79 V as 1 where the ideal
+    loop gives 0 (design review R1's open question at ss_cold): comparator 0 kept D = 1 with
+    -34 mV at its input (schematic). The StrongARM's strobe draws about 50 fC from each sum
+    node; the three comparators shared their far plates, so each comparator's kick reached the
+    other two sum nodes through the plates' 1/2 um switches, unequally on the two sides.
+    Tried: strobing after P1 opens (CK = not P1) left the sum nodes floating and the kick grew
+    to 0.6 V with the sign of the decision flipped (reverted); 4 and 8 times wider shared
+    switches, 59 and 40 mV at tt. Fix: every comparator has far plates and switches of its own
+    (xschem/summer.sch): 17 mV at tt with the issue 2 pair; ss_hot and ss_cold now give the
+    first code 0 at u = -0.79 V.
+21. **Comparator memory.** With a larger input pair the bisection of the comparator bench
+    settled on the points one third of the way between its steps (33.3 mV), a sign that each
+    decision undid the last. The StrongARM reset at the CLK rise kicked the sum nodes by
+    29 mV with the sign of the last decision, and the summer's reset opened 1.2 ns later, 6 mV
+    short of VCM (tt). Fix: clkgen resets the comparators at P2D, CK = not (CLK or PD or P2D),
+    so that the reset kick lands while the summer reset holds the sum nodes for some 30 ns. The
+    driver node keeps the decision in its SR latch. After the fix, sequences of +0.9 V and
+    +0.3 V ahead of the same input gave the same decision in every case tried.
+22. **Comparator offset sigma above 15 mV referred to y (R16).** Recorded attempts, comparator
+    bench, outer comparator, 10 fixed-seed samples at tt (schematic):
+    (1) issue 2 design: mean 150 mV, sigma 43 mV (9 of 10 samples bracketed, one outside the
+    bench's window); (2) far plates of their own and reset at P2D, pair 8 um2: sigma 22.9 mV;
+    (3) pair 32 um2: sigma 14.4 mV with 1/3 um far-plate switches, and 16.35 mV (mean 36 mV)
+    with the 0.5/1.5 um switches that settling allows (the committed design); (4) pair 64 um2:
+    17.7 mV, the latch and summer now as large a share as the pair; (5) a PMOS-input StrongARM
+    with a self-timed reset and a larger latch: 12.2 mV with 2/8 um far-plate switches on x1,
+    but 17.9 mV and 5.8 ns decisions with 0.5/1.5 um switches. The x1 switches' junctions trade
+    against integ1's settling (entry 23), so the row stays pending with 16.35 mV. The committed
+    gains still hold the swings under the measured comparator (outward 32.7 mV, +-3 sigma of
+    16.35 mV: max |x1| 0.70 V, |x2| 0.54 V, tests/test_gains.py).
+23. **integ1 settling at ss_cold with 0.1 ns to spare.** The drawn integ1 (extracted, fingers
+    merged) settled in 29.73 ns at ss_cold; the per-comparator far plates with 1/3 um switches
+    added their junctions to x1 and took it to 30.08 ns, so they are 0.5/1.5 um (29.89 ns). A
+    shorter P2D delay (L = 1.1 um in place of 1.5 um) gained 0.2 ns and made a 1 mV decision
+    fail at ss_cold: reverted. The step at ss_cold overshoots by 11 % before it settles (the
+    slew of ota1's 60 uA output branch); more output current means redrawing the OTA, which is
+    left to the next issue and listed in signoff/pending.
+24. **Bench clock buffer stops at two corners.** The powerdown bench at ff_hot and the wakeup
+    bench at ss_cold_rc (a crossing) stopped with 'timestep too small' inside the kit buffer
+    that drives CLK, fed by a 1 ns source edge through 1 kOhm. Fix: the CLK source ahead of the
+    buffer has 2 ns edges in the powerdown, wakeup and converter benches; the buffer still
+    shapes CLK.
+25. **Extraction: every finger a device.** Magic wrote the drawn integ1 with 343 MOS against the
+    schematic's 96, each a PSP evaluation. Fix: flow/merge_fingers.py merges the fingers of each
+    MOS into one device with the fingers' total width, their count as ng and each net's own
+    junction area (99 devices; the three more are drawn dummies), and the configurations
+    simulate that netlist (extracted key). Settling at ss_cold: 29.727 ns merged against
+    29.67 ns unmerged.
+26. **Drawing integ1 in Magic.** The kit's device generators draw at the cell origin and ignore
+    the box, so each device is a generator cell of its own placed with getcell; procedures
+    named units, label, array and drop replaced Magic commands and broke the generators
+    (renamed); repainted source and drain stripes came within 0.2 um of the gate pads (not
+    repainted); taps sat 0.405 um from hv gates against pSD.j1's 0.43 um (moved to 0.9 um);
+    TopVia1 enclosure at the inner dummies (tab lengthened); the OTA's power-down PMOS drawn at
+    2 um (LVS: redrawn at 1 um); BN and BP tracks of one DAC unit overlapped (own tracks). The
+    top-plate track beside the BP2 track gave 11.3 fF from TP to BP2 against 2.4 fF to the
+    others, about 1 % weight error on DAC unit 2 (moved behind a VSS track: 2.00, 2.19,
+    2.09 fF). The first drawn version settled in 30.50 ns at ss_cold from cross-half couplings
+    of 28 to 42 fF; each half's top plates and virtual ground got gaps and risers of their own.
+27. **Wake-up and power-down benches: 'timestep too small' at clock edges, wherever the deck is
+    changed.** CI on 071c027 (CLK source edges 2 ns, PD 1 ns, steps up to 5 ns, kit buffers
+    ahead of CLK and PD, the sequencer on transistors in both benches) stopped the wake-up
+    bench at three of its four corners (tt at 3.56 us, node clksr, the buffer's input) and the
+    power-down bench at tt (3.13 us, node pdsr); a scratch run of that power-down deck here
+    stopped at the same time and node, so the stops repeat from machine to machine. Scratch
+    runs since, one corner each (schematic, extracted integ1). Wake-up, sequencer on
+    transistors: steps up to 2 ns and PD edges of 2 ns stopped at tt (0.67 us, inside the CLK
+    buffer); without the bench buffers (CLK and PD from sources scaled by DVDD) it went through
+    at tt, ss_hot and ff_hot and stopped at ss_cold (0.99 us, vcm), and at ss_cold every
+    variant of that deck stopped: steps up to 1 ns (1.06 us, the gated clock), reltol 5e-5
+    (3.37 us, the clock gate), reltol 5e-5 with 1 ns steps (0.28 us, vcm), 10 pF on VCM and the
+    references (0.75 us, vcm), trtol 1 (0.24 us, vcm), backward Euler (maxord 1; 0.75 us, the
+    clock level shifter), 4 ns edges (0.24 us, the clock gate). With the sequencer
+    co-simulated: the ideal drivers stopped at ss_cold (0.99 us); the converter bench's kit
+    buffers and steps of 5 ns stopped at ss_cold (3.64 us); the converter bench's buffers and
+    steps up to 2 ns went through at all four corners (150,030 Newton iterations at tt). Fix:
+    the wake-up bench is that last deck, and the sequencer's power on transistors, which only
+    this bench printed, stands here: 4.31 uW at tt, 3.33 uW at ss_hot and 6.94 uW at ff_hot over
+    the wake-up count with the clock running (the buffer-free deck with the sequencer on
+    transistors, scratch runs of this issue).
+    Power-down (it needs the sequencer on transistors for its leakage), six decks: the CI one
+    stopped at tt; steps up to 2 ns and PD edges of 2 ns went through at tt, ss_cold and ff_hot
+    and stopped at ss_hot (3.45 us, clkxr); without the bench buffers it stopped at ss_cold and
+    ss_hot (3.29 and 3.33 us, inside the macro's clock gate); steps up to 1 ns stopped at ss_cold
+    (2.98 us, clkxr); CLK source edges of 3 ns stopped at tt, ss_cold and ff_hot; PD edges of
+    1 ns with steps up to 2 ns stopped at tt (3.33 us, inside the CLK buffer). Every stop lies on
+    a CLK edge in the 0.59 us while PD is low and the sequencer's kit cells switch, most of them
+    in the 1.2 V clock path (the bench buffer, the macro's sg13g2_lgcp_1 clock gate, the clock
+    level shifter), and the timestep collapses to 1e-21 s: Newton fails to converge there, the
+    step control does not ask for it. Part A of the bench (PD high, the clock gated) never
+    stopped. The committed deck is the one that stopped at ss_hot alone; pd_current and
+    pd_nodes_driven stay in signoff/pending with no value there. Not traced to a device yet.

@@ -27,7 +27,7 @@ T = 78.125 ns (12.8 MHz). phi1 = CLK high, phi2 = CLK low.
 | P1E, P1EB | phi1, but falls about 1 ns before P1 | bottom-plate switches (right plates to VCM) |
 | P2, P2B | phi2 | virtual-ground switches of both integrators, integ2 left plates to VCM |
 | P2D, P2DB | phi2 from about 4 ns after CLK fall (after the comparators decide) | DAC enable, summer reset |
-| CK | CLK low (rises at the CLK fall, no non-overlap delay) | StrongARM clock: high = evaluate, low = reset |
+| CK | CLK low and PD low and P2D low: NOR(CLK, PD, P2D): rises at the CLK fall and falls when P2D rises, about 4 ns later; the SR latch behind each StrongARM holds its decision | StrongARM clock: high = evaluate, low = reset; the reset kick lands while the summer reset holds the sum nodes (doc/failures.md, entry 21) |
 | RSTI, RSTIB | RST_INT from the sequencer, changed only in phi1 (latched), or PD | shorts Ci1 and Ci2 |
 | DP<i>, DPB<i> | P2D and d_i | DAC unit i: P plate to VREFP, N plate to VREFN |
 | DN<i>, DNB<i> | P2D and not d_i | DAC unit i: P plate to VREFN, N plate to VREFP |
