@@ -1,8 +1,7 @@
 * converter: the whole converter on transistors at one corner and one DC input u
-* Power-up with PD high, the PD fall, the wake-up, START, then two conversions at u, back to
-* back. The sequencer runs co-simulated (d_cosim, Icarus) behind bridges and kit buffers; every
+* Power-up with PD high, the PD fall, the wake-up, START, then one conversion at u. The sequencer runs co-simulated (d_cosim, Icarus) behind bridges and kit buffers; every
 * analog block is transistors. Writes codes.txt, decisions.txt and states.txt for the post script
-* (python3 -m column.converter), which decimates both frames and prints max_error_pct_fs,
+* (python3 -m column.converter), which decimates the frame and prints max_error_pct_fs,
 * power_mw and the decimated values.
 .include ../spice/column_seq_cosim.spice
 .include ../spice/adc_column.spice
@@ -13,9 +12,12 @@
 .param vcm=1.5 vref=0.45
 .param u=0.013
 * CLK rises at t0 + k*tck. PD falls 20 ns before edge 3; READY rises at edge 18. START is high
-* from before edge 19 to after edge 86: frame 1 runs edges 19..85, frame 2 86..152, and VALID
-* falls at edge 153.
-.param tpd='t0+3*tck-20n' tstart='t0+18*tck+20n' tstop='t0+86*tck+20n' tend='t0+153.5*tck'
+* from before edge 19 to after edge 86: frame 1 runs edges 19..85 and VALID falls at edge 86.
+* The run ends after the CLK fall that follows (edge 86.5). It ran to a second frame, edges
+* 86..152, until CI took 145 minutes: in every run of CI and of the design review the second
+* frame decimated to the first one's value, and the sources are as they were, so the run is
+* the first 87 cycles of that one (doc/failures.md, entry 28).
+.param tpd='t0+3*tck-20n' tstart='t0+18*tck+20n' tstop='t0+86*tck+20n' tend='t0+87.25*tck'
 
 * supplies
 * The macro's own sources, so that their currents are its power. Both ramp from zero with PD

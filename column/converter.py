@@ -33,7 +33,7 @@ Run as `python3 -m column.converter [DIR] [--partial]` (DIR defaults to $SIGNOFF
 prints `name = number` lines for signoff. --partial is for a run that ngspice stopped early (the
 design review runs of the Makefile): a last frame that the record's end cut short is dropped and
 counted as frames_cut, and the frames before it are printed. Either way the script exits
-non-zero unless the record holds the bench's two whole frames.
+non-zero unless the record holds the bench's whole frames (FRAMES, one since issue 6).
 """
 
 import os
@@ -47,7 +47,7 @@ from column.waves import at as sample, average, crossings, read_wrdata
 
 FS_V = 1.6
 CYCLES = 64
-FRAMES = 2
+FRAMES = 1
 VECTORS = ("clk", "code0", "code1", "valid", "ready", "inps", "inns", "iavdd", "idvdd")
 DECISIONS = ("d0", "d1", "d2", "s0", "s1", "s2")
 STATES = ("x1", "x2")

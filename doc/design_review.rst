@@ -86,7 +86,11 @@ schematic everywhere). CI below means `signoff run signoff/column.toml` on a cle
      - gains.py holds the swings under +-3 sigma threshold shifts referred to y and +-1% gain
        errors; the comparator's offset referred to y has its own row (R16).
      - tests/test_gains.py (CI); the comparator bench (R16).
-     - RESULT_R9
+     - tests/test_gains.py (pytest in CI): with the measured comparator (outer thresholds
+       32.7 mV outward, sigma 16.35 mV), +-3 sigma on every threshold and +-1 % gain errors
+       over 401 inputs, the largest |x1| is 0.703 V and |x2| 0.477 V; with the same shifts
+       inward, 0.7999 and 0.734 V against the 0.8 V swing limit: held, with no margin left
+       (computed with column/gains.py on this tree).
    * - R10
      - high
      - Gear with reltol 1e-4 in every transient bench; the converter converts one DC input a

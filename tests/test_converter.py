@@ -132,6 +132,7 @@ def test_partial_run_prints_and_still_fails(tmp_path, monkeypatch, capsys):
     write_run(tmp_path, cut(rec, (5 + 3 + 64 + 3 + 10) * T))
     monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
     monkeypatch.setenv("SIGNOFF_VDDD", str(VDDD))
+    monkeypatch.setattr(converter, "FRAMES", 2)
     with pytest.raises(SystemExit, match="1 frames, the bench runs 2"):
         converter.main(["converter", str(tmp_path), "--partial"])
     out = capsys.readouterr().out
@@ -201,6 +202,11 @@ def test_main_prints_every_figure_and_needs_every_record(tmp_path, monkeypatch, 
     write_run(tmp_path, rec)
     monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
     monkeypatch.setenv("SIGNOFF_VDDD", str(VDDD))
+    # the bench runs one frame: a record of two fails, and passes where two are asked for
+    with pytest.raises(SystemExit, match="2 frames, the bench runs 1"):
+        converter.main(["converter", str(tmp_path)])
+    capsys.readouterr()
+    monkeypatch.setattr(converter, "FRAMES", 2)
     converter.main(["converter", str(tmp_path)])
     out = capsys.readouterr().out
     for line in ("u_hat_1 = 0.300000", "u_hat_2 = -0.300000", "code_mismatches = 0",

@@ -234,3 +234,13 @@ corner named (ngspice, kit models), unless an entry says otherwise.
     step control does not ask for it. Part A of the bench (PD high, the clock gated) never
     stopped. The committed deck is the one that stopped at ss_hot alone; pd_current and
     pd_nodes_driven stay in signoff/pending with no value there. Not traced to a device yet.
+28. **CI past 120 minutes.** The clean-clone CI of d55ea69 (eight cores, integ1's sign-off beside
+    column's) ran the 24 converter runs at 430,000 to 495,000 Newton iterations each, 30 to 38
+    minutes of ngspice's clock with eight runs sharing the machine, and the mismatch samples
+    started only after 80 minutes: the whole run went past 120 minutes (README, run time). Fix:
+    the converter bench ends after its first frame (87.25 cycles in place of 153.5), with every
+    source as it was, so each run is the first 57 % of the time points of the run before (a
+    record of CI's tt run at u = 0.013 V cut there gives the same u_hat, 0.012981 V, and
+    code_mismatches 0). In every CI and design review run so far the second frame had
+    decimated to the first one's value; a frame that follows a full conversion is not
+    simulated by CI any more.
