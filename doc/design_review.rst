@@ -38,7 +38,7 @@ schematic everywhere). CI below means `signoff run signoff/column.toml` on a cle
        node D, which both clkgen's DAC gates and the down-shift to the sequencer read.
      - The project's row code_matches_dac (CI, every converter run): cycles whose CODE differs
        from the popcount of the three driver nodes. `make review-u0`: u = 0 exactly, a tie.
-     - code_mismatches 0 in every review run (seven runs at tt, build/review) and CI_R2.
+     - code_mismatches 0 in every review run (seven runs at tt, build/review) and in CI (CI run of d55ea69 (clean clone, two frames a converter run)): code_matches_dac: 0 count (at most 0) at tt u=-0.79; 12 values from 0 to 0 [pass].
        `make review-u0` (tt, extracted integ1): u = 0 exactly gives first code 1 (the middle
        comparator's input +0.06 mV at the first strobe), u_hat = 0 in both frames and no
        cycle whose CODE differs from the DAC's driver nodes.
@@ -55,21 +55,21 @@ schematic everywhere). CI below means `signoff run signoff/column.toml` on a cle
        (u = -0.798 and +0.798 V at tt).
      - `make review-edge` (tt, extracted integ1, build/review/edge): u = -0.798 and +0.798 V
        give u_hat -0.79702 and +0.79702 V (0.0613 %FS), largest |x1| 0.614 and 0.593 V, |x2|
-       0.396 and 0.394 V, under the swing the gains were chosen for. CI_R4.
+       0.396 and 0.394 V, under the swing the gains were chosen for. CI (CI run of d55ea69 (clean clone, two frames a converter run)), u = -0.79 V at every corner and sample: function: 0.0661 %FS (at most 1) at ff_hot u=-0.79; 12 values from 0.0012 to 0.0661 [pass]; function_mismatch: 0.2644 %FS (at most 1) at tt u=0.61 sample 4; 12 values from 0.006 to 0.2644 [pass].
    * - R5
      - medium
      - CLK is gated at the pin by sg13g2_lgcp_1 (enable = not PD) ahead of the sequencer and
        the level shifters; the powerdown bench runs the sequencer as kit cells on transistors,
        so that its leakage counts.
      - powerdown (CI, every corner): current from both supplies with CLK running.
-     - RESULT_R5
+     - CI (CI run of d55ea69 (clean clone, two frames a converter run)): pd_current: 1 of 4 runs gave no value: at ss_hot, ngspice: doAnalyses: TRAN:  Timestep too small; time = 3.44729e-06, timestep = 2.5e-21: trouble with node "clkxr", run simulation(s) aborted; see build/signoff/column/spec/powerdown/ss_hot/run.log [error]
    * - R6
      - high
      - The bias start-up is a PD-gated pull-up: off while PD is high, armed whenever PD is low,
        so each PD fall re-arms it.
      - powerdown; wakeup with two PD cycles (CI, ss_cold among the corners); startup with PD
        low through the supply ramp (CI, every corner and 10 samples).
-     - RESULT_R6
+     - CI (CI run of d55ea69 (clean clone, two frames a converter run)): bias_startup: 2.48076e-14 % (at most 1) at ff_hot; 4 values from 0 to 2.4808e-14 [pass]; bias_startup_mismatch: 1.81135e-10 % (at most 1) at tt sample 8; 10 values from 0 to 1.8113e-10 [pass]; bias_at_ready: 0.0754588 % (at most 1) at ff_hot; 4 values from 0.00018952 to 0.075459 [pass]; ready_delay: 16 cycles (at least 16, at most 16) at tt; 4 values from 16 to 16 [pass]
    * - R7
      - medium
      - Superseded by R10 and R11: the converter bench runs one DC input a run.
@@ -80,7 +80,7 @@ schematic everywhere). CI below means `signoff run signoff/column.toml` on a cle
      - Cs1 = 3 units of 0.832 pF a side (2.5 pF); the noise bench prints the switch, OTA and
        flicker shares.
      - noise (CI, every corner at 85 C, extracted integ1).
-     - RESULT_R8
+     - CI (CI run of d55ea69 (clean clone, two frames a converter run)), extracted integ1: noise: 18.535 uV (at most 30) at ff_hot temp=85; 4 values from 17.043 to 18.535 [pass]
    * - R9
      - high
      - gains.py holds the swings under +-3 sigma threshold shifts referred to y and +-1% gain
@@ -101,21 +101,21 @@ schematic everywhere). CI below means `signoff run signoff/column.toml` on a cle
        clock and stimuli shifted by 13.7 and 41.3 ns).
      - `make review-phase` (tt, extracted integ1, build/review/phase): with t0 = 23.7 and
        51.3 ns both runs went through and gave the same u_hat as t0 = 10 ns (0.012981 V,
-       0.0012 %FS) and no code mismatch. CI_R10. The wake-up and power-down benches still stop
+       0.0012 %FS) and no code mismatch. CI (CI run of d55ea69 (clean clone, two frames a converter run)): every one of the 24 converter runs went through; function: 0.0661 %FS (at most 1) at ff_hot u=-0.79; 12 values from 0.0012 to 0.0661 [pass]. The wake-up and power-down benches still stop
        at some corners (doc/failures.md, entry 27; signoff/pending).
    * - R11
      - medium
      - Each bench budgeted in CPU minutes; wakeup ends at the second READY; integ1.toml runs
        beside column.toml.
      - CI on a clean clone, total and per bench, in README.md.
-     - RESULT_R11
+     - CI (d55ea69, clean clone, eight cores) took 122 minutes, past the 120 allowed; the converter bench now ends after its first frame (doc/failures.md, entry 28). Per bench: README, run time.
    * - R12
      - medium
      - integ1 exposes its virtual grounds (VGP, VGN) and the OTA's input pins (VGPA, VGNA) as
        ports; the noise bench instantiates integ1 and puts its probe source between VGP and
        VGPA, so settle, noise and the converter all hold the drawn core.
      - Each bench's run.sp and cells.spice in CI: the extracted integ1.
-     - RESULT_R12
+     - In that CI run every converter, settle and noise run's cells.spice opens integ1 with signoff's header 'integ1, extracted by the project' (checked with grep on each run folder).
    * - R13
      - medium
      - The converter's post script prints the transistor figures first; the model's
@@ -138,18 +138,18 @@ schematic everywhere). CI below means `signoff run signoff/column.toml` on a cle
      - A comparator bench with 10 fixed-seed samples and the project's own row
        comparator_offset (sigma referred to y at most 15 mV).
      - comparator (CI, 10 samples at tt, and the corners without mismatch).
-     - RESULT_R16
+     - CI (CI run of d55ea69 (clean clone, two frames a converter run)): comparator_offset: 16.35384 mV (at most 15) at tt, sigma of 10 samples [fail] (signoff/pending; doc/failures.md, entry 22)
    * - case 1
      - high
      - Bias currents are measured in the real mirror loads, with a band around the design
        value; startup holds PD low through the whole supply ramp.
      - startup and wakeup (CI): a final current outside 6 to 16 uA prints a bias error of
        100 %.
-     - RESULT_C1
+     - CI (CI run of d55ea69 (clean clone, two frames a converter run)): bias_startup: 2.48076e-14 % (at most 1) at ff_hot; 4 values from 0 to 2.4808e-14 [pass]; bias_at_ready: 0.0754588 % (at most 1) at ff_hot; 4 values from 0.00018952 to 0.075459 [pass]
    * - case 2
      - medium
      - clkgen gates CLK with PD, so PD forces the phi2 state: summer reset closed and the
        comparators in reset, whatever CLK does.
      - powerdown part B (CI, every corner): CLK stops high before PD rises; the project's row
        pd_nodes_driven (at most 5 mV).
-     - RESULT_C2
+     - CI (CI run of d55ea69 (clean clone, two frames a converter run)): pd_nodes_driven: 1 of 4 runs gave no value: at ss_hot, ngspice: doAnalyses: TRAN:  Timestep too small; time = 3.44729e-06, timestep = 2.5e-21: trouble with node "clkxr", run simulation(s) aborted; see build/signoff/column/spec/powerdown/ss_hot/run.log [error]
