@@ -241,6 +241,7 @@ corner named (ngspice, kit models), unless an entry says otherwise.
     the converter bench ends after its first frame (87.25 cycles in place of 153.5), with every
     source as it was, so each run is the first 57 % of the time points of the run before (a
     record of CI's tt run at u = 0.013 V cut there gives the same u_hat, 0.012981 V, and
-    code_mismatches 0). In every CI and design review run so far the second frame had
+    code_mismatches 0; a one-frame run at tt, u = 0.013 V, gave the same in 273,216 iterations
+    against 484,859). In every CI and design review run so far the second frame had
     decimated to the first one's value; a frame that follows a full conversion is not
     simulated by CI any more.
