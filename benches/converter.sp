@@ -1,5 +1,6 @@
 * converter: the whole converter on transistors at one corner and one DC input u
-* Power-up with PD high, the PD fall, the wake-up, START, then one conversion at u. The sequencer runs co-simulated (d_cosim, Icarus) behind bridges and kit buffers; every
+* Power-up with PD high, the PD fall, the wake-up, START, then one conversion at u. The
+* sequencer runs co-simulated (d_cosim, Icarus) behind bridges and kit buffers; every
 * analog block is transistors. Writes codes.txt, decisions.txt and states.txt for the post script
 * (python3 -m column.converter), which decimates the frame and prints max_error_pct_fs,
 * power_mw and the decimated values.
@@ -14,7 +15,7 @@
 * CLK rises at t0 + k*tck. PD falls 20 ns before edge 3; READY rises at edge 18. START is high
 * from before edge 19 to after edge 86: frame 1 runs edges 19..85 and VALID falls at edge 86.
 * The run ends after the CLK fall that follows (edge 86.5). It ran to a second frame, edges
-* 86..152, until CI took 145 minutes: in every run of CI and of the design review the second
+* 86..152, until CI took 122 minutes: in every run of CI and of the design review the second
 * frame decimated to the first one's value, and the sources are as they were, so the run is
 * the first 87 cycles of that one (doc/failures.md, entry 28).
 .param tpd='t0+3*tck-20n' tstart='t0+18*tck+20n' tstop='t0+86*tck+20n' tend='t0+87.25*tck'
