@@ -108,7 +108,7 @@ schematic everywhere). CI below means `signoff run signoff/column.toml` on a cle
      - Each bench budgeted in CPU minutes; wakeup ends at the second READY; integ1.toml runs
        beside column.toml.
      - CI on a clean clone, total and per bench, in README.md.
-     - CI (d55ea69, clean clone, eight cores) took 122 minutes, past the 120 allowed; the converter bench now ends after its first frame (doc/failures.md, entry 28). Per bench: README, run time.
+     - CI (d55ea69, clean clone, eight cores) took 122 minutes, past the 120 allowed; the converter bench now ends after its first frame (doc/failures.md, entry 28), and the landing CI of 1df21b9 took 61 minutes. Per bench: README, run time.
    * - R12
      - medium
      - integ1 exposes its virtual grounds (VGP, VGN) and the OTA's input pins (VGPA, VGNA) as

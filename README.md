@@ -210,8 +210,9 @@ The story of the integration method and its counts is in doc/failures.md, entrie
 That run's converter bench ran two frames (153.5 cycles). Past 120 minutes, it would not land,
 so the bench now ends after the first frame (87.25 cycles, the same sources, so the same time
 points up to there: doc/failures.md, entry 28), 57 % of the converter's time points; from the
-table, the converter's 792 analysis minutes become about 450 and CI about 80 minutes, an
-estimate that no CI run has measured yet. The one-frame bench at tt, u = 0.013 V, on a machine
+table, the converter's 792 analysis minutes become about 450 and CI about 80 minutes, the
+estimate; the landing CI of 1df21b9 (the one-frame bench) took 61 minutes (3,641 s; its
+per-bench log was not kept, so the table above stays d55ea69's). The one-frame bench at tt, u = 0.013 V, on a machine
 with no other run: 273,216 iterations, 16.6 minutes, the same figures as CI's two-frame run
 (u_hat 0.012981 V, 2.7381 mW, code_mismatches 0; signoff sim, schematic with extracted integ1). A converter run at tt with two frames took 20 minutes in an earlier session, the machine
 loaded (459,764 iterations); no run on an idle core was timed.
