@@ -49,12 +49,17 @@ build/netlist/column_seq.spice: rtl/column_seq.sv flow/netlist_spice.py
 	@grep -qx '\.subckt column_seq $(SEQ_PORTS)' $@ || { echo "$@: port order is not $(SEQ_PORTS)"; rm -f $@; exit 1; }
 	@grep -E '^ +[0-9]+ .* cells$$' build/seq/column_seq.stat | awk '{print "column_seq: " $$1 " kit cells (budget < 60)"}'
 
+# The logic bench as signoff runs it (column/logic.py: column_seq around the model, and
+# column_decim, in Icarus); fails on any failure or unknown output.
 .PHONY: rtl-sim
 rtl-sim:
-	@mkdir -p build/rtl-sim
-	iverilog -g2012 -Wall -o build/rtl-sim/column_seq_tb.vvp rtl/column_seq.sv rtl/tb/column_seq_tb.sv
-	vvp -n build/rtl-sim/column_seq_tb.vvp | tee build/rtl-sim/column_seq_tb.log
-	@grep -qx PASS build/rtl-sim/column_seq_tb.log
+	$(PYTHON) -m column.logic build/rtl-sim --strict
+
+# column_seq through the kit's stock OpenROAD flow, as the flow bench runs it (flow/run_flow.sh:
+# ORFS in build/flow/orfs, one thread; prints route_violations, setup_slack_ns, hold_slack_ns).
+.PHONY: flow
+flow:
+	flow/run_flow.sh build/flow/orfs
 
 # ---- tests and runs ----------------------------------------------------------------------
 # The README's test command: product Python tests, then signoff on both configurations: integ1's

@@ -12,7 +12,9 @@ The loop, per cycle n = 0..N-1 (N = 64), differential volts, both integrators de
 
 Decimation with cascade-of-integrators weights w_n = N - n (64 ... 1, sum 2080):
 
-    u_hat = sum(w_n*v_n) / sum(w_n)
+    u_hat = sum(w_n*v_n) / sum(w_n) = span*(S - 3120)/3120,   S = sum(w_n*code_n) in 0..6240
+
+S is the integer that rtl/column_decim.sv counts (code_sum, bit for bit).
 
 Summing the updates, x1[N] = c1*sum(u - v_n) and x2[N] = c1*c2*sum((N - 1 - n)*(u - v_n)),
 so the conversion error is the final state of the loop filter (design review R3):
@@ -79,13 +81,27 @@ def levels(codes, span: float = SPAN) -> np.ndarray:
     return span * (2.0 * _check_code_values(codes, "levels") - 3.0) / 3.0
 
 
-def decimate(codes, span: float = SPAN):
-    """u_hat = sum(w_n*v_n)/2080 over the last axis of exactly 64 codes (V)."""
+def code_sum(codes) -> np.ndarray:
+    """S = sum(w_n*code_n) over the last axis of exactly 64 codes: an integer 0..6240.
+
+    This is the count that rtl/column_decim.sv's SUM holds after a frame, bit for bit.
+    """
     c = np.asarray(codes)
     if c.ndim == 0 or c.shape[-1] != N_CYCLES:
         raise ValueError(f"decimate: expected exactly {N_CYCLES} codes a conversion (last axis), "
                          f"got shape {c.shape}")
-    return levels(c, span) @ WEIGHTS / WEIGHT_SUM
+    return _check_code_values(c, "decimate").astype(np.int64) @ WEIGHTS.astype(np.int64)
+
+
+CODE_SUM_MID = 3 * int(WEIGHT_SUM) // 2  # 3120: S of u_hat = 0
+
+
+def decimate(codes, span: float = SPAN):
+    """u_hat = sum(w_n*v_n)/2080 over the last axis of exactly 64 codes (V).
+
+    With v_n = span*(2*code_n - 3)/3 this is span*(S - 3120)/3120, S = code_sum(codes).
+    """
+    return span * (code_sum(codes) - CODE_SUM_MID) / CODE_SUM_MID
 
 
 def cycles(u, gains: Gains, shifts=(0.0, 0.0, 0.0), clip: Optional[float] = None,

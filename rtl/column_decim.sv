@@ -19,7 +19,7 @@ module column_decim (
     output logic [12:0] SUM,
     output logic        DONE
 );
-    logic [6:0]  acc1;   // at most 3*64 = 192
+    logic [7:0]  acc1;   // at most 3*64 = 192: 8 bits (7 bits wrapped past 127, from u = +0.3 V up)
     logic [12:0] acc2;   // at most 6240
     logic        busy;   // a code of this frame has been taken
 
@@ -31,7 +31,7 @@ module column_decim (
             SUM  <= '0;
             DONE <= 1'b0;
         end else if (VALID) begin
-            acc1 <= acc1 + 7'(CODE);
+            acc1 <= acc1 + 8'(CODE);
             acc2 <= acc2 + 13'(acc1) + 13'(CODE);
             busy <= 1'b1;
             DONE <= 1'b0;

@@ -3,8 +3,8 @@
 import numpy as np
 import pytest
 
-from column.decimate import (STARTING, WEIGHT_SUM, WEIGHTS, Gains, decimate, ideal_loop, levels,
-                             residue)
+from column.decimate import (STARTING, WEIGHT_SUM, WEIGHTS, Gains, code_sum, decimate, ideal_loop,
+                             levels, residue)
 
 
 def test_weights_are_64_down_to_1():
@@ -108,3 +108,17 @@ def test_clip_holds_the_states_and_breaks_the_identity():
 def test_shifts_need_three_thresholds():
     with pytest.raises(ValueError, match="3 threshold shifts"):
         ideal_loop(0.1, STARTING, shifts=(0.0, 0.0))
+
+
+def test_code_sum_is_the_rtl_decimator_count():
+    # S = sum((64 - n)*code_n): 3 first weighs 64, 3 last weighs 1; all 3 is 3*2080
+    assert code_sum([3] + [0] * 63) == 192
+    assert code_sum([0] * 63 + [3]) == 3
+    assert code_sum([3] * 64) == 6240 and code_sum([0] * 64) == 0
+    assert code_sum([[2] * 64, [1] * 64]).tolist() == [4160, 2080]
+    # u_hat = 0.9*(S - 3120)/3120
+    assert decimate([3] + [0] * 63) == pytest.approx(0.9 * (192 - 3120) / 3120, abs=1e-15)
+    with pytest.raises(ValueError, match="exactly 64"):
+        code_sum([1] * 63)
+    with pytest.raises(ValueError, match="not an integer 0..3"):
+        code_sum([4] + [1] * 63)

@@ -1,0 +1,184 @@
+"""The logic bench (signoff bench "logic"): column_seq around the model, and column_decim, in Icarus.
+
+Run as `python3 -m column.logic [OUT] [--strict]`, from any folder; OUT defaults to $SIGNOFF_DIR.
+It compiles rtl/tb/column_logic_tb.sv with rtl/column_seq.sv, rtl/column_decim.sv and
+model/column_model.sv (iverilog -g2012 -Wall, the model with no parameter file: its ideal
+defaults) into OUT, runs vvp there, and reads what the bench wrote:
+
+    logic.log          vvp's output, with one summary line
+                       'column_logic_tb: failures=N unknown_outputs=N frames=N dumped=N ...'
+    logic_frames.txt   one line per DONE of column_decim: 'frame I u=U sum=SUM codes=C...'
+
+The bench compares every output of column_seq and column_decim with its reference (its header
+says how). Here every dumped frame's SUM must equal column.decimate.code_sum of the codes that
+column_decim took, bit for bit: a frame whose SUM differs, or that holds other than 64 codes, is
+one failure; each frame the bench's reference completed and the dump lacks, or the dump holds
+beyond them, is one more; and a run in which one of the four codes never occurs is one more (the
+bench did not exercise CODE). Prints, as signoff reads them:
+
+    failures         the bench's failures plus those above (row logic_bench)
+    unknown_outputs  outputs found X or Z at a check after reset (row logic_reset)
+    frames, codes_checked, cut_frames, back_to_back, checks, cycles: what the run covered
+
+Exits non-zero with its reason when iverilog or vvp is missing or fails, or a record is missing
+or garbled; with --strict also when failures or unknown_outputs is not 0 (make rtl-sim).
+"""
+
+import os
+import re
+import subprocess
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+from typing import List
+
+from column.decimate import N_CYCLES, code_sum
+
+ROOT = Path(__file__).resolve().parents[1]
+SOURCES = ("rtl/column_seq.sv", "rtl/column_decim.sv", "model/column_model.sv",
+           "rtl/tb/column_logic_tb.sv")
+LOG = "logic.log"
+DUMP = "logic_frames.txt"
+DUMP_HEADER = "# column_logic_tb:"
+SUMMARY_FIELDS = ("failures", "unknown_outputs", "frames", "dumped", "cut_frames", "back_to_back",
+                  "checks", "cycles")
+SUMMARY = re.compile(r"^column_logic_tb: " + " ".join(rf"{f}=(\d+)" for f in SUMMARY_FIELDS) + r"$")
+FRAME = re.compile(r"^frame (\d+) u=(-?\d+\.\d+) sum=(\d+) codes=([0-3]*)$")
+
+
+@dataclass(frozen=True)
+class Frame:
+    index: int
+    u: float
+    sum: int
+    codes: List[int]
+
+
+def parse_log(text: str) -> dict:
+    """The bench's summary line as {field: int}; ValueError if it is absent, repeated or empty."""
+    found = [m for m in (SUMMARY.match(line.strip()) for line in text.splitlines()) if m]
+    if not found:
+        raise ValueError("logic.log: no summary line 'column_logic_tb: failures=N unknown_outputs=N ...' "
+                         "(the bench did not finish, or its output is garbled)")
+    if len(found) > 1:
+        raise ValueError(f"logic.log: {len(found)} summary lines, expected one")
+    summary = {f: int(v) for f, v in zip(SUMMARY_FIELDS, found[0].groups())}
+    if summary["checks"] == 0 or summary["cycles"] == 0 or summary["frames"] == 0:
+        raise ValueError(f"logic.log: the bench checked nothing ({summary['checks']} checks, "
+                         f"{summary['cycles']} cycles, {summary['frames']} frames)")
+    return summary
+
+
+def parse_frames(text: str) -> List[Frame]:
+    """The frame dump; ValueError on a missing header, an unparsed line or indices out of order."""
+    lines = text.splitlines()
+    if not lines or not lines[0].startswith(DUMP_HEADER):
+        raise ValueError(f"{DUMP}: expected a first line starting '{DUMP_HEADER}'")
+    frames = []
+    for number, line in enumerate(lines[1:], start=2):
+        m = FRAME.match(line.strip())
+        if not m:
+            raise ValueError(f"{DUMP}, line {number}: cannot read {line[:80]!r}")
+        index = int(m.group(1))
+        if index != len(frames):
+            raise ValueError(f"{DUMP}, line {number}: frame {index}, expected frame {len(frames)}")
+        frames.append(Frame(index, float(m.group(2)), int(m.group(3)), [int(c) for c in m.group(4)]))
+    return frames
+
+
+def frame_failures(frames: List[Frame], expected_frames: int) -> List[str]:
+    """One message per failure: SUM not code_sum(codes), not 64 codes, frames missing or extra,
+    a code that never occurs."""
+    messages = []
+    for f in frames:
+        if len(f.codes) != N_CYCLES:
+            messages.append(f"frame {f.index}: {len(f.codes)} codes, expected {N_CYCLES}")
+            continue
+        want = int(code_sum(f.codes))
+        if f.sum != want:
+            messages.append(f"frame {f.index} (u = {f.u} V): SUM {f.sum}, column/decimate.py gives {want}")
+    if len(frames) < expected_frames:
+        messages += [f"frame {i}: completed by the reference, absent from the dump"
+                     for i in range(len(frames), expected_frames)]
+    elif len(frames) > expected_frames:
+        messages += [f"frame {i}: in the dump, beyond the {expected_frames} the reference completed"
+                     for i in range(expected_frames, len(frames))]
+    seen = {c for f in frames for c in f.codes}
+    missing = sorted({0, 1, 2, 3} - seen)
+    if missing:
+        messages.append(f"coverage: code(s) {missing} never occur in the dumped frames")
+    return messages
+
+
+def figures(log_text: str, dump_text: str) -> dict:
+    """The printed figures from the bench's log and dump, with the messages of the frame checks."""
+    summary = parse_log(log_text)
+    frames = parse_frames(dump_text)
+    messages = frame_failures(frames, summary["frames"])
+    return {
+        "failures": summary["failures"] + len(messages),
+        "unknown_outputs": summary["unknown_outputs"],
+        "frames": summary["frames"],
+        "codes_checked": sum(len(f.codes) for f in frames),
+        "cut_frames": summary["cut_frames"],
+        "back_to_back": summary["back_to_back"],
+        "checks": summary["checks"],
+        "cycles": summary["cycles"],
+        "messages": messages,
+        "log": log_text,
+    }
+
+
+def run(out: Path, root: Path = ROOT) -> dict:
+    """Compile and run the bench in out; the figures. RuntimeError if a tool is missing or fails."""
+    out.mkdir(parents=True, exist_ok=True)
+    for stale in (LOG, DUMP, "logic_tb.vvp"):
+        (out / stale).unlink(missing_ok=True)
+    sources = [str(root / s) for s in SOURCES]
+    for s in sources:
+        if not os.path.isfile(s):
+            raise RuntimeError(f"missing source {s}")
+    try:
+        compiled = subprocess.run(["iverilog", "-g2012", "-Wall", "-o", str(out / "logic_tb.vvp"), *sources],
+                                  capture_output=True, text=True)
+    except FileNotFoundError:
+        raise RuntimeError("iverilog is not installed")
+    if compiled.stderr:
+        sys.stderr.write(compiled.stderr)
+    if compiled.returncode != 0:
+        raise RuntimeError(f"iverilog exited {compiled.returncode}")
+    try:
+        ran = subprocess.run(["vvp", "-n", "logic_tb.vvp"], cwd=out, capture_output=True, text=True)
+    except FileNotFoundError:
+        raise RuntimeError("vvp is not installed")
+    (out / LOG).write_text(ran.stdout + ran.stderr)
+    if ran.returncode != 0:
+        raise RuntimeError(f"vvp exited {ran.returncode} (see {out / LOG})")
+    if not (out / DUMP).is_file():
+        raise RuntimeError(f"the bench wrote no {DUMP}")
+    return figures(ran.stdout, (out / DUMP).read_text())
+
+
+def main(argv):
+    args = [a for a in argv[1:] if a != "--strict"]
+    strict = "--strict" in argv[1:]
+    folder = args[0] if args else os.environ.get("SIGNOFF_DIR", "")
+    if not folder:
+        raise SystemExit("logic: give an output folder or set SIGNOFF_DIR")
+    try:
+        result = run(Path(folder).resolve())
+    except (RuntimeError, ValueError, OSError) as error:
+        raise SystemExit(f"logic: {error}")
+    for line in [l for l in result["log"].splitlines() if l.startswith("FAIL")][:10]:
+        print(line)                                   # the bench's first failures
+    for message in result["messages"][:10]:
+        print(f"FAIL {message}")
+    for name in ("failures", "unknown_outputs", "frames", "codes_checked", "cut_frames", "back_to_back",
+                 "checks", "cycles"):
+        print(f"{name} = {result[name]}")
+    if strict and (result["failures"] or result["unknown_outputs"]):
+        raise SystemExit(f"logic: {result['failures']} failures, {result['unknown_outputs']} unknown outputs")
+
+
+if __name__ == "__main__":
+    main(sys.argv)

@@ -1,0 +1,4 @@
+# Global routing for column_seq (ORFS FASTROUTE_TCL): the platform's file with a layer adjustment
+# of 0.3 in place of 0.05 (`signoff help closing`, ihp-sg13g2).
+set_global_routing_layer_adjustment $::env(MIN_ROUTING_LAYER)-$::env(MAX_ROUTING_LAYER) 0.3
+set_routing_layers -signal $::env(MIN_ROUTING_LAYER)-$::env(MAX_ROUTING_LAYER)

@@ -245,3 +245,16 @@ corner named (ngspice, kit models), unless an entry says otherwise.
     against 484,859). In every CI and design review run so far the second frame had
     decimated to the first one's value; a frame that follows a full conversion is not
     simulated by CI any more.
+
+## Issue 7: the real-number model, the sequencer's sign-off and flow, the datasheet
+
+29. **CoI2 decimator: the first accumulator wrapped.** rtl/column_decim.sv held acc1 in 7 bits
+    although its own comment gives 3 x 64 = 192 as its largest value: any frame whose codes add
+    up past 127 (u from about +0.3 V up) gave a wrong SUM (at u = 0.8 V, 3589 in place of
+    5893). The scratch bench that first tried it converted only u = 0.013 and -0.79 V, where the
+    sum stays under 128. Found by the logic bench (rtl/tb/column_logic_tb.sv), which converts
+    the range's edges and every code; fix: acc1 is 8 bits.
+30. **Sequencer flow: the power grid stopped on a narrow core.** With CORE_UTILIZATION = 35 the
+    stock flow made the core of column_seq 51.36 um wide, and the platform's TopMetal1 stripes
+    (40 um of straps plus a 13.6 um offset) did not fit: pdngen stopped with PDN-0185. Fix: an
+    explicit die and core area, 61.44 um wide (flow/column_seq/config.mk).
