@@ -29,6 +29,18 @@ and states.txt the integrator outputs x1 and x2 (differential). From them:
     first_s<j>_mv_k  each comparator's own input at that strobe, in mV
     max_abs_x1_v, max_abs_x2_v   the largest integrator swings over the whole frames
 
+Agreement with the real-number model (design review R13): in a corner run (SIGNOFF_SEED empty;
+a mismatch sample has its seed there) the script then runs column.model's block runs at the
+run's corner on the run's own cells ($SIGNOFF_HEADER, $SIGNOFF_NETLIST) in DIR/model/, and the
+model at the run's u (SIGNOFF_U, else the measured input), and prints
+
+    model_u_hat        the model's decimated output (V)
+    model_diff_pct_fs  max over the frames of |model_u_hat - u_hat| / FS * 100 (%FS)
+
+after every transistor figure. Whatever fails in the model's step prints
+`model_diff_pct_fs = nan` with its reason on a line of its own, and the script goes on as
+before, so that only the model_agreement row fails and the transistor figures stand.
+
 Run as `python3 -m column.converter [DIR] [--partial]` (DIR defaults to $SIGNOFF_DIR); it
 prints `name = number` lines for signoff. --partial is for a run that ngspice stopped early (the
 design review runs of the Makefile): a last frame that the record's end cut short is dropped and
@@ -138,6 +150,39 @@ def summer_division(path=None):
     return (units["cb"] + units["ck1"] + units["ck2"] + abs(units["cr"][1])) / units["cb"]
 
 
+def model_agreement(results, folder, environ=os.environ, runner=None):
+    """Print model_u_hat and model_diff_pct_fs for a corner run, or model_diff_pct_fs = nan and
+    the reason; never raises (R13). runner(folder, u, u_hat, header, netlist, corner) stands in
+    for column.model.agreement in tests."""
+    seed = environ.get("SIGNOFF_SEED", "")
+    if seed:
+        print(f"model: not run in a mismatch sample (seed {seed}); model_agreement is a corner row")
+        return None
+    try:
+        from column import model
+        runner = runner or model.agreement
+        u = float(environ["SIGNOFF_U"]) if environ.get("SIGNOFF_U") else results[0]["u"]
+        corner = {"name": environ["SIGNOFF_CORNER"], "temp": float(environ["SIGNOFF_TEMP"]),
+                  "cap": environ["SIGNOFF_CAP"], "vdd": float(environ["SIGNOFF_VDD"]),
+                  "vddd": float(environ["SIGNOFF_VDDD"])}
+        u_hat = results[0]["u_hat"]
+        _, model_u_hat, _ = runner(os.path.join(folder, "model"), u, u_hat,
+                                   environ["SIGNOFF_HEADER"], environ["SIGNOFF_NETLIST"], corner)
+        diff = max(abs(model_u_hat - result["u_hat"]) for result in results) / FS_V * 100
+        if not np.isfinite(diff):
+            raise ValueError(f"the model's output {model_u_hat!r} is not a number")
+    except Exception as error:    # any failure of the model leaves the transistor figures (R13)
+        reason = " | ".join(str(error).splitlines()) or type(error).__name__
+        if isinstance(error, KeyError):
+            reason = f"{error.args[0]} is not set"
+        print(f"model: failed: {reason}")
+        print("model_diff_pct_fs = nan")
+        return None
+    print(f"model_u_hat = {model_u_hat:.6f}")
+    print(f"model_diff_pct_fs = {diff:.4f}")
+    return diff
+
+
 def main(argv):
     args = [arg for arg in argv[1:] if arg != "--partial"]
     partial = len(args) < len(argv) - 1
@@ -178,6 +223,8 @@ def main(argv):
     print(f"max_abs_x2_v = {swing2:.4f}")
     print(f"max_error_pct_fs = {max(abs(result['error_pct_fs']) for result in results):.4f}")
     print(f"power_mw = {power_mw:.4f}")
+    sys.stdout.flush()
+    model_agreement(results, folder)
     if len(results) != FRAMES:
         raise SystemExit(f"converter: {len(results)} frames, the bench runs {FRAMES}")
 

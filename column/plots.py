@@ -5,6 +5,8 @@
     converter_states.png  x1 and x2 (differential) over the converter bench at one corner, u = 0.013 V
     settle_step.png       x1 in the measured phi2 of the settle bench at ss_cold (its slowest
                           corner), with the 0.05% band
+    noise_shares.png      the noise bench's shares (switches, OTA, flicker) and their total at
+                          each corner that ran (an estimate from .noise, as the bench says)
 
 Both benches hold the extracted integ1; every other block is its schematic.
 """
@@ -64,6 +66,42 @@ def settle_step(folder, out, vdd, vddd):
     plt.close(fig)
 
 
+NOISE_SHARES = (("switch_uv", "switches (kT/C)"), ("ota_uv", "OTA white"),
+                ("flicker_uv", "OTA flicker"), ("input_noise_uv", "total (rss)"))
+
+
+def noise_shares(folder, out):
+    """Bar chart of the noise bench's printed shares, one group a corner run under folder."""
+    from pathlib import Path
+
+    from column.crossings import read_run
+    runs = sorted(p for p in Path(folder).iterdir() if p.is_dir())
+    if not runs:
+        raise ValueError(f"{folder}: no noise runs")
+    values = []
+    for run in runs:
+        figures, stops = read_run(run)
+        missing = [name for name, _ in NOISE_SHARES if len(figures.get(name, [])) != 1]
+        if stops or missing:
+            raise ValueError(f"{run}: the noise run stopped or printed no single {missing}")
+        values.append([figures[name][0] for name, _ in NOISE_SHARES])
+    values = np.array(values)
+    fig, ax = plt.subplots(figsize=(6.4, 2.8), dpi=100)
+    width = 0.8 / len(NOISE_SHARES)
+    x = np.arange(len(runs))
+    for i, (_, label) in enumerate(NOISE_SHARES):
+        ax.bar(x + (i - 1.5) * width, values[:, i], width, label=label)
+    ax.set_xticks(x, [run.name.replace("_temp_85", " (85 C)") for run in runs], fontsize=8)
+    ax.axhline(30, color="r", lw=0.8, ls="--", label="limit 30 uV")
+    ax.set_ylabel("input-referred (uV rms)")
+    ax.set_title("Conversion noise shares, .noise estimate on the extracted integ1", fontsize=9)
+    ax.legend(fontsize=7, ncol=3)
+    ax.grid(alpha=0.3, axis="y")
+    fig.tight_layout()
+    fig.savefig(out)
+    plt.close(fig)
+
+
 def main(argv):
     if len(argv) < 2:
         raise SystemExit("usage: python3 -m column.plots RUNS_DIR [CORNER]")
@@ -77,6 +115,7 @@ def main(argv):
         raise SystemExit(f"plots: {converter}: no converter run at u = 0.013 V")
     converter_states(converter, "doc/img/converter_states.png")
     settle_step(os.path.join(runs, "spec", "settle", "ss_cold"), "doc/img/settle_step.png", *levels["ss_cold"])
+    noise_shares(os.path.join(runs, "spec", "noise"), "doc/img/noise_shares.png")
 
 
 if __name__ == "__main__":

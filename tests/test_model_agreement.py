@@ -1,0 +1,97 @@
+"""column.converter's agreement with the model (R13): the figure, its skip in mismatch samples
+and its failure that leaves the transistor figures standing. The model's own run is stood in
+for by a runner (column.model.agreement runs block simulations for minutes)."""
+
+import re
+
+import pytest
+
+from column import converter, model
+from tests.test_converter import VDD, VDDD, record, write_run
+
+ENV = {"SIGNOFF_SEED": "", "SIGNOFF_U": "0.013", "SIGNOFF_CORNER": "tt", "SIGNOFF_TEMP": "27",
+       "SIGNOFF_CAP": "typ", "SIGNOFF_VDD": "3.3", "SIGNOFF_VDDD": "1.2",
+       "SIGNOFF_HEADER": "/run/header.spice", "SIGNOFF_NETLIST": "/run/cells.spice"}
+FIGURE = re.compile(r"^\s*(\w+)\s*=\s*(\S+)")
+
+
+def figures(out):
+    return {m.group(1): m.group(2) for m in map(FIGURE.match, out.splitlines()) if m}
+
+
+def runner_giving(value, calls=None):
+    def run(folder, u, u_hat, header, netlist, corner):
+        if calls is not None:
+            calls.append((folder, u, u_hat, header, netlist, corner))
+        return None, value, {}
+    return run
+
+
+def test_known_difference_and_what_the_model_is_given(capsys):
+    calls = []
+    diff = converter.model_agreement([{"u": 0.0129, "u_hat": 0.0130}], "/run", ENV, runner_giving(0.0138, calls))
+    assert diff == pytest.approx(0.0008 / 1.6 * 100)          # 0.05 %FS
+    out = figures(capsys.readouterr().out)
+    assert out["model_diff_pct_fs"] == "0.0500" and out["model_u_hat"] == "0.013800"
+    folder, u, u_hat, header, netlist, corner = calls[0]
+    assert folder == "/run/model" and u == 0.013 and u_hat == 0.0130     # the lock's u, not 0.0129
+    assert (header, netlist) == ("/run/header.spice", "/run/cells.spice")
+    assert corner == {"name": "tt", "temp": 27.0, "cap": "typ", "vdd": 3.3, "vddd": 1.2}
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_largest_difference_over_frames_in_either_order(order, capsys):
+    results = [{"u": 0.6, "u_hat": 0.6004}, {"u": 0.6, "u_hat": 0.5990}][::order]
+    diff = converter.model_agreement(results, "/run", ENV, runner_giving(0.6000))
+    assert diff == pytest.approx(0.0010 / 1.6 * 100)
+    assert figures(capsys.readouterr().out)["model_diff_pct_fs"] == "0.0625"
+
+
+def test_measured_input_when_the_run_has_no_u(capsys):
+    calls = []
+    env = dict(ENV, SIGNOFF_U="")
+    converter.model_agreement([{"u": -0.79, "u_hat": -0.7892}], "/run", env, runner_giving(-0.7898, calls))
+    assert calls[0][1] == -0.79
+
+
+def test_mismatch_sample_skips_the_model(capsys):
+    calls = []
+    assert converter.model_agreement([{"u": 0.0, "u_hat": 0.0}], "/run", dict(ENV, SIGNOFF_SEED="3"),
+                                     runner_giving(0.0, calls)) is None
+    out = capsys.readouterr().out
+    assert calls == [] and "model_diff_pct_fs" not in figures(out) and "mismatch sample" in out
+
+
+@pytest.mark.parametrize("env, runner, why", [
+    (ENV, "raise", "ngspice in /run/model/blocks/settle exited 1"),
+    (dict(ENV, SIGNOFF_HEADER=None), runner_giving(0.0), "SIGNOFF_HEADER is not set"),
+    (dict(ENV, SIGNOFF_TEMP="warm"), runner_giving(0.0), "could not convert"),
+    (ENV, runner_giving(float("nan")), "not a number"),
+])
+def test_a_failing_model_prints_nan_and_its_reason(env, runner, why, capsys):
+    env = {k: v for k, v in env.items() if v is not None}
+    if runner == "raise":
+        def runner(*args):
+            raise model.ModelError("ngspice in /run/model/blocks/settle exited 1:\na0_db = 3")
+    assert converter.model_agreement([{"u": 0.0, "u_hat": 0.0}], "/run", env, runner) is None
+    out = capsys.readouterr().out
+    assert figures(out) == {"model_diff_pct_fs": "nan"}    # the reason is no figure
+    assert why in out
+
+
+def test_main_prints_the_transistor_figures_first_and_exits_as_before(tmp_path, monkeypatch, capsys):
+    write_run(tmp_path, record([[2] * 64], [0.3]))
+    for key, value in dict(ENV, SIGNOFF_VDD=str(VDD), SIGNOFF_VDDD=str(VDDD), SIGNOFF_U="0.3").items():
+        monkeypatch.setenv(key, value)
+
+    def broken(*args):
+        raise model.ModelError("the model run exited 1")
+    monkeypatch.setattr(model, "agreement", broken)
+    converter.main(["converter", str(tmp_path)])          # no exit: the transistor figures stand
+    out = capsys.readouterr().out.splitlines()
+    names = [m.group(1) for m in map(FIGURE.match, out) if m]
+    assert names[-1] == "model_diff_pct_fs" and names.index("power_mw") < names.index("model_diff_pct_fs")
+    assert "u_hat_1 = 0.300000" in out and "model_diff_pct_fs = nan" in out
+    monkeypatch.setattr(model, "agreement", runner_giving(0.3008))
+    converter.main(["converter", str(tmp_path)])
+    assert "model_diff_pct_fs = 0.0500" in capsys.readouterr().out.splitlines()

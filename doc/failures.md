@@ -258,3 +258,23 @@ corner named (ngspice, kit models), unless an entry says otherwise.
     stock flow made the core of column_seq 51.36 um wide, and the platform's TopMetal1 stripes
     (40 um of straps plus a 13.6 um offset) did not fit: pdngen stopped with PDN-0185. Fix: an
     explicit die and core area, 61.44 um wide (flow/column_seq/config.mk).
+31. **Model: the slew fitted from the settling time.** The first cut of column/model.py lumped
+    the settle bench's dead time and overshoot into ota1's slew and got 0.027 V/ns: the model's
+    large steps then never settled, 0.74 mV rms and 6.6 mV peak at tt with no mismatch. Fix:
+    the slew is the settle record's steepest slope (0.134 V/ns at tt) and the dead time comes off
+    the settling window (36.25 - 8.83 ns).
+32. **Model: figures fitted on an integrator that did not integrate.** With a ten-times slip in
+    the bias cell's sink to ota1 (l = 40 um) x1 never moved in the settle bench, yet the fit
+    gave a model at 0.149 mV rms. Fix: a block step whose x1 moves less than half of the 0.4 V
+    step fails with its reason; where x1 has not settled when phi2 ends, the window is set so
+    that the model's step moves as far as the bench's x1 did.
+33. **Model ramp bench: the sequencer never reset.** The ramp testbench started PD at 1, so it
+    never rose, column_seq stayed unknown and a wait for READY hung. Fix: PD starts unknown and
+    rises, and every wait is bounded by a count of edges. Icarus also has no associative arrays
+    and fails at run time on a case over strings: an index array and an if-chain stand in.
+34. **Planted model fault: an OTA-gain slip moves no ramp figure.** In the model, ota1's gain
+    down to 30 V/V or ota2's to 10 V/V keeps the ramp at 0.137 to 0.142 mV rms: the leak acts
+    as a gain error, which the ramp's gain and offset fit removes; and a slip in xschem/ota1.sch
+    never reaches the extracted integ1, which layout/integ1.tcl draws. The planted circuit
+    fault is a slip in the bias cell's sink to ota1 instead (tests/faults), which the block
+    runs carry into the model: ramp_rms 16.7 mV at ss_cold on a patched copy (0.208 mV at tt).
