@@ -15,15 +15,15 @@
 vavdd avdd 0 pwl(0 0 100n {vdd})
 vdvdd dvdd 0 pwl(0 0 100n {vddd})
 vdrv vdrv 0 pwl(0 0 100n {vddd})
-* CLK: 12.8 MHz until edge 45, then held high
-* The source ahead of the kit buffer has 2 ns edges: with 1 ns edges ngspice stopped ('timestep
-* too small') inside the buffer at ff_hot. The buffer still gives CLK its own edges.
-vclks clks 0 pulse(0 {vddd} {t0-1n} 2n 2n {tck/2-2n} {tck} 45)
-vclkh clkh 0 pwl(0 0 {tstop-1n} 0 {tstop+1n} {vddd})
-bclkx clkx 0 v='max(v(clks), v(clkh))'
-rclkxr clkx clkxr 1k
-cclkxr clkxr 0 50f
-xbclk clk clkxr vdrv 0 sg13g2_buf_2
+* CLK: 12.8 MHz until edge 45, then held high: two sources in series, the pulse train low from
+* its 45th fall on, before the step rises. They drive the kit buffer's input directly; the buffer
+* is CLK's source impedance and gives it its own edges. The source has 2 ns edges: with 1 ns
+* edges ngspice stopped ('timestep too small') inside the buffer at ff_hot. A B-source max() of
+* the two, through 1 kOhm and 50 fF into the buffer, stopped at one corner or another at a CLK
+* edge while PD was low (doc/failures.md, entries 27 and 35).
+vclkh clkx clkm pwl(0 0 {tstop-1n} 0 {tstop+1n} {vddd})
+vclks clkm 0 pulse(0 {vddd} {t0-1n} 2n 2n {tck/2-2n} {tck} 45)
+xbclk clk clkx vdrv 0 sg13g2_buf_2
 vpds pds 0 pwl(0 {vddd} {tpd1} {vddd} {tpd1+2n} 0 {tpd2} 0 {tpd2+2n} {vddd})
 rpdsr pds pdsr 1k
 cpdsr pdsr 0 50f

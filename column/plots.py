@@ -5,6 +5,8 @@
     converter_states.png  x1 and x2 (differential) over the converter bench at one corner, u = 0.013 V
     settle_step.png       x1 in the measured phi2 of the settle bench at ss_cold (its slowest
                           corner), with the 0.05% band
+    ramp_error.png        the model's ramp error after gain and offset correction against the
+                          input, in the worst sign pattern of model_ramp's run at one corner
     noise_shares.png      the noise bench's shares (switches, OTA, flicker) and their total at
                           each corner that ran (an estimate from .noise, as the bench says)
 
@@ -102,6 +104,33 @@ def noise_shares(folder, out):
     plt.close(fig)
 
 
+def ramp_error(folder, out, corner):
+    """The worst pattern's ramp record of a model_ramp run (folder): error against input."""
+    from pathlib import Path
+
+    from column import ramp
+    folder = Path(folder)
+    tag = (folder / "worst_pattern.txt").read_text().split()
+    if len(tag) != 1:
+        raise ValueError(f"{folder}/worst_pattern.txt: expected one pattern tag, got {tag!r}")
+    u, o = ramp.read_record(folder / "model" / f"ramp_{tag[0]}.csv")
+    e = ramp.errors(u, o)
+    rms, peak = ramp.rms_and_peak(u, o)
+    fig, ax = plt.subplots(figsize=(6.4, 2.8), dpi=100)
+    ax.plot(u, e * 1e3, ".", ms=1.5)
+    ax.axhline(1.2, color="r", lw=0.8, ls="--", label="peak limit 1.2 mV")
+    ax.axhline(-1.2, color="r", lw=0.8, ls="--")
+    ax.set_xlabel("input u (V, differential)")
+    ax.set_ylabel("error (mV)")
+    ax.set_title(f"Ramp error, model at {corner} (block runs on the extracted integ1), worst DAC and\n"
+                 f"threshold pattern: {rms * 1e3:.3f} mV rms, {peak * 1e3:.3f} mV peak", fontsize=8)
+    ax.legend(fontsize=8, loc="upper right")
+    ax.grid(alpha=0.3)
+    fig.tight_layout()
+    fig.savefig(out)
+    plt.close(fig)
+
+
 def main(argv):
     if len(argv) < 2:
         raise SystemExit("usage: python3 -m column.plots RUNS_DIR [CORNER]")
@@ -116,6 +145,7 @@ def main(argv):
     converter_states(converter, "doc/img/converter_states.png")
     settle_step(os.path.join(runs, "spec", "settle", "ss_cold"), "doc/img/settle_step.png", *levels["ss_cold"])
     noise_shares(os.path.join(runs, "spec", "noise"), "doc/img/noise_shares.png")
+    ramp_error(os.path.join(runs, "spec", "model_ramp", corner), "doc/img/ramp_error.png", corner)
 
 
 if __name__ == "__main__":

@@ -278,3 +278,17 @@ corner named (ngspice, kit models), unless an entry says otherwise.
     never reaches the extracted integ1, which layout/integ1.tcl draws. The planted circuit
     fault is a slip in the bias cell's sink to ota1 instead (tests/faults), which the block
     runs carry into the model: ramp_rms 16.7 mV at ss_cold on a patched copy (0.208 mV at tt).
+35. **Power-down bench: the stop at ss_hot traced to the bench's clock source.** Every stop of
+    entry 27 lay at a CLK edge in the 1.2 V clock path, and most named clkxr, the node between
+    the bench's B-source (max() of the pulse train and the final step) and the kit buffer that
+    drives CLK, fed through 1 kOhm and 50 fF. Scratch runs of this issue (one corner each,
+    schematic with extracted integ1): Newton's iteration limit raised (itl4 = 100) stopped at the
+    same time and node; a 1 fF shunt capacitor on every node (cshunt) went through at ss_hot,
+    tt and ff_hot and stopped at ss_cold (3.49 us, inside the buffer), and raised the measured
+    current by about 0.03 uA at tt; 10 fF went through at ss_cold and ss_hot but raised it by
+    about 0.28 uA (the shunts charging through leakage), so neither stands; a 1e12 Ohm shunt to
+    ground with 1 fF stopped at ss_cold (3.53 us, clkxr); the two sources in series in place of
+    the B-source stopped at ss_cold (2.98 us, clkxr). Fix: the two sources in series drive the
+    buffer's input directly, without the RC (the buffer is CLK's source impedance): through at
+    all four corners, 0.168, 0.138, 0.150 and 0.619 uA at tt, ss_cold, ss_hot and ff_hot, the
+    same as CI's figures at the three corners that ran before.
