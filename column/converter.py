@@ -49,6 +49,7 @@ non-zero unless the record holds the bench's whole frames (FRAMES, one since iss
 """
 
 import os
+import re
 import sys
 import tomllib
 
@@ -150,6 +151,28 @@ def summer_division(path=None):
     return (units["cb"] + units["ck1"] + units["ck2"] + abs(units["cr"][1])) / units["cb"]
 
 
+CELLS_INCLUDE = re.compile(r"^\.include\s+cells\.spice\s*$", re.I)
+RUN_PARAMETER = re.compile(r"^\.param\s+u\s*=", re.I)
+
+
+def run_header(run_sp, out):
+    """Write the header that signoff put ahead of a deck bench's cells into `out`, and return
+    its path. signoff names $SIGNOFF_HEADER for a deck bench's post but writes the header only
+    into run.sp: its lines before `.include cells.spice` (models and corner, options,
+    temperature, supplies), less the run's own `.param u`, which the block decks don't take."""
+    lines = open(run_sp).read().splitlines()
+    ends = [i for i, line in enumerate(lines) if CELLS_INCLUDE.match(line)]
+    if not ends:
+        raise ValueError(f"{run_sp}: no '.include cells.spice' line ends signoff's header")
+    header = [line for line in lines[:ends[0]] if not RUN_PARAMETER.match(line)]
+    if not any(line.lower().startswith(".lib") for line in header):
+        raise ValueError(f"{run_sp}: the lines ahead of '.include cells.spice' hold no .lib line of the kit")
+    os.makedirs(os.path.dirname(out), exist_ok=True)
+    with open(out, "w") as stream:
+        stream.write("\n".join(header) + "\n")
+    return out
+
+
 def model_agreement(results, folder, environ=os.environ, runner=None):
     """Print model_u_hat and model_diff_pct_fs for a corner run, or model_diff_pct_fs = nan and
     the reason; never raises (R13). runner(folder, u, u_hat, header, netlist, corner) stands in
@@ -166,8 +189,11 @@ def model_agreement(results, folder, environ=os.environ, runner=None):
                   "cap": environ["SIGNOFF_CAP"], "vdd": float(environ["SIGNOFF_VDD"]),
                   "vddd": float(environ["SIGNOFF_VDDD"])}
         u_hat = results[0]["u_hat"]
+        header = environ["SIGNOFF_HEADER"]
+        if not os.path.exists(header) and os.path.exists(os.path.join(folder, "run.sp")):
+            header = run_header(os.path.join(folder, "run.sp"), os.path.join(folder, "model", "header.spice"))
         _, model_u_hat, _ = runner(os.path.join(folder, "model"), u, u_hat,
-                                   environ["SIGNOFF_HEADER"], environ["SIGNOFF_NETLIST"], corner)
+                                   header, environ["SIGNOFF_NETLIST"], corner)
         diff = max(abs(model_u_hat - result["u_hat"]) for result in results) / FS_V * 100
         if not np.isfinite(diff):
             raise ValueError(f"the model's output {model_u_hat!r} is not a number")

@@ -95,3 +95,46 @@ def test_main_prints_the_transistor_figures_first_and_exits_as_before(tmp_path, 
     monkeypatch.setattr(model, "agreement", runner_giving(0.3008))
     converter.main(["converter", str(tmp_path)])
     assert "model_diff_pct_fs = 0.0500" in capsys.readouterr().out.splitlines()
+
+
+RUN_SP = """* run at ss, 3 V, -40 C
+.lib /kit/cornerMOShv.lib mos_ss
+.lib /kit/cornerCAP.lib cap_wcs
+.option seed=1 method=gear reltol=1e-4
+.temp -40
+.param vdd=3.0
+.param vddd=1.08
+.param u=-0.79
+.include cells.spice
+.param tck=78.125n
+vavdd avdd 0 {vdd}
+"""
+
+
+def test_run_header_is_signoffs_lines_ahead_of_the_cells_less_u(tmp_path):
+    (tmp_path / "run.sp").write_text(RUN_SP)
+    path = converter.run_header(tmp_path / "run.sp", str(tmp_path / "model" / "header.spice"))
+    lines = open(path).read().splitlines()
+    assert lines[1] == ".lib /kit/cornerMOShv.lib mos_ss" and ".temp -40" in lines
+    assert ".param vddd=1.08" in lines and ".param u=-0.79" not in lines
+    assert not any("cells.spice" in line or "tck" in line for line in lines)
+
+
+@pytest.mark.parametrize("text, why", [
+    (RUN_SP.replace(".include cells.spice\n", ""), "no '.include cells.spice'"),
+    ("\n".join(line for line in RUN_SP.splitlines() if not line.startswith(".lib")), "no .lib line"),
+])
+def test_run_header_refuses_a_run_without_signoffs_header(tmp_path, text, why):
+    (tmp_path / "run.sp").write_text(text)
+    with pytest.raises(ValueError, match=why):
+        converter.run_header(tmp_path / "run.sp", str(tmp_path / "h.spice"))
+
+
+def test_a_missing_header_file_is_taken_from_the_run(tmp_path, capsys):
+    (tmp_path / "run.sp").write_text(RUN_SP)
+    calls = []
+    env = dict(ENV, SIGNOFF_HEADER=str(tmp_path / "header.spice"))
+    converter.model_agreement([{"u": 0.013, "u_hat": 0.0130}], str(tmp_path), env, runner_giving(0.0130, calls))
+    header = calls[0][3]
+    assert header == str(tmp_path / "model" / "header.spice")
+    assert ".temp -40" in open(header).read()

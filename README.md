@@ -161,13 +161,17 @@ simulate. doc/failures.md, entries 25 and 26, record what the drawing and the ex
 | spice/*.spice | levels above: integ1, integ2, quantizer, adc_column (hand-written); column_seq_cosim (the sequencer co-simulated) |
 | layout/integ1.tcl, layout/png.py | integ1's layout, drawn by Magic from the kit's device generators; its PNG |
 | rtl/column_seq.sv | the sequencer (PD, 16-cycle wake-up, START, two reset cycles, 64-cycle frame) |
+| rtl/column_decim.sv | the CoI2 decimator for the column logic (outside the macro), bit for bit with column/decimate.py |
+| rtl/tb/column_logic_tb.sv | the logic bench: column_seq around the model and column_decim, PD and START in every order, the reset test |
+| model/column_model.sv, model/column_ramp_tb.sv | the real-number model of the loop and its ramp bench (Icarus); parameters from block runs by column/model.py |
+| flow/column_seq/, flow/run_flow.sh, flow/sta_corner.tcl | the sequencer through the kit's stock OpenROAD flow, timed at its slow and fast corners |
 | flow/netlist_spice.py, flow/merge_fingers.py | the synthesised sequencer as a SPICE netlist of kit cells; the extracted integ1 with its fingers merged |
 | benches/*.sp, benches/cosim/ | ngspice decks, one a figure (signoff supplies models, corner and cells); the Verilog wrapper of the co-simulated sequencer |
 | column/*.py | product Python: decimation, ramp error, noise integration, gains, the benches' post scripts, crossings, the results tables, plots |
 | signoff/column.toml, signoff/integ1.toml | the sign-off configurations: the locked rows (column.limits.toml), cells, benches, faults; integ1 alone |
 | signoff/pending | every open item, with its reason |
 | crossings/ | the crossing corners' configuration and findings |
-| doc/ | interfaces.md (ports, phases), design_review.rst (each review finding, its test and what it showed), failures.md (each design failure, cause and fix), crossings.md (generated) |
+| doc/ | datasheet.md (the user guide and every row at every corner), interfaces.md (ports, phases), design_review.rst (each review finding, its test and what it showed), failures.md (each design failure, cause and fix), crossings.md (generated) |
 | tests/ | pytest tests of the product Python; tests/cases (inputs written here), tests/faults (planted bugs as patches) |
 
 The leaf schematics were entered as text: devices on a grid, nets by labels on their pins,
@@ -181,7 +185,8 @@ kit's xschemrc.
     make all            # netlists (xschem), the sequencer (yosys onto sg13g2_stdcell), its co-simulation
                         # view (yosys, Icarus), integ1's layout (Magic) and its extraction
     make layout-png     # doc/img/integ1_layout.png (klayout's Python)
-    make rtl-sim        # the sequencer's RTL bench in Icarus
+    make rtl-sim        # the logic bench in Icarus (column/logic.py), as the logic bench of signoff runs it
+    make flow           # the sequencer through the stock OpenROAD flow (flow/run_flow.sh), in build/flow
     make -j4 review-runs   # the design review runs (outside CI, about 20 CPU minutes a run)
     make crossings      # the crossing corners (outside CI), writes doc/crossings.md
 
@@ -190,8 +195,9 @@ test` and prints signoff/pending.
 
 Tools the project needs, installed on the machine: `signoff` (the sign-off command; only its
 last line SIGNOFF PASS is signed off), ngspice 45 (with its XSPICE d_cosim), xschem, yosys with
-read_slang, Icarus Verilog, Magic and Netgen (through signoff), KLayout's Python (the layout
-PNG only), Python 3.11 with the packages in requirements.txt, and the IHP SG13G2 kit under
+read_slang, Icarus Verilog, Magic and Netgen (through signoff), OpenROAD and OpenSTA with
+OpenROAD-flow-scripts in FLOW_HOME (the sequencer's flow), KLayout's Python (the layout PNG and
+the flow's GDS), Python 3.11 with the packages in requirements.txt, and the IHP SG13G2 kit under
 PDK_ROOT.
 
 ## Run time

@@ -292,3 +292,12 @@ corner named (ngspice, kit models), unless an entry says otherwise.
     buffer's input directly, without the RC (the buffer is CLK's source impedance): through at
     all four corners, 0.168, 0.138, 0.150 and 0.619 uA at tt, ss_cold, ss_hot and ff_hot, the
     same as CI's figures at the three corners that ran before.
+36. **Model agreement: no value in a real converter run.** The converter's post read the header
+    at $SIGNOFF_HEADER, which signoff names for a deck bench's post but writes only into the
+    run's run.sp; the first converter run with the model (ss_cold, u = -0.79 V, scratch) printed
+    `model_diff_pct_fs = nan` and the reason. The agreement had been tried only on a recorded
+    run with the variables set by hand. Fix: where that file is missing, the post writes the
+    header from run.sp's lines ahead of `.include cells.spice`, less the run's `.param u`
+    (column/converter.py, run_header, with tests). The same run's folder, post run again by
+    hand with signoff's start-up file: model_u_hat -0.789808 V against the transistors'
+    -0.789808 V, model_diff_pct_fs 0.0000, 3.5 CPU minutes of block runs.
