@@ -1,35 +1,42 @@
-**These runs predate the final quantizer and benches.** They were made on the tree before
-071c027: the summer's far plates shared by the three comparators, the comparators reset at the
-CLK rise, and the wake-up and power-down benches with their earlier drivers. They were not run
-again on this tree (signoff/pending, crossings_rerun); the comparator finding below was traced
-since, on the sign-off corners (doc/failures.md, entries 20 and 21).
+**What ran.** `make crossings CROSSINGS_JOBS=3` on the tree of c110a61 (the quantizer with far
+plates of its own for each comparator, the wake-up bench with the sequencer co-simulated):
+eight benches at each of the four corners, one nominal sample each. integ1 was its extraction
+with the fingers merged in every bench that holds it; every other cell was its schematic (the
+lists under each bench below). The power-down bench was then changed (its CLK sources in series
+drive the bench's kit buffer directly; doc/failures.md, entry 35) and run again at the four
+crossings on the tree of 63e4e40: its figures on this page are those of the committed deck.
 
-Every binding row that gave a value was met at the four crossings, on the schematic. Two benches
-did not give all their figures: the comparator bench found the outer comparator's trip point far
-from its threshold, and the wake-up bench stopped in its own clock driver once. The runs at
-sf_cold simulated integ1 from Magic's own extraction and those at the other three corners from
-its extraction with the fingers merged, since the configuration changed between these runs;
-every other cell was its schematic.
+**Every run of the committed benches gave its figures, and every row was met, except the
+power-down bench at sf_cold and ss_cold_rc.** There ngspice stopped with 'timestep too small'
+at a clock edge while PD was low (sf_cold at 3.17 us inside the bench's CLK buffer, ss_cold_rc
+at 3.55 us inside the bench's PD buffer), the stop of doc/failures.md, entries 27 and 35: each
+deck tried so far stopped at one corner or another, always in the 1.2 V clock and PD path
+while the sequencer's kit cells switch on transistors. The deck before 63e4e40 (a B-source
+through 1 kOhm and 50 fF into the CLK buffer) went through at all four crossings: 0.143, 0.245,
+0.139 and 0.498 uA, and at most 0.0066 mV at the comparator inputs (sf_cold, fs_hot,
+ss_cold_rc, ff_hot_rc), but stopped at the sign-off corner ss_hot, so the committed deck is the
+one that serves CI. The mismatch row (comparator_offset) is left out, as the crossings run one
+nominal sample.
 
-**The outer comparator trips far above its threshold.** With no mismatch, the comparator of the
-+0.6 V threshold trips at y = 0.716 V at sf_cold. At fs_hot, ss_cold_rc and ff_hot_rc its driver
-node stays low through the whole bisection, up to the top of the bench's window (threshold + 0.2
-V), so the bench prints nan. The same nominal run at the sign-off corners trips at 0.765 V at tt
-and misses the window at ss_hot too (scratch runs, not kept), so the offset of 0.12 to more than
-0.2 V referred to y is not special to the crossings. Its cause lies in the quantizer (summer and
-StrongARM) or in its bench, and is not traced here.
+**Margins.** Settling is the closest row: 26.55 ns at ff_hot_rc against 30 ns (ota1's loop
+crosses unity at 80.8 MHz there, tau 1.97 ns, the slowest of the crossings); at the sign-off
+corners ss_cold is closer still (29.89 ns, signoff/pending, settling_margin). Power-down
+current is largest at ff_hot_rc, about 0.50 uA, nearly all of it the logic's leakage from DVDD
+(id_a against ia_a in the table). The lowest differential phase margins are at sf_cold,
+82.2 deg (ota1) and 83.8 deg (ota2). Noise is largest at ss_cold_rc, 18.84 uV at 85 C (the
+best-case capacitors are the smallest).
 
-**The wake-up bench stops in its own clock driver at ss_cold_rc.** ngspice stopped with
-'timestep too small' at 4.07 us, at the rising CLK edge 52, on node xbclk.net1: the inside of
-the bench's kit buffer that drives CLK, not a node of the macro. The first READY had risen at
-edge 18, 16 edges after PD fell. Two changes to a copy of that run each went through to the end
-(scratch runs, not kept, post script run by hand: 16 and 16 cycles, bias error 8.2e-5 %): 2 ns
-edges in place of 1 ns on the CLK source ahead of the buffer (156,737 Newton iterations), or a 2
-ns step limit on the transient (153,731). Neither was tried at the other corners.
+**The outer comparator's systematic offset.** With no mismatch, the comparator of the +0.6 V
+threshold trips 13.7 mV (ff_hot_rc) to 53.1 mV (ss_cold_rc) above its threshold, referred to y;
+the mismatch samples at tt had a mean of 36 mV (doc/failures.md, entry 22). The shift is
+outward, which holds the integrator swings lower: with both outer thresholds 53 mV outward and
+every comparator +-49 mV (3 times the measured sigma) in the worst sign pattern, the ideal loop
+with the committed gains keeps |x1| under 0.65 V and |x2| under 0.47 V over 100% of full scale
+against 0.8 V (column/decimate.py, a scratch run of this issue). The model's ramp bench puts
+the thresholds at 3 times the row's bound, 45 mV, in the worst sign pattern (design review
+R14), which covers this shift only in part: the largest systematic offset is not in its figure.
 
-**Margins.** The smallest is settling at ff_hot_rc, 26.4 ns against 30 ns, slower than the 21.9
-ns at ss_hot in the README's table (schematic). ota1's loop in its phi2 network crosses unity at
-80.8 MHz there (tau 1.97 ns), against 89.5 MHz at ss_hot on the same extraction. Power-down
-current is largest at ff_hot_rc among the crossings, 0.50 uA, almost all of it the logic's
-leakage from DVDD. The differential phase margins are 82.4 deg (ota1) and 83.7 deg (ota2) at
-sf_cold, the lowest of the crossings.
+**Comparator timing.** The comparator bench's DAC drivers switch 3.46 to 5.39 ns after the CLK
+fall (fs_hot the latest), set by clkgen's P2D delay (3.37 to 5.25 ns), against 4 ns in the
+plan's phi2 budget; the settle bench, which times the DAC through the same clkgen, still
+settles within 30 ns at every crossing.
