@@ -118,16 +118,27 @@ schematic everywhere). CI below means `signoff run signoff/column.toml` on a cle
      - In that CI run every converter, settle and noise run's cells.spice opens integ1 with signoff's header 'integ1, extracted by the project' (checked with grep on each run folder).
    * - R13
      - medium
-     - The converter's post script prints the transistor figures first; the model's
-       agreement figure is not built yet (signoff/pending, model_agreement).
-     - Comes with the model.
-     - Not run yet.
+     - The converter's post script prints the transistor figures first, then, in corner runs
+       only (a mismatch sample has SIGNOFF_SEED set), runs the model's block steps and the
+       model at the run's u; any failure prints model_diff_pct_fs = nan with its reason and
+       leaves the transistor figures and the exit status as they were (column/converter.py).
+     - tests/test_model_agreement.py (a failing model prints nan and its reason, the
+       transistor figures stand, samples skip); the converter runs of CI (model_agreement).
+     - tests pass. A scratch converter run at ss_cold, u = -0.79 V (extracted integ1) first
+       printed nan with its reason (no header file; doc/failures.md, entry 36) and kept its
+       transistor figures, as designed; after the fix its post gave model_diff_pct_fs 0.0000.
+       Every corner: the datasheet's table.
    * - R14
      - medium
-     - model_ramp takes the unit sigma from the kit's cap_cmim mismatch card for the drawn
-       unit; not built yet.
-     - Comes with the model.
-     - Not run yet.
+     - model_ramp takes the unit sigma from the kit's cap_cmim mismatch card (read from the
+       kit's capacitor mismatch library beside the corner's cornerCAP.lib) for the unit as drawn
+       (23.5 x 23.5 um a half, both halves averaged), puts the three first-DAC units at +-3
+       sigma and the comparator thresholds at +-45 mV (three times the comparator row's
+       bound), and keeps the worst of the 64 sign patterns (column/model.py).
+     - model_ramp in CI prints dac_unit_sigma_pct, the offsets, the DAC errors and the swings.
+     - 0.0301 % a unit (+-903 ppm at 3 sigma); at tt the worst pattern gives 0.142 mV rms,
+       0.660 mV peak, |x1| 0.730 V and |x2| 0.530 V (model with block runs on the extracted
+       integ1, build/hmodel/mr_tt, a scratch run of this issue). Every corner: the datasheet.
    * - R15
      - low
      - One documentation folder, doc/, and this one review table.

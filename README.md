@@ -7,14 +7,15 @@ back) over a 1.6 V differential range; the specification asks 0.25 mV rms error.
 sg13_hv MOS at 3.3 V (3.0 to 3.6 V), logic in sg13g2_stdcell at 1.2 V (1.08 to 1.32 V),
 -40 to 85 C.
 
-Where it stands (issue 6): every block is transistors, and the whole converter converts at the
-four sign-off corners and in four fixed-seed mismatch samples, three DC inputs each. Its core,
-the first integrator integ1 (sc_int1 around ota1), is drawn in Magic, DRC- and LVS-clean, and
-every bench that holds integ1 simulates its extraction. The rest of the macro is simulated from
-its schematics. The real-number model, the logic bench, the sequencer's flow and the datasheet
-come next. `signoff` is the project's sign-off, and only its last line SIGNOFF PASS means
-signed off: integ1's own configuration passes; the macro's is open, with every open item in
-signoff/pending (CI prints it).
+Where it stands (issue 7): every part of the specification is built. The whole converter is
+transistors and converts at the four sign-off corners and in four fixed-seed mismatch samples,
+three DC inputs each; its core, the first integrator integ1, is drawn in Magic, DRC- and
+LVS-clean, and every bench that holds it simulates its extraction. The real-number
+SystemVerilog model takes its parameters from block runs at each corner and carries the ramp
+rows; the sequencer has its self-checking logic bench, its reset test and the kit's stock
+OpenROAD flow; the datasheet is doc/datasheet.md. `signoff` is the project's sign-off, and only
+its last line SIGNOFF PASS means signed off: integ1's own configuration passes; the macro's is
+open, with every open item in signoff/pending (CI prints it).
 
 ## Block diagram
 

@@ -1,0 +1,149 @@
+# abode-column datasheet
+
+abode-column is a hard macro that converts one column of a CMOS image sensor: a held
+differential pixel level in, a stream of 2-bit codes out, which your column logic decimates
+into one sample. It is an incremental (reset) second-order switched-capacitor delta-sigma
+converter with input feedforward, in IHP SG13G2: the analog section on sg13_hv MOS at 3.3 V,
+the sequencer on sg13g2_stdcell at 1.2 V.
+
+- 64 loop cycles a conversion at 12.8 MHz; 67 cycles a frame, 191 kS/s back to back
+- full scale 1.6 V differential (+-0.8 V around VCM = 1.5 V)
+- 2-bit code a cycle; a CoI2 decimator for your column logic is supplied (rtl/column_decim.sv)
+- 16-cycle wake-up from power-down; power-down current under 1 uA from both supplies
+- AVDD 3.0 to 3.6 V, DVDD 1.08 to 1.32 V, -40 to 85 C
+
+Every figure on this page names the run that made it and says whether it comes from the
+real-number model, the schematic or the extracted layout of the first integrator (integ1, the
+one drawn block). Rows not met stand in signoff/pending with their reasons; this page lists
+them under "Limitations".
+
+## Pins
+
+| pin | direction | domain | what you connect |
+|---|---|---|---|
+| AVDD | supply | 3.3 V | analog supply, 3.0 to 3.6 V |
+| DVDD | supply | 1.2 V | logic supply, 1.08 to 1.32 V |
+| VSS | supply | | the one ground of both domains (one substrate) |
+| INP, INN | input | analog | the held pixel level, INP = VCM + u/2, INN = VCM - u/2, \|u\| <= 0.8 V; specified with a 1 kOhm source a side |
+| VCM | input | analog | 1.5 V common mode; specified with a 25 Ohm source |
+| VREFP, VREFN | input | analog | VCM + 0.45 V and VCM - 0.45 V (span 0.9 V, wider than the input range so that the loop stays bounded at the range's edges); 25 Ohm sources |
+| CLK | input | 1.2 V | 12.8 MHz, 50 % duty; gated inside the macro while PD is high |
+| PD | input | 1.2 V | high: every branch off, every node driven, outputs low |
+| START | input | 1.2 V | sampled at each CLK rise; starts a frame when READY is high and no frame runs |
+| CODE[1:0] | output | 1.2 V | the loop's code of each cycle, 0 to 3 (the number of comparators above threshold) |
+| VALID | output | 1.2 V | high for the 64 codes of a frame |
+| READY | output | 1.2 V | rises 16 CLK cycles after PD falls; low while PD is high |
+
+Inner ports, clock phases and cell interfaces: doc/interfaces.md.
+
+## Transfer
+
+After the 64 codes code_n (n = 0..63) of a frame, the input estimate is
+
+    u_hat = 0.9 V * (SUM - 3120) / 3120,   SUM = sum((64 - n) * code_n)  (0 .. 6240)
+
+SUM is what rtl/column_decim.sv outputs (two cascaded accumulators, 13 bits), and what
+column/decimate.py computes in Python. The error of an ideal loop is its quantisation
+residue, under 0.1 mV rms over the range (column/gains.toml, model).
+
+## Timing of a frame (T = 78.125 ns, edges are CLK rises)
+
+| edge | what happens |
+|---|---|
+| E0 | START seen high with READY high and no frame running |
+| E2 | the integrators' reset (RST_INT) is released, inside the next phi1 |
+| E3 .. E66 | CODE carries code 0 .. 63 with VALID high |
+| E66 | the integrators are reset again |
+| E67 | VALID falls, CODE returns to 0; a START seen here starts the next frame at once |
+
+Read CODE and VALID at the rising CLK edge after they change: both are register outputs of the
+sequencer (rtl/column_seq.sv). START is ignored before READY and while a frame runs. The pixel
+level must be held from E0 to E66; the converter samples it in every phi1 (CLK high).
+
+## Power-down and wake-up
+
+PD high gates the clock at the pin, holds every register of the sequencer at reset (CODE,
+VALID, READY low), turns off the bias generator and both OTAs, keeps the comparators in reset and
+drives every analog node (integrators shorted, summer held at VCM). PD is asynchronous. After PD
+falls, the bias generator restarts on its own (its start-up re-arms at each PD fall) and READY
+rises at the 16th CLK rise; the bias is then within 1 % of its final value at every corner
+(table below). Apply START only after READY.
+
+## Performance
+
+<!-- results: begin -->
+<!-- results: end -->
+
+The table above is written by `python3 -m column.results build/signoff/column/spec/values.csv
+--config signoff/column.toml --report build/signoff/column/report.json --into doc/datasheet.md`
+from the run that it names. Each cell is the worst value at that corner over the converter's
+three inputs and, at tt, the mismatch samples. Corners: tt 3.3 V 27 C; ss_cold 3.0 V -40 C;
+ss_hot 3.0 V 85 C; ff_hot 3.6 V 85 C (logic 1.2 / 1.08 / 1.08 / 1.32 V); noise and settling
+at 85 C where the specification says so. The ramp rows come from the real-number model
+(model/column_model.sv) with its parameters from block runs at the same corner on the extracted
+integ1, the first DAC's three units at +-3 sigma of the kit's cap_cmim mismatch for the unit
+as drawn (0.030 % a unit, both halves averaged) and the comparator thresholds at +-45 mV (three
+times the comparator row's bound), in the worst of the 64 sign patterns. The logic and flow
+rows have no corner: the logic bench is RTL in Icarus, and the flow times its own slow
+(1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners with a 5 % derate.
+
+## Curves
+
+![Ramp error of the model at tt in the worst DAC and threshold pattern](img/ramp_error.png)
+
+![Integrator outputs over the wake-up and a conversion at u = 0.013 V, converter bench at tt, extracted integ1](img/converter_states.png)
+
+![First-integrator settling at ss_cold, settle bench, extracted integ1](img/settle_step.png)
+
+![Noise shares at each corner, noise bench (.noise estimate), extracted integ1](img/noise_shares.png)
+
+![integ1 as drawn in Magic (layout/integ1.tcl)](img/integ1_layout.png)
+
+Each plot is made by `python3 -m column.plots RUNS_DIR` from the run folders of the signoff run
+named above (converter at tt and u = 0.013 V, settle at ss_cold, noise at every corner,
+model_ramp at tt); the layout image by `make layout-png`.
+
+## Limitations
+
+Open items, each with its reason, stand in signoff/pending (CI prints it). What a designer
+who integrates the macro should know:
+
+- **Comparator offset.** The outer comparators' offset sigma, referred to y, is 16.35 mV
+  against the project's own 15 mV bound (comparator bench, 10 fixed-seed samples at tt,
+  schematic; doc/failures.md, entry 22). The loop tolerates it: with the committed gains the
+  integrator swings stay under 0.8 V with +-3 sigma of the measured offset in every sign
+  pattern (tests/test_gains.py). With no mismatch the outer comparator trips 13.7 to 53.1 mV
+  outward of its threshold over the crossings (doc/crossings.md); outward shifts lower the
+  swings. The ramp rows assume +-45 mV.
+- **Settling margin.** The first integrator settles in 29.89 ns at ss_cold against 30 ns
+  (settle bench, extracted integ1): 0.1 ns to spare. A slower clock than 12.8 MHz adds margin;
+  a faster one is not specified.
+- **What is drawn.** Only the first integrator (integ1) is drawn and extracted (capacitance
+  only); every other block is simulated from its schematic with estimated wire loads.
+- **Noise** is an estimate from .noise on the extracted first integrator, scaled by the
+  decimation weights: ngspice has no periodic noise analysis, and its devices are silent in
+  transient. The model's per-cycle noise is sized from the same estimate.
+- **The model** takes OTA gain, time constant, slew (ota1 only), settling window and noise
+  from block runs at the same corner; the integrators' clipping level (1.0 V differential) is
+  an estimate, and ota2's slew is not modelled. It agrees with the transistors within 0.3 %FS
+  at the converter's three inputs at every corner (model_agreement).
+- **Sequencer power** in the converter's active power: the converter bench co-simulates the
+  sequencer, so its own switching (3.3 to 6.9 uW on transistors, doc/failures.md, entry 27)
+  is not in the figure.
+- **Power-down at two crossings.** The power-down bench gives no value at two of the four
+  crossing corners (sf_cold, ss_cold_rc), where ngspice stops in the bench's own clock and PD
+  buffers; an earlier deck measured 0.14 to 0.50 uA at all four crossings (doc/crossings.md).
+- **Not in this release:** element rotation in the first DAC (the specification's later step).
+
+## Files
+
+| what | where |
+|---|---|
+| leaf cells (xschem) | xschem/*.sch, netlisted by `make netlist` |
+| levels above the leaves | spice/*.spice (adc_column is the macro) |
+| sequencer, decimator (SystemVerilog) | rtl/column_seq.sv, rtl/column_decim.sv |
+| real-number model | model/column_model.sv, model/column_ramp_tb.sv; parameters from column/model.py |
+| benches | benches/*.sp (ngspice), rtl/tb/column_logic_tb.sv (Icarus), flow/run_flow.sh (ORFS) |
+| layout of integ1 | layout/integ1.tcl (Magic) |
+| sign-off configurations | signoff/column.toml (the macro), signoff/integ1.toml (the drawn core) |
+| measurements | column/*.py, tested in tests/ |
