@@ -56,10 +56,10 @@ C {lab_pin.sym} 1880 170 0 0 {name=l19 sig_type=std_logic lab=X1P}
 C {lab_pin.sym} 1840 200 2 0 {name=l20 sig_type=std_logic lab=P1}
 C {lab_pin.sym} 1880 230 0 0 {name=l21 sig_type=std_logic lab=FK0P}
 C {lab_pin.sym} 1880 200 0 0 {name=l22 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2280 200 0 0 {name=MPFK0Ps l=0.45u w=1.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 2300 170 0 0 {name=l23 sig_type=std_logic lab=X1P}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2280 200 0 0 {name=MPFK0Ps l=0.45u w=1.5u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 2300 170 0 0 {name=l23 sig_type=std_logic lab=FK0P}
 C {lab_pin.sym} 2260 200 2 0 {name=l24 sig_type=std_logic lab=P1B}
-C {lab_pin.sym} 2300 230 0 0 {name=l25 sig_type=std_logic lab=FK0P}
+C {lab_pin.sym} 2300 230 0 0 {name=l25 sig_type=std_logic lab=X1P}
 C {lab_pin.sym} 2300 200 0 0 {name=l26 sig_type=std_logic lab=AVDD}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1860 400 0 0 {name=MNFK0Pr l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1880 370 0 0 {name=l27 sig_type=std_logic lab=VCM}
@@ -74,15 +74,15 @@ C {lab_pin.sym} 2300 400 0 0 {name=l34 sig_type=std_logic lab=AVDD}
 C {sg13g2_pr/cap_cmim.sym} 2700 300 0 0 {name=CK0P model=cap_cmim w=3u l=18u m=1 spiceprefix=X}
 C {lab_pin.sym} 2700 270 0 0 {name=l35 sig_type=std_logic lab=S0P}
 C {lab_pin.sym} 2700 330 0 0 {name=l36 sig_type=std_logic lab=FK0P}
-C {sg13g2_pr/sg13_hv_nmos.sym} 3120 200 0 0 {name=MNFL0Ps l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3120 200 0 0 {name=MNFL0Ps l=0.45u w=1u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 3140 170 0 0 {name=l37 sig_type=std_logic lab=X2P}
 C {lab_pin.sym} 3100 200 2 0 {name=l38 sig_type=std_logic lab=P1}
 C {lab_pin.sym} 3140 230 0 0 {name=l39 sig_type=std_logic lab=FL0P}
 C {lab_pin.sym} 3140 200 0 0 {name=l40 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_hv_pmos.sym} 3540 200 0 0 {name=MPFL0Ps l=0.45u w=1.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 3560 170 0 0 {name=l41 sig_type=std_logic lab=X2P}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3540 200 0 0 {name=MPFL0Ps l=0.45u w=1.5u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 3560 170 0 0 {name=l41 sig_type=std_logic lab=FL0P}
 C {lab_pin.sym} 3520 200 2 0 {name=l42 sig_type=std_logic lab=P1B}
-C {lab_pin.sym} 3560 230 0 0 {name=l43 sig_type=std_logic lab=FL0P}
+C {lab_pin.sym} 3560 230 0 0 {name=l43 sig_type=std_logic lab=X2P}
 C {lab_pin.sym} 3560 200 0 0 {name=l44 sig_type=std_logic lab=AVDD}
 C {sg13g2_pr/sg13_hv_nmos.sym} 3120 400 0 0 {name=MNFL0Pr l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 3140 370 0 0 {name=l45 sig_type=std_logic lab=VCM}
@@ -97,7 +97,7 @@ C {lab_pin.sym} 3560 400 0 0 {name=l52 sig_type=std_logic lab=AVDD}
 C {sg13g2_pr/cap_cmim.sym} 3960 300 0 0 {name=CL0P model=cap_cmim w=3u l=18u m=1 spiceprefix=X}
 C {lab_pin.sym} 3960 270 0 0 {name=l53 sig_type=std_logic lab=S0P}
 C {lab_pin.sym} 3960 330 0 0 {name=l54 sig_type=std_logic lab=FL0P}
-C {sg13g2_pr/sg13_hv_nmos.sym} 4380 200 0 0 {name=MNFR0Ps l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 4380 200 0 0 {name=MNFR0Ps l=0.45u w=1u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 4400 170 0 0 {name=l55 sig_type=std_logic lab=VREFP}
 C {lab_pin.sym} 4360 200 2 0 {name=l56 sig_type=std_logic lab=P1}
 C {lab_pin.sym} 4400 230 0 0 {name=l57 sig_type=std_logic lab=FR0P}
@@ -159,10 +159,10 @@ C {lab_pin.sym} 1880 1170 0 0 {name=l99 sig_type=std_logic lab=X1N}
 C {lab_pin.sym} 1840 1200 2 0 {name=l100 sig_type=std_logic lab=P1}
 C {lab_pin.sym} 1880 1230 0 0 {name=l101 sig_type=std_logic lab=FK0N}
 C {lab_pin.sym} 1880 1200 0 0 {name=l102 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2280 1200 0 0 {name=MPFK0Ns l=0.45u w=1.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 2300 1170 0 0 {name=l103 sig_type=std_logic lab=X1N}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2280 1200 0 0 {name=MPFK0Ns l=0.45u w=1.5u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 2300 1170 0 0 {name=l103 sig_type=std_logic lab=FK0N}
 C {lab_pin.sym} 2260 1200 2 0 {name=l104 sig_type=std_logic lab=P1B}
-C {lab_pin.sym} 2300 1230 0 0 {name=l105 sig_type=std_logic lab=FK0N}
+C {lab_pin.sym} 2300 1230 0 0 {name=l105 sig_type=std_logic lab=X1N}
 C {lab_pin.sym} 2300 1200 0 0 {name=l106 sig_type=std_logic lab=AVDD}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1860 1400 0 0 {name=MNFK0Nr l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1880 1370 0 0 {name=l107 sig_type=std_logic lab=VCM}
@@ -177,15 +177,15 @@ C {lab_pin.sym} 2300 1400 0 0 {name=l114 sig_type=std_logic lab=AVDD}
 C {sg13g2_pr/cap_cmim.sym} 2700 1300 0 0 {name=CK0N model=cap_cmim w=3u l=18u m=1 spiceprefix=X}
 C {lab_pin.sym} 2700 1270 0 0 {name=l115 sig_type=std_logic lab=S0N}
 C {lab_pin.sym} 2700 1330 0 0 {name=l116 sig_type=std_logic lab=FK0N}
-C {sg13g2_pr/sg13_hv_nmos.sym} 3120 1200 0 0 {name=MNFL0Ns l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3120 1200 0 0 {name=MNFL0Ns l=0.45u w=1u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 3140 1170 0 0 {name=l117 sig_type=std_logic lab=X2N}
 C {lab_pin.sym} 3100 1200 2 0 {name=l118 sig_type=std_logic lab=P1}
 C {lab_pin.sym} 3140 1230 0 0 {name=l119 sig_type=std_logic lab=FL0N}
 C {lab_pin.sym} 3140 1200 0 0 {name=l120 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_hv_pmos.sym} 3540 1200 0 0 {name=MPFL0Ns l=0.45u w=1.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 3560 1170 0 0 {name=l121 sig_type=std_logic lab=X2N}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3540 1200 0 0 {name=MPFL0Ns l=0.45u w=1.5u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 3560 1170 0 0 {name=l121 sig_type=std_logic lab=FL0N}
 C {lab_pin.sym} 3520 1200 2 0 {name=l122 sig_type=std_logic lab=P1B}
-C {lab_pin.sym} 3560 1230 0 0 {name=l123 sig_type=std_logic lab=FL0N}
+C {lab_pin.sym} 3560 1230 0 0 {name=l123 sig_type=std_logic lab=X2N}
 C {lab_pin.sym} 3560 1200 0 0 {name=l124 sig_type=std_logic lab=AVDD}
 C {sg13g2_pr/sg13_hv_nmos.sym} 3120 1400 0 0 {name=MNFL0Nr l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 3140 1370 0 0 {name=l125 sig_type=std_logic lab=VCM}
@@ -200,7 +200,7 @@ C {lab_pin.sym} 3560 1400 0 0 {name=l132 sig_type=std_logic lab=AVDD}
 C {sg13g2_pr/cap_cmim.sym} 3960 1300 0 0 {name=CL0N model=cap_cmim w=3u l=18u m=1 spiceprefix=X}
 C {lab_pin.sym} 3960 1270 0 0 {name=l133 sig_type=std_logic lab=S0N}
 C {lab_pin.sym} 3960 1330 0 0 {name=l134 sig_type=std_logic lab=FL0N}
-C {sg13g2_pr/sg13_hv_nmos.sym} 4380 1200 0 0 {name=MNFR0Ns l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 4380 1200 0 0 {name=MNFR0Ns l=0.45u w=1u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 4400 1170 0 0 {name=l135 sig_type=std_logic lab=VREFN}
 C {lab_pin.sym} 4360 1200 2 0 {name=l136 sig_type=std_logic lab=P1}
 C {lab_pin.sym} 4400 1230 0 0 {name=l137 sig_type=std_logic lab=FR0N}
@@ -262,10 +262,10 @@ C {lab_pin.sym} 1880 2170 0 0 {name=l179 sig_type=std_logic lab=X1P}
 C {lab_pin.sym} 1840 2200 2 0 {name=l180 sig_type=std_logic lab=P1}
 C {lab_pin.sym} 1880 2230 0 0 {name=l181 sig_type=std_logic lab=FK1P}
 C {lab_pin.sym} 1880 2200 0 0 {name=l182 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2280 2200 0 0 {name=MPFK1Ps l=0.45u w=1.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 2300 2170 0 0 {name=l183 sig_type=std_logic lab=X1P}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2280 2200 0 0 {name=MPFK1Ps l=0.45u w=1.5u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 2300 2170 0 0 {name=l183 sig_type=std_logic lab=FK1P}
 C {lab_pin.sym} 2260 2200 2 0 {name=l184 sig_type=std_logic lab=P1B}
-C {lab_pin.sym} 2300 2230 0 0 {name=l185 sig_type=std_logic lab=FK1P}
+C {lab_pin.sym} 2300 2230 0 0 {name=l185 sig_type=std_logic lab=X1P}
 C {lab_pin.sym} 2300 2200 0 0 {name=l186 sig_type=std_logic lab=AVDD}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1860 2400 0 0 {name=MNFK1Pr l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1880 2370 0 0 {name=l187 sig_type=std_logic lab=VCM}
@@ -280,15 +280,15 @@ C {lab_pin.sym} 2300 2400 0 0 {name=l194 sig_type=std_logic lab=AVDD}
 C {sg13g2_pr/cap_cmim.sym} 2700 2300 0 0 {name=CK1P model=cap_cmim w=3u l=18u m=1 spiceprefix=X}
 C {lab_pin.sym} 2700 2270 0 0 {name=l195 sig_type=std_logic lab=S1P}
 C {lab_pin.sym} 2700 2330 0 0 {name=l196 sig_type=std_logic lab=FK1P}
-C {sg13g2_pr/sg13_hv_nmos.sym} 3120 2200 0 0 {name=MNFL1Ps l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3120 2200 0 0 {name=MNFL1Ps l=0.45u w=1u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 3140 2170 0 0 {name=l197 sig_type=std_logic lab=X2P}
 C {lab_pin.sym} 3100 2200 2 0 {name=l198 sig_type=std_logic lab=P1}
 C {lab_pin.sym} 3140 2230 0 0 {name=l199 sig_type=std_logic lab=FL1P}
 C {lab_pin.sym} 3140 2200 0 0 {name=l200 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_hv_pmos.sym} 3540 2200 0 0 {name=MPFL1Ps l=0.45u w=1.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 3560 2170 0 0 {name=l201 sig_type=std_logic lab=X2P}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3540 2200 0 0 {name=MPFL1Ps l=0.45u w=1.5u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 3560 2170 0 0 {name=l201 sig_type=std_logic lab=FL1P}
 C {lab_pin.sym} 3520 2200 2 0 {name=l202 sig_type=std_logic lab=P1B}
-C {lab_pin.sym} 3560 2230 0 0 {name=l203 sig_type=std_logic lab=FL1P}
+C {lab_pin.sym} 3560 2230 0 0 {name=l203 sig_type=std_logic lab=X2P}
 C {lab_pin.sym} 3560 2200 0 0 {name=l204 sig_type=std_logic lab=AVDD}
 C {sg13g2_pr/sg13_hv_nmos.sym} 3120 2400 0 0 {name=MNFL1Pr l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 3140 2370 0 0 {name=l205 sig_type=std_logic lab=VCM}
@@ -342,10 +342,10 @@ C {lab_pin.sym} 1880 3170 0 0 {name=l241 sig_type=std_logic lab=X1N}
 C {lab_pin.sym} 1840 3200 2 0 {name=l242 sig_type=std_logic lab=P1}
 C {lab_pin.sym} 1880 3230 0 0 {name=l243 sig_type=std_logic lab=FK1N}
 C {lab_pin.sym} 1880 3200 0 0 {name=l244 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2280 3200 0 0 {name=MPFK1Ns l=0.45u w=1.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 2300 3170 0 0 {name=l245 sig_type=std_logic lab=X1N}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2280 3200 0 0 {name=MPFK1Ns l=0.45u w=1.5u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 2300 3170 0 0 {name=l245 sig_type=std_logic lab=FK1N}
 C {lab_pin.sym} 2260 3200 2 0 {name=l246 sig_type=std_logic lab=P1B}
-C {lab_pin.sym} 2300 3230 0 0 {name=l247 sig_type=std_logic lab=FK1N}
+C {lab_pin.sym} 2300 3230 0 0 {name=l247 sig_type=std_logic lab=X1N}
 C {lab_pin.sym} 2300 3200 0 0 {name=l248 sig_type=std_logic lab=AVDD}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1860 3400 0 0 {name=MNFK1Nr l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1880 3370 0 0 {name=l249 sig_type=std_logic lab=VCM}
@@ -360,15 +360,15 @@ C {lab_pin.sym} 2300 3400 0 0 {name=l256 sig_type=std_logic lab=AVDD}
 C {sg13g2_pr/cap_cmim.sym} 2700 3300 0 0 {name=CK1N model=cap_cmim w=3u l=18u m=1 spiceprefix=X}
 C {lab_pin.sym} 2700 3270 0 0 {name=l257 sig_type=std_logic lab=S1N}
 C {lab_pin.sym} 2700 3330 0 0 {name=l258 sig_type=std_logic lab=FK1N}
-C {sg13g2_pr/sg13_hv_nmos.sym} 3120 3200 0 0 {name=MNFL1Ns l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3120 3200 0 0 {name=MNFL1Ns l=0.45u w=1u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 3140 3170 0 0 {name=l259 sig_type=std_logic lab=X2N}
 C {lab_pin.sym} 3100 3200 2 0 {name=l260 sig_type=std_logic lab=P1}
 C {lab_pin.sym} 3140 3230 0 0 {name=l261 sig_type=std_logic lab=FL1N}
 C {lab_pin.sym} 3140 3200 0 0 {name=l262 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_hv_pmos.sym} 3540 3200 0 0 {name=MPFL1Ns l=0.45u w=1.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 3560 3170 0 0 {name=l263 sig_type=std_logic lab=X2N}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3540 3200 0 0 {name=MPFL1Ns l=0.45u w=1.5u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 3560 3170 0 0 {name=l263 sig_type=std_logic lab=FL1N}
 C {lab_pin.sym} 3520 3200 2 0 {name=l264 sig_type=std_logic lab=P1B}
-C {lab_pin.sym} 3560 3230 0 0 {name=l265 sig_type=std_logic lab=FL1N}
+C {lab_pin.sym} 3560 3230 0 0 {name=l265 sig_type=std_logic lab=X2N}
 C {lab_pin.sym} 3560 3200 0 0 {name=l266 sig_type=std_logic lab=AVDD}
 C {sg13g2_pr/sg13_hv_nmos.sym} 3120 3400 0 0 {name=MNFL1Nr l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 3140 3370 0 0 {name=l267 sig_type=std_logic lab=VCM}
@@ -422,10 +422,10 @@ C {lab_pin.sym} 1880 4170 0 0 {name=l303 sig_type=std_logic lab=X1P}
 C {lab_pin.sym} 1840 4200 2 0 {name=l304 sig_type=std_logic lab=P1}
 C {lab_pin.sym} 1880 4230 0 0 {name=l305 sig_type=std_logic lab=FK2P}
 C {lab_pin.sym} 1880 4200 0 0 {name=l306 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2280 4200 0 0 {name=MPFK2Ps l=0.45u w=1.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 2300 4170 0 0 {name=l307 sig_type=std_logic lab=X1P}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2280 4200 0 0 {name=MPFK2Ps l=0.45u w=1.5u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 2300 4170 0 0 {name=l307 sig_type=std_logic lab=FK2P}
 C {lab_pin.sym} 2260 4200 2 0 {name=l308 sig_type=std_logic lab=P1B}
-C {lab_pin.sym} 2300 4230 0 0 {name=l309 sig_type=std_logic lab=FK2P}
+C {lab_pin.sym} 2300 4230 0 0 {name=l309 sig_type=std_logic lab=X1P}
 C {lab_pin.sym} 2300 4200 0 0 {name=l310 sig_type=std_logic lab=AVDD}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1860 4400 0 0 {name=MNFK2Pr l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1880 4370 0 0 {name=l311 sig_type=std_logic lab=VCM}
@@ -440,15 +440,15 @@ C {lab_pin.sym} 2300 4400 0 0 {name=l318 sig_type=std_logic lab=AVDD}
 C {sg13g2_pr/cap_cmim.sym} 2700 4300 0 0 {name=CK2P model=cap_cmim w=3u l=18u m=1 spiceprefix=X}
 C {lab_pin.sym} 2700 4270 0 0 {name=l319 sig_type=std_logic lab=S2P}
 C {lab_pin.sym} 2700 4330 0 0 {name=l320 sig_type=std_logic lab=FK2P}
-C {sg13g2_pr/sg13_hv_nmos.sym} 3120 4200 0 0 {name=MNFL2Ps l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3120 4200 0 0 {name=MNFL2Ps l=0.45u w=1u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 3140 4170 0 0 {name=l321 sig_type=std_logic lab=X2P}
 C {lab_pin.sym} 3100 4200 2 0 {name=l322 sig_type=std_logic lab=P1}
 C {lab_pin.sym} 3140 4230 0 0 {name=l323 sig_type=std_logic lab=FL2P}
 C {lab_pin.sym} 3140 4200 0 0 {name=l324 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_hv_pmos.sym} 3540 4200 0 0 {name=MPFL2Ps l=0.45u w=1.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 3560 4170 0 0 {name=l325 sig_type=std_logic lab=X2P}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3540 4200 0 0 {name=MPFL2Ps l=0.45u w=1.5u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 3560 4170 0 0 {name=l325 sig_type=std_logic lab=FL2P}
 C {lab_pin.sym} 3520 4200 2 0 {name=l326 sig_type=std_logic lab=P1B}
-C {lab_pin.sym} 3560 4230 0 0 {name=l327 sig_type=std_logic lab=FL2P}
+C {lab_pin.sym} 3560 4230 0 0 {name=l327 sig_type=std_logic lab=X2P}
 C {lab_pin.sym} 3560 4200 0 0 {name=l328 sig_type=std_logic lab=AVDD}
 C {sg13g2_pr/sg13_hv_nmos.sym} 3120 4400 0 0 {name=MNFL2Pr l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 3140 4370 0 0 {name=l329 sig_type=std_logic lab=VCM}
@@ -463,7 +463,7 @@ C {lab_pin.sym} 3560 4400 0 0 {name=l336 sig_type=std_logic lab=AVDD}
 C {sg13g2_pr/cap_cmim.sym} 3960 4300 0 0 {name=CL2P model=cap_cmim w=3u l=18u m=1 spiceprefix=X}
 C {lab_pin.sym} 3960 4270 0 0 {name=l337 sig_type=std_logic lab=S2P}
 C {lab_pin.sym} 3960 4330 0 0 {name=l338 sig_type=std_logic lab=FL2P}
-C {sg13g2_pr/sg13_hv_nmos.sym} 4380 4200 0 0 {name=MNFR2Ps l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 4380 4200 0 0 {name=MNFR2Ps l=0.45u w=1u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 4400 4170 0 0 {name=l339 sig_type=std_logic lab=VREFN}
 C {lab_pin.sym} 4360 4200 2 0 {name=l340 sig_type=std_logic lab=P1}
 C {lab_pin.sym} 4400 4230 0 0 {name=l341 sig_type=std_logic lab=FR2P}
@@ -525,10 +525,10 @@ C {lab_pin.sym} 1880 5170 0 0 {name=l383 sig_type=std_logic lab=X1N}
 C {lab_pin.sym} 1840 5200 2 0 {name=l384 sig_type=std_logic lab=P1}
 C {lab_pin.sym} 1880 5230 0 0 {name=l385 sig_type=std_logic lab=FK2N}
 C {lab_pin.sym} 1880 5200 0 0 {name=l386 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2280 5200 0 0 {name=MPFK2Ns l=0.45u w=1.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 2300 5170 0 0 {name=l387 sig_type=std_logic lab=X1N}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2280 5200 0 0 {name=MPFK2Ns l=0.45u w=1.5u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 2300 5170 0 0 {name=l387 sig_type=std_logic lab=FK2N}
 C {lab_pin.sym} 2260 5200 2 0 {name=l388 sig_type=std_logic lab=P1B}
-C {lab_pin.sym} 2300 5230 0 0 {name=l389 sig_type=std_logic lab=FK2N}
+C {lab_pin.sym} 2300 5230 0 0 {name=l389 sig_type=std_logic lab=X1N}
 C {lab_pin.sym} 2300 5200 0 0 {name=l390 sig_type=std_logic lab=AVDD}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1860 5400 0 0 {name=MNFK2Nr l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1880 5370 0 0 {name=l391 sig_type=std_logic lab=VCM}
@@ -543,15 +543,15 @@ C {lab_pin.sym} 2300 5400 0 0 {name=l398 sig_type=std_logic lab=AVDD}
 C {sg13g2_pr/cap_cmim.sym} 2700 5300 0 0 {name=CK2N model=cap_cmim w=3u l=18u m=1 spiceprefix=X}
 C {lab_pin.sym} 2700 5270 0 0 {name=l399 sig_type=std_logic lab=S2N}
 C {lab_pin.sym} 2700 5330 0 0 {name=l400 sig_type=std_logic lab=FK2N}
-C {sg13g2_pr/sg13_hv_nmos.sym} 3120 5200 0 0 {name=MNFL2Ns l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3120 5200 0 0 {name=MNFL2Ns l=0.45u w=1u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 3140 5170 0 0 {name=l401 sig_type=std_logic lab=X2N}
 C {lab_pin.sym} 3100 5200 2 0 {name=l402 sig_type=std_logic lab=P1}
 C {lab_pin.sym} 3140 5230 0 0 {name=l403 sig_type=std_logic lab=FL2N}
 C {lab_pin.sym} 3140 5200 0 0 {name=l404 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_hv_pmos.sym} 3540 5200 0 0 {name=MPFL2Ns l=0.45u w=1.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 3560 5170 0 0 {name=l405 sig_type=std_logic lab=X2N}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3540 5200 0 0 {name=MPFL2Ns l=0.45u w=1.5u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 3560 5170 0 0 {name=l405 sig_type=std_logic lab=FL2N}
 C {lab_pin.sym} 3520 5200 2 0 {name=l406 sig_type=std_logic lab=P1B}
-C {lab_pin.sym} 3560 5230 0 0 {name=l407 sig_type=std_logic lab=FL2N}
+C {lab_pin.sym} 3560 5230 0 0 {name=l407 sig_type=std_logic lab=X2N}
 C {lab_pin.sym} 3560 5200 0 0 {name=l408 sig_type=std_logic lab=AVDD}
 C {sg13g2_pr/sg13_hv_nmos.sym} 3120 5400 0 0 {name=MNFL2Nr l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 3140 5370 0 0 {name=l409 sig_type=std_logic lab=VCM}
@@ -566,7 +566,7 @@ C {lab_pin.sym} 3560 5400 0 0 {name=l416 sig_type=std_logic lab=AVDD}
 C {sg13g2_pr/cap_cmim.sym} 3960 5300 0 0 {name=CL2N model=cap_cmim w=3u l=18u m=1 spiceprefix=X}
 C {lab_pin.sym} 3960 5270 0 0 {name=l417 sig_type=std_logic lab=S2N}
 C {lab_pin.sym} 3960 5330 0 0 {name=l418 sig_type=std_logic lab=FL2N}
-C {sg13g2_pr/sg13_hv_nmos.sym} 4380 5200 0 0 {name=MNFR2Ns l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 4380 5200 0 0 {name=MNFR2Ns l=0.45u w=1u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 4400 5170 0 0 {name=l419 sig_type=std_logic lab=VREFP}
 C {lab_pin.sym} 4360 5200 2 0 {name=l420 sig_type=std_logic lab=P1}
 C {lab_pin.sym} 4400 5230 0 0 {name=l421 sig_type=std_logic lab=FR2N}
@@ -600,5 +600,5 @@ C {lab_pin.sym} 6040 5200 2 0 {name=l442 sig_type=std_logic lab=P2DB}
 C {lab_pin.sym} 6080 5230 0 0 {name=l443 sig_type=std_logic lab=VCM}
 C {lab_pin.sym} 6080 5200 0 0 {name=l444 sig_type=std_logic lab=AVDD}
 T {comparator 2, N side: far plates of Cb (u), Ck1 (x1), Ck2 (x2), Cr (threshold), sum-node reset} 600 5120 0 0 0.18 0.18 {}
-T {sample switches: Cb's 1/4 um (u comes through 1 kOhm), Ck1's and Ck2's 0.5/1.5 um (their junctions load x1 and x2 in phi2, where integ1 settles: 1/3 um took integ1 past 30 ns at ss_cold), Cr's 0.5/2 um} 600 130 0 0 0.18 0.18 {}
+T {sample switches: Cb's 1/4 um (u comes through 1 kOhm). Ck1's (x1): NMOS 0.5 um, one finger; PMOS 1.5 um of two fingers with x1 on the one middle diffusion, a smaller junction on x1 than one finger's (x1 loads integ1 in phi2: 1/3 um of one finger took it past 30 ns at ss_cold, and NMOS 1 um of two fingers took it to 29.97 ns). Ck2's (x2): NMOS 1 um and PMOS 1.5 um, two fingers, x2 on the middle diffusion. Cr's: NMOS 1 um of two fingers, PMOS 2 um. A 0.5 um NMOS moves the comparator's trip point 0.19 mV referred to y per mV of its dVth (sigma 15 mV at 0.225 um2, tt): the strobe's kick left on the plate as P1 opens} 600 130 0 0 0.18 0.18 {}
 T {resets 0.5/1 um: 30 ns of P2D for 0.25 pF; the sum-node reset in every P2D, never by RST_INT (review R1), closed in PD} 600 160 0 0 0.18 0.18 {}

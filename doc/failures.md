@@ -172,6 +172,26 @@ corner named (ngspice, kit models), unless an entry says otherwise.
     against integ1's settling (entry 23), so the row stays pending with 16.35 mV. The committed
     gains still hold the swings under the measured comparator (outward 32.7 mV, +-3 sigma of
     16.35 mV: max |x1| 0.70 V, |x2| 0.54 V, tests/test_gains.py).
+    Issue 7, more attempts (comparator bench, 10 samples at tt unless said, schematic; device
+    shares measured by a 10 mV source in one gate at a time, nominal): the input pair gives
+    11.6 mV (its gate capacitance raises the summer's division from 5.33 to 6.62), the NMOS
+    latch at 2/0.45 um 8.6 mV, the PMOS latch 3.1 mV, an x1 far-plate NMOS 2.75 mV a device.
+    (6) latch 4/1 um, nominal: the NMOS latch share 5.2 mV, decisions 2.58 to 3.48 ns; (7) pair
+    64 um2 with that latch: the pair's share only falls to 9.2 mV (division 7.47); (8) pair
+    64 um2, NMOS latch 8/1 um: 18.66 mV measured against 10.7 predicted (not traced; attempt 4
+    read high the same way); (9) attempt 6 with the x1, x2 and Cr NMOS switches at 1 um in two
+    fingers: 15.36 mV but settling 29.965 ns at ss_cold; (10) attempt 9 with the 8/1 um latch:
+    stopped after 6 of 10 samples; (11) latch 4/1 um, the x1 PMOS switch in two fingers with x1
+    on the middle diffusion (less junction on x1), the x2 and Cr NMOS switches at 1 um in two
+    fingers, x1's NMOS switch as before: **14.70 mV** (mean 36.3 mV), settle 29.814 ns at
+    ss_cold (22.019, 26.718 and 16.096 ns at tt, ss_hot, ff_hot), decisions at 1 mV 3.43 to
+    3.49 ns at tt and 3.56 ns at ss_cold (P2D about 0.9 ns later there, 1.8 ns before), the
+    converter at tt, u = 0.013 V: u_hat 0.012981 V, code_mismatches 0, 2.7576 mW. The committed
+    design is (11). Ten samples give a sigma only to about +-24 %, so 14.70 mV meets the row
+    with a thin margin. In attempt 8 two samples read 0.15 and 0.44 mV, as if the bisection's
+    first decision (at y = +0.6 V exactly) had come out 0 whatever the trip point: a sample
+    whose trip point lies below its threshold might then read near 0. Not traced; the ten
+    samples of the committed design lie at 12.1 mV and above, so their figure is not affected.
 23. **integ1 settling at ss_cold with 0.1 ns to spare.** The drawn integ1 (extracted, fingers
     merged) settled in 29.73 ns at ss_cold; the per-comparator far plates with 1/3 um switches
     added their junctions to x1 and took it to 30.08 ns, so they are 0.5/1.5 um (29.89 ns). A
