@@ -69,6 +69,17 @@ falls, the bias generator restarts on its own (its start-up re-arms at each PD f
 rises at the 16th CLK rise; the bias is then within 1 % of its final value at every corner
 (table below). Apply START only after READY.
 
+## Sequencer timing
+
+The sequencer (rtl/column_seq.sv, about 53 kit cells) goes through the kit's stock OpenROAD
+flow (flow/run_flow.sh) with these constraints (flow/column_seq/column_seq.sdc), which your
+column logic must meet: START and PD launched from the CLK rise, at most T/2 = 39 ns later;
+CODE, VALID and READY valid 2 ns before the CLK fall that follows the rise that launched them,
+and held to the next rise; a 30 fF load on each output. PD is asynchronous to the registers: its
+release is timed as recovery and removal. The flow routes with no violation and times the
+block at the kit's slow (1.08 V, 125 C) and fast (1.32 V, -40 C) corners with a 5 % derate
+(the flow rows below).
+
 ## Performance
 
 <!-- results: begin -->
@@ -108,15 +119,16 @@ model_ramp at tt); the layout image by `make layout-png`.
 Open items, each with its reason, stand in signoff/pending (CI prints it). What a designer
 who integrates the macro should know:
 
-- **Comparator offset.** The outer comparators' offset sigma, referred to y, is 16.35 mV
+- **Comparator offset.** The outer comparators' offset sigma, referred to y, is 14.70 mV
   against the project's own 15 mV bound (comparator bench, 10 fixed-seed samples at tt,
-  schematic; doc/failures.md, entry 22). The loop tolerates it: with the committed gains the
-  integrator swings stay under 0.8 V with +-3 sigma of the measured offset in every sign
-  pattern (tests/test_gains.py). With no mismatch the outer comparator trips 13.7 to 53.1 mV
-  outward of its threshold over the crossings (doc/crossings.md); outward shifts lower the
-  swings. The ramp rows assume +-45 mV.
-- **Settling margin.** The first integrator settles in 29.89 ns at ss_cold against 30 ns
-  (settle bench, extracted integ1): 0.1 ns to spare. A slower clock than 12.8 MHz adds margin;
+  schematic; doc/failures.md, entry 22): ten samples fix a sigma only to about +-24 %, so the
+  margin is thin. The loop tolerates more: with the committed gains the integrator swings stay
+  under 0.8 V with +-3 sigma of 16.35 mV in every sign pattern (tests/test_gains.py). With no
+  mismatch the outer comparator trips some 14 to 53 mV outward of its threshold (mean 36 mV
+  over the samples at tt; doc/crossings.md); outward shifts lower the swings. The ramp rows
+  assume +-45 mV.
+- **Settling margin.** The first integrator settles in 29.81 ns at ss_cold against 30 ns
+  (settle bench, extracted integ1): under 0.2 ns to spare. A slower clock than 12.8 MHz adds margin;
   a faster one is not specified.
 - **What is drawn.** Only the first integrator (integ1) is drawn and extracted (capacitance
   only); every other block is simulated from its schematic with estimated wire loads.
