@@ -1,42 +1,41 @@
-**What ran.** `make crossings CROSSINGS_JOBS=3` on the tree of c110a61 (the quantizer with far
-plates of its own for each comparator, the wake-up bench with the sequencer co-simulated):
-eight benches at each of the four corners, one nominal sample each. integ1 was its extraction
-with the fingers merged in every bench that holds it; every other cell was its schematic (the
-lists under each bench below). The power-down bench was then changed (its CLK sources in series
-drive the bench's kit buffer directly; doc/failures.md, entry 35) and run again at the four
-crossings on the tree of 63e4e40: its figures on this page are those of the committed deck.
+**What ran.** `make crossings CROSSINGS_JOBS=2` on the tree of 7ca361c (the quantizer of
+issue 7: StrongARM latch 4/1 um, the summer's switches with less junction on x1; the wake-up
+bench with the sequencer co-simulated; the power-down bench with its CLK sources driving the
+bench's kit buffer directly): eight benches at each of the four corners, one nominal sample
+each. integ1 was its extraction with the fingers merged in every bench that holds it; every
+other cell was its schematic (the lists under each bench below).
 
-**Every run of the committed benches gave its figures, and every row was met, except the
-power-down bench at sf_cold and ss_cold_rc.** There ngspice stopped with 'timestep too small'
-at a clock edge while PD was low (sf_cold at 3.17 us inside the bench's CLK buffer, ss_cold_rc
-at 3.55 us inside the bench's PD buffer), the stop of doc/failures.md, entries 27 and 35: each
-deck tried so far stopped at one corner or another, always in the 1.2 V clock and PD path
-while the sequencer's kit cells switch on transistors. The deck before 63e4e40 (a B-source
-through 1 kOhm and 50 fF into the CLK buffer) went through at all four crossings: 0.143, 0.245,
-0.139 and 0.498 uA, and at most 0.0066 mV at the comparator inputs (sf_cold, fs_hot,
-ss_cold_rc, ff_hot_rc), but stopped at the sign-off corner ss_hot, so the committed deck is the
-one that serves CI. The mismatch row (comparator_offset) is left out, as the crossings run one
-nominal sample.
+**Every run gave its figures and every row was met, except the power-down bench at sf_cold.**
+There ngspice stopped with 'timestep too small' at 3.10 us, at a CLK edge while PD was low,
+inside the bench's CLK buffer: the stop of doc/failures.md, entries 27 and 35, which each deck
+tried so far met at one corner or another, always in the 1.2 V clock and PD path while the
+sequencer's kit cells switch on transistors. The same deck on the quantizer before 7ca361c
+stopped at sf_cold and ss_cold_rc; the deck before 63e4e40 went through at all four crossings
+(0.143, 0.245, 0.139 and 0.498 uA) but stopped at the sign-off corner ss_hot, so the committed
+deck is the one that serves CI (signoff/pending, crossings_powerdown). The mismatch row
+(comparator_offset) is left out, as the crossings run one nominal sample.
 
-**Margins.** Settling is the closest row: 26.55 ns at ff_hot_rc against 30 ns (ota1's loop
+**Margins.** Settling is the closest row: 26.50 ns at ff_hot_rc against 30 ns (ota1's loop
 crosses unity at 80.8 MHz there, tau 1.97 ns, the slowest of the crossings); at the sign-off
-corners ss_cold is closer still (29.89 ns, signoff/pending, settling_margin). Power-down
+corners ss_cold is closer still (29.81 ns, signoff/pending, settling_margin). Power-down
 current is largest at ff_hot_rc, about 0.50 uA, nearly all of it the logic's leakage from DVDD
 (id_a against ia_a in the table). The lowest differential phase margins are at sf_cold,
 82.2 deg (ota1) and 83.8 deg (ota2). Noise is largest at ss_cold_rc, 18.84 uV at 85 C (the
 best-case capacitors are the smallest).
 
 **The outer comparator's systematic offset.** With no mismatch, the comparator of the +0.6 V
-threshold trips 13.7 mV (ff_hot_rc) to 53.1 mV (ss_cold_rc) above its threshold, referred to y;
-the mismatch samples at tt had a mean of 36 mV (doc/failures.md, entry 22). The shift is
-outward, which holds the integrator swings lower: with both outer thresholds 53 mV outward and
-every comparator +-49 mV (3 times the measured sigma) in the worst sign pattern, the ideal loop
+threshold trips 17.9 mV (ff_hot_rc) to 48.1 mV (ss_cold_rc) above its threshold, referred to y;
+the mismatch samples at tt had a mean of 36.3 mV (doc/failures.md, entry 22). The shift is
+outward, which holds the integrator swings lower: with both outer thresholds 53 mV outward (more than the 48.1 mV seen) and
+every comparator +-49 mV (3 times 16.35 mV, the sigma measured before issue 7's quantizer,
+and more than 3 times today's 14.70 mV) in the worst sign pattern, the ideal loop
 with the committed gains keeps |x1| under 0.65 V and |x2| under 0.47 V over 100% of full scale
 against 0.8 V (column/decimate.py, a scratch run of this issue). The model's ramp bench puts
 the thresholds at 3 times the row's bound, 45 mV, in the worst sign pattern (design review
 R14), which covers this shift only in part: the largest systematic offset is not in its figure.
 
-**Comparator timing.** The comparator bench's DAC drivers switch 3.46 to 5.39 ns after the CLK
-fall (fs_hot the latest), set by clkgen's P2D delay (3.37 to 5.25 ns), against 4 ns in the
+**Comparator timing.** The comparators decide 3.02 to 4.22 ns after the CLK fall at 1 mV
+overdrive (fs_hot the latest, 1.0 ns before P2D there), and the DAC drivers switch 3.47 to
+5.41 ns after it, set by clkgen's P2D delay (3.38 to 5.26 ns), against 4 ns in the
 plan's phi2 budget; the settle bench, which times the DAC through the same clkgen, still
 settles within 30 ns at every crossing.

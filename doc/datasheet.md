@@ -124,8 +124,8 @@ who integrates the macro should know:
   schematic; doc/failures.md, entry 22): ten samples fix a sigma only to about +-24 %, so the
   margin is thin. The loop tolerates more: with the committed gains the integrator swings stay
   under 0.8 V with +-3 sigma of 16.35 mV in every sign pattern (tests/test_gains.py). With no
-  mismatch the outer comparator trips some 14 to 53 mV outward of its threshold (mean 36 mV
-  over the samples at tt; doc/crossings.md); outward shifts lower the swings. The ramp rows
+  mismatch the outer comparator trips 18 to 48 mV outward of its threshold at the crossings
+  (doc/crossings.md; mean 36.3 mV over the samples at tt); outward shifts lower the swings. The ramp rows
   assume +-45 mV.
 - **Settling margin.** The first integrator settles in 29.81 ns at ss_cold against 30 ns
   (settle bench, extracted integ1): under 0.2 ns to spare. A slower clock than 12.8 MHz adds margin;
@@ -142,9 +142,9 @@ who integrates the macro should know:
 - **Sequencer power** in the converter's active power: the converter bench co-simulates the
   sequencer, so its own switching (3.3 to 6.9 uW on transistors, doc/failures.md, entry 27)
   is not in the figure.
-- **Power-down at two crossings.** The power-down bench gives no value at two of the four
-  crossing corners (sf_cold, ss_cold_rc), where ngspice stops in the bench's own clock and PD
-  buffers; an earlier deck measured 0.14 to 0.50 uA at all four crossings (doc/crossings.md).
+- **Power-down at one crossing.** The power-down bench gives no value at the crossing corner
+  sf_cold, where ngspice stops in the bench's own clock buffer; an earlier deck measured 0.14 to
+  0.50 uA at all four crossings (doc/crossings.md).
 - **Not in this release:** element rotation in the first DAC (the specification's later step).
 
 ## Files
