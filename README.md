@@ -43,8 +43,8 @@ levels: doc/interfaces.md.
 
 ## Results
 
-From one `signoff run signoff/column.toml` (CI on a clean clone; the run folders under
-build/signoff/column/spec): each cell is the worst value at that corner over the three inputs
+From one `signoff run signoff/column.toml`, that of the clean-clone CI of 46feff6 (eight
+cores, empty HOME; the run folders under build/signoff/column/spec): each cell is the worst value at that corner over the three inputs
 and, at tt, the mismatch samples; E marks a figure from runs that hold the extracted integ1,
 S a figure from schematics alone. Corners: tt 3.3 V 27 C; ss_cold 3.0 V -40 C; ss_hot 3.0 V
 85 C; ff_hot 3.6 V 85 C (logic 1.2 / 1.08 / 1.32 V); noise and settling at 85 C where the
@@ -57,89 +57,73 @@ specification says so. The table and the run-time table are written by
 
 | row | limit | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|
+| ramp_rms | <= 0.25 mV | 0.1423 E | 0.1425 E | 0.144 E | 0.1432 E |
+| ramp_peak | <= 1.2 mV | 0.6602 E | 0.4518 E | 0.6578 E | 0.662 E |
 | noise | <= 30 uV | 17.69 E | 17.04 E | 17.04 E | 18.54 E |
-| settling | <= 30 ns | 22.07 E | 29.89 E | 26.77 E | 16.12 E |
-| function | <= 1 %FS | 0.0481 E | 0.0192 E | 0.03 E | 0.0661 E |
-| bias_at_ready | <= 1 % | 0.008759 E | 0.002867 E | 0.0001895 E | 0.07546 E |
-| active_power | <= 5.3 mW | 2.738 E |  |  |  |
+| settling | <= 30 ns | 22.02 E | 29.81 E | 26.72 E | 16.1 E |
+| function | <= 1 %FS | 0.0661 E | 0.012 E | 0.03 E | 0.0661 E |
+| bias_at_ready | <= 1 % | 0.008319 E | 0.003155 E | 0.0001767 E | 0.07537 E |
+| active_power | <= 5.3 mW | 2.758 E |  |  |  |
+| ramp_rms_stretch (stretch) | <= 0.18 mV | 0.1423 E | 0.1425 E | 0.144 E | 0.1432 E |
 | noise_stretch (stretch) | <= 20 uV | 17.69 E | 17.04 E | 17.04 E | 18.54 E |
-| function_tt | <= 1 %FS | 0.0481 E |  |  |  |
-| function_mismatch | <= 1 %FS | 0.2644 E |  |  |  |
+| function_tt | <= 1 %FS | 0.0661 E |  |  |  |
+| function_mismatch | <= 1 %FS | 0.2825 E |  |  |  |
 | ready_delay | >= 16 and <= 16 cycles | 16 E | 16 E | 16 E | 16 E |
 | bias_startup | <= 1 % | 1.737e-14 S | 1.193e-14 S | 0 S | 2.481e-14 S |
 | bias_startup_mismatch | <= 1 % | 1.811e-10 S |  |  |  |
 | ota1_dm_pm | >= 60 deg | 86.19 E | 89.69 E | 94.74 E | 84.37 E |
 | ota1_cm_pm | >= 45 deg | 95.26 E | 94.85 E | 95.86 E | 96.03 E |
-| ota2_dm_pm | >= 60 deg | 86.79 S | 89.57 S | 93.51 S | 85.08 S |
-| ota2_cm_pm | >= 45 deg | 89.43 S | 89.63 S | 90.44 S | 89.54 S |
+| ota2_dm_pm | >= 60 deg | 86.79 S | 89.58 S | 93.51 S | 85.08 S |
+| ota2_cm_pm | >= 45 deg | 89.43 S | 89.63 S | 90.44 S | 89.55 S |
+| model_agreement | <= 0.3 %FS | 0.0541 E | 0 E | 0.018 E | 0.0541 E |
+| logic_bench | <= 0 count | 0 S |  |  |  |
+| logic_reset | <= 0 count | 0 S |  |  |  |
+| flow_violations | <= 0 count | 0 S |  |  |  |
+| flow_setup_slack | >= 0 ns | 31.59 S |  |  |  |
+| flow_hold_slack | >= 0 ns | 0.1509 S |  |  |  |
 | code_matches_dac | <= 0 count | 0 E | 0 E | 0 E | 0 E |
 
 S: schematic; E: the extracted integ1 in the run (the rest of the macro schematic).
-
-| item | status | signoff's words |
-|---|---|---|
-| ramp_rms | fail | there is no [[bench]] named model_ramp yet |
-| ramp_peak | fail | there is no [[bench]] named model_ramp yet |
-| noise | pass | 18.535 uV (at most 30) at ff_hot temp=85; 4 values from 17.043 to 18.535 |
-| settling | pass | 29.889 ns (at most 30) at ss_cold; 4 values from 16.121 to 29.889 |
-| function | pass | 0.0661 %FS (at most 1) at ff_hot u=-0.79; 12 values from 0.0012 to 0.0661 |
-| bias_at_ready | pass | 0.0754588 % (at most 1) at ff_hot; 4 values from 0.00018952 to 0.075459 |
-| pd_current | error | 1 of 4 runs gave no value: at ss_hot, ngspice: doAnalyses: TRAN:  Timestep too small; time = 3.44729e-06, timestep = 2.5e-21: trouble with node "clkxr", run simulation(s) aborted; see build/signoff/column/spec/powerdown/ss_hot/run.log |
-| active_power | pass | 2.7381 mW (at most 5.3) at tt u=0.013; 3 values from 2.7304 to 2.7381 |
-| function_tt | pass | 0.0481 %FS (at most 1) at tt u=-0.79; 3 values from 0.0012 to 0.0481 |
-| function_mismatch | pass | 0.2644 %FS (at most 1) at tt u=0.61 sample 4; 12 values from 0.006 to 0.2644 |
-| ready_delay | pass | 16 cycles (at least 16, at most 16) at tt; 4 values from 16 to 16 |
-| bias_startup | pass | 2.48076e-14 % (at most 1) at ff_hot; 4 values from 0 to 2.4808e-14 |
-| bias_startup_mismatch | pass | 1.81135e-10 % (at most 1) at tt sample 8; 10 values from 0 to 1.8113e-10 |
-| ota1_dm_pm | pass | 84.3682 deg (at least 60) at ff_hot; 4 values from 84.368 to 94.743 |
-| ota1_cm_pm | pass | 94.8529 deg (at least 45) at ss_cold; 4 values from 94.853 to 96.026 |
-| ota2_dm_pm | pass | 85.0828 deg (at least 60) at ff_hot; 4 values from 85.083 to 93.508 |
-| ota2_cm_pm | pass | 89.4306 deg (at least 45) at tt; 4 values from 89.431 to 90.438 |
-| model_agreement | fail | 12 of 12 runs gave no value: at tt u=-0.79, no line 'model_diff_pct_fs = number' was printed (only: u_in_1, u_hat_1, error_pct_fs_1, first_code_1, first_y_v_1, first_s0_mv_1, first_s1_mv_1, first_s2_mv_1 and 14 more); see build/signoff/column/spec/converter/tt_u_-0.79/run.log |
-| logic_bench | fail | there is no [[bench]] named logic yet |
-| logic_reset | fail | there is no [[bench]] named logic yet |
-| flow_violations | fail | there is no [[bench]] named flow yet |
-| flow_setup_slack | fail | there is no [[bench]] named flow yet |
-| flow_hold_slack | fail | there is no [[bench]] named flow yet |
-| code_matches_dac | pass | 0 count (at most 0) at tt u=-0.79; 12 values from 0 to 0 |
-| pd_nodes_driven | error | 1 of 4 runs gave no value: at ss_hot, ngspice: doAnalyses: TRAN:  Timestep too small; time = 3.44729e-06, timestep = 2.5e-21: trouble with node "clkxr", run simulation(s) aborted; see build/signoff/column/spec/powerdown/ss_hot/run.log |
-| comparator_offset | fail | 16.35384 mV (at most 15) at tt, sigma of 10 samples |
 
 Run time (ngspice's rusage in each run's log; analysis time, the machine shared by parallel runs):
 
 | bench | runs | Newton iterations | analysis minutes, all runs | longest run (min) |
 |---|---|---|---|---|
-| comparator | 10 | 490,802 | 20.3 | 2.4 |
-| converter | 24 | 11,291,295 | 792.1 | 38.0 |
+| comparator | 10 | 498,079 | 19.7 | 2.2 |
+| converter | 24 | 6,450,192 | 531.0 | 26.1 |
+| flow | 0 | not counted (no rusage in the deck) | | |
+| logic | 0 | not counted (no rusage in the deck) | | |
+| model_ramp | 0 | not counted (no rusage in the deck) | | |
 | noise | 4 | not counted (no rusage in the deck) | | |
 | ota1_loop | 4 | not counted (no rusage in the deck) | | |
 | ota2_loop | 4 | not counted (no rusage in the deck) | | |
-| powerdown | 4 | 240,607 | 32.6 | 8.6 |
-| settle | 4 | 232,066 | 19.6 | 5.2 |
-| startup | 14 | 71,542 | 0.6 | 0.0 |
-| wakeup | 4 | 590,720 | 37.5 | 9.7 |
+| powerdown | 4 | 184,087 | 29.2 | 9.2 |
+| settle | 4 | 233,990 | 26.4 | 6.8 |
+| startup | 14 | 71,542 | 0.7 | 0.1 |
+| wakeup | 4 | 596,894 | 42.4 | 10.9 |
 <!-- results: end -->
 
-- pd_current and pd_nodes_driven (powerdown, same CI run; signoff leaves a row with a stopped
-  run out of its values): 0.168, 0.139 and 0.619 uA, and 0.0037, 0.0032 and 0.0040 mV, at tt,
-  ss_cold and ff_hot; at ss_hot ngspice stopped (signoff/pending; doc/failures.md, entry 27).
-- The converter's error is its quantisation residue: at u = 0.013 V it equals the ideal loop's
-  (0.012981 V); elsewhere comparator offsets move single codes near the frame's end (the
-  model of the next issue gives model_agreement).
-- comparator_offset is the one measured row not met: 16.35 mV sigma referred to y against
-  15 mV (10 samples at tt, schematic); five attempts are recorded in doc/failures.md, entry 22,
-  and the committed gains hold the swings under that offset (tests/test_gains.py).
+- pd_current and pd_nodes_driven: no value at ss_cold in this run (ngspice stops the power-down
+  bench inside its own CLK buffer; signoff leaves a row with a stopped run out of its values,
+  signoff/pending; doc/failures.md, entries 27 and 35); the verdict table gives the other corners.
+- The ramp rows come from the real-number model with its parameters from block runs at the
+  same corner on the extracted integ1 (E), model_agreement from the model against each
+  converter run; the logic rows are RTL in Icarus and the flow rows the sequencer through the
+  stock OpenROAD flow (their S means only that no extracted cell is in them).
+- comparator_offset: 14.70 mV sigma referred to y against 15 mV (10 samples at tt, schematic),
+  met with a thin margin (doc/failures.md, entry 22).
 - integ1 alone (`signoff run signoff/integ1.toml`, Magic's extraction with every finger, not
-  merged): SIGNOFF PASS; settling 29.857 ns at ss_cold (a run of this tree outside CI); area 325.1 x 222.3 um.
-- Outside CI: the design review runs (doc/design_review.rst) and the crossings, the corners
-  beyond the sign-off four (doc/crossings.md).
+  merged): SIGNOFF PASS in the same CI run; area 325.1 x 222.3 um.
+- The datasheet, doc/datasheet.md, holds the same table with the pins, the timing, the
+  curves and the limitations. Outside CI: the design review runs (doc/design_review.rst) and
+  the crossings, the corners beyond the sign-off four (doc/crossings.md).
 
-![Integrator outputs over the wake-up and two conversions at u = 0.013 V, converter bench at tt, extracted integ1](doc/img/converter_states.png)
+![Integrator outputs over the wake-up and a conversion at u = 0.013 V, converter bench at tt, extracted integ1](doc/img/converter_states.png)
 
 ![The first integrator's 0.4 V step at ss_cold, settle bench, extracted integ1](doc/img/settle_step.png)
 
-The two plots are generated by `python3 -m column.plots build/signoff/column` from the same
-signoff run (converter at tt, u = 0.013 V; settle at ss_cold).
+The plots are generated by `python3 -m column.plots build/signoff/column` from the same
+signoff run (converter at tt, u = 0.013 V; settle at ss_cold); the datasheet has the others.
 
 ## Layout
 
@@ -203,23 +187,19 @@ PDK_ROOT.
 
 ## Run time
 
-CI (`.ci/run` on a clean clone of d55ea69, empty HOME, eight cores) took 122 minutes, against
-the issue's 90 and the specification's aim of 30 (signoff/pending, ci_runtime); its verdict
-was SIGNOFF OPEN for column.toml (every miss in signoff/pending) and SIGNOFF PASS for integ1.toml. Its cost is the kit's PSP model: the macro has some 475 analog MOS and, in the
-converter bench, the sequencer co-simulated in Icarus, and gear integration with reltol 1e-4
-takes about 3,000 Newton iterations a clock cycle. The converter's 24 runs (four corners and
-four mismatch samples at tt, three inputs each) dominate. The table below is written by
-column/results.py (--costs) from ngspice's rusage in each run's log of that CI run; analysis
-minutes are ngspice's own clock, with eight runs sharing the machine, so they run above a run on
-an idle core. Benches whose decks hold no `rusage` (AC and noise analyses) are not counted.
-The story of the integration method and its counts is in doc/failures.md, entries 17, 18 and 27.
+CI (`.ci/run` on a clean clone of 46feff6, empty HOME, eight cores) ran from 03:56 to about
+05:55 UTC: two hours, on a machine that for most of its first hour also ran the crossings (two
+runs at a time), two converter runs and a low-priority sign-off run, so that time is not CI's
+own; the landing CI of 1df21b9, on a machine of its own, took 61 minutes before the model's
+block runs joined the converter's post (about 3.5 CPU minutes a corner run) and the model,
+logic and flow benches came in. The specification's aim of 30 minutes stays open (signoff/pending,
+ci_runtime). The per-bench table in the results above is that run's: the converter's 24 runs
+took 531 of its counted analysis minutes. Its cost is the kit's PSP model: the macro has some
+475 analog MOS and, in the converter bench, the sequencer co-simulated in Icarus, and gear
+integration with reltol 1e-4 takes about 3,000 Newton iterations a clock cycle. Benches whose
+decks hold no `rusage` (AC and noise analyses, and the commands) are not counted.
 
-That run's converter bench ran two frames (153.5 cycles). Past 120 minutes, it would not land,
-so the bench now ends after the first frame (87.25 cycles, the same sources, so the same time
-points up to there: doc/failures.md, entry 28), 57 % of the converter's time points; from the
-table, the converter's 792 analysis minutes become about 450 and CI about 80 minutes, the
-estimate; the landing CI of 1df21b9 (the one-frame bench) took 61 minutes (3,641 s; its
-per-bench log was not kept, so the table above stays d55ea69's). The one-frame bench at tt, u = 0.013 V, on a machine
-with no other run: 273,216 iterations, 16.6 minutes, the same figures as CI's two-frame run
-(u_hat 0.012981 V, 2.7381 mW, code_mismatches 0; signoff sim, schematic with extracted integ1). A converter run at tt with two frames took 20 minutes in an earlier session, the machine
-loaded (459,764 iterations); no run on an idle core was timed.
+The clean-clone CI of d55ea69 ran the converter bench with two frames (153.5 cycles) and took
+122 minutes; the bench now ends after the first frame (87.25 cycles, the same sources, so the
+same time points up to there: doc/failures.md, entry 28). The one-frame bench at tt,
+u = 0.013 V, on a machine with no other run: 273,216 iterations, 16.6 minutes.

@@ -311,7 +311,10 @@ corner named (ngspice, kit models), unless an entry says otherwise.
     the B-source stopped at ss_cold (2.98 us, clkxr). Fix: the two sources in series drive the
     buffer's input directly, without the RC (the buffer is CLK's source impedance): through at
     all four corners, 0.168, 0.138, 0.150 and 0.619 uA at tt, ss_cold, ss_hot and ff_hot, the
-    same as CI's figures at the three corners that ran before.
+    same as CI's figures at the three corners that ran before. After the quantizer of 7ca361c
+    (entry 22) the clean-clone CI of 46feff6 stopped this deck at ss_cold (2.43 us, inside the
+    bench's CLK buffer) and the crossings at sf_cold: the stop moves with any change to the
+    circuit's time points, and pd_current and pd_nodes_driven are pending again at ss_cold.
 36. **Model agreement: no value in a real converter run.** The converter's post read the header
     at $SIGNOFF_HEADER, which signoff names for a deck bench's post but writes only into the
     run's run.sp; the first converter run with the model (ss_cold, u = -0.79 V, scratch) printed
