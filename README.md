@@ -85,6 +85,35 @@ specification says so. The table and the run-time table are written by
 
 S: schematic; E: the extracted integ1 in the run (the rest of the macro schematic).
 
+| item | status | signoff's words |
+|---|---|---|
+| ramp_rms | pass | 0.143975 mV (at most 0.25) at ss_hot; 4 values from 0.14233 to 0.14397 |
+| ramp_peak | pass | 0.662021 mV (at most 1.2) at ff_hot; 4 values from 0.45178 to 0.66202 |
+| noise | pass | 18.535 uV (at most 30) at ff_hot temp=85; 4 values from 17.043 to 18.535 |
+| settling | pass | 29.814 ns (at most 30) at ss_cold; 4 values from 16.096 to 29.814 |
+| function | pass | 0.0661 %FS (at most 1) at tt u=-0.79; 12 values from 0.0012 to 0.0661 |
+| bias_at_ready | pass | 0.0753699 % (at most 1) at ff_hot; 4 values from 0.00017669 to 0.07537 |
+| pd_current | error | 1 of 4 runs gave no value: at ss_cold, ngspice: doAnalyses: TRAN:  Timestep too small; time = 2.43156e-06, timestep = 2.5e-21: trouble with node "xbclk.net1", run simulation(s) aborted; see build/signoff/column/spec/powerdown/ss_cold/run.log |
+| active_power | pass | 2.7576 mW (at most 5.3) at tt u=0.013; 3 values from 2.7472 to 2.7576 |
+| function_tt | pass | 0.0661 %FS (at most 1) at tt u=-0.79; 3 values from 0.0012 to 0.0661 |
+| function_mismatch | pass | 0.2825 %FS (at most 1) at tt u=0.61 sample 4; 12 values from 0.012 to 0.2825 |
+| ready_delay | pass | 16 cycles (at least 16, at most 16) at tt; 4 values from 16 to 16 |
+| bias_startup | pass | 2.48076e-14 % (at most 1) at ff_hot; 4 values from 0 to 2.4808e-14 |
+| bias_startup_mismatch | pass | 1.81135e-10 % (at most 1) at tt sample 8; 10 values from 0 to 1.8113e-10 |
+| ota1_dm_pm | pass | 84.3677 deg (at least 60) at ff_hot; 4 values from 84.368 to 94.744 |
+| ota1_cm_pm | pass | 94.8537 deg (at least 45) at ss_cold; 4 values from 94.854 to 96.026 |
+| ota2_dm_pm | pass | 85.0827 deg (at least 60) at ff_hot; 4 values from 85.083 to 93.511 |
+| ota2_cm_pm | pass | 89.4317 deg (at least 45) at tt; 4 values from 89.432 to 90.439 |
+| model_agreement | pass | 0.0541 %FS (at most 0.3) at tt u=-0.79; 12 values from 0 to 0.0541 |
+| logic_bench | pass | 0 count (at most 0) at tt |
+| logic_reset | pass | 0 count (at most 0) at tt |
+| flow_violations | pass | 0 count (at most 0) at tt |
+| flow_setup_slack | pass | 31.589 ns (at least 0) at tt |
+| flow_hold_slack | pass | 0.1509 ns (at least 0) at tt |
+| code_matches_dac | pass | 0 count (at most 0) at tt u=-0.79; 12 values from 0 to 0 |
+| pd_nodes_driven | error | 1 of 4 runs gave no value: at ss_cold, ngspice: doAnalyses: TRAN:  Timestep too small; time = 2.43156e-06, timestep = 2.5e-21: trouble with node "xbclk.net1", run simulation(s) aborted; see build/signoff/column/spec/powerdown/ss_cold/run.log |
+| comparator_offset | pass | 14.69556 mV (at most 15) at tt, sigma of 10 samples |
+
 Run time (ngspice's rusage in each run's log; analysis time, the machine shared by parallel runs):
 
 | bench | runs | Newton iterations | analysis minutes, all runs | longest run (min) |
@@ -105,7 +134,9 @@ Run time (ngspice's rusage in each run's log; analysis time, the machine shared 
 
 - pd_current and pd_nodes_driven: no value at ss_cold in this run (ngspice stops the power-down
   bench inside its own CLK buffer; signoff leaves a row with a stopped run out of its values,
-  signoff/pending; doc/failures.md, entries 27 and 35); the verdict table gives the other corners.
+  signoff/pending; doc/failures.md, entries 27 and 35). The other corners' runs printed
+  0.168, 0.149 and 0.619 uA and 0.0037, 0.0079 and 0.0040 mV at tt, ss_hot and ff_hot (from
+  their logs: signoff leaves a row with one stopped run out of its table).
 - The ramp rows come from the real-number model with its parameters from block runs at the
   same corner on the extracted integ1 (E), model_agreement from the model against each
   converter run; the logic rows are RTL in Icarus and the flow rows the sequencer through the
