@@ -218,8 +218,11 @@ PDK_ROOT.
 
 ## Run time
 
-CI (`.ci/run` on a clean clone of 46feff6, empty HOME, eight cores) ran from 03:56 to about
-05:55 UTC: two hours, on a machine that for most of its first hour also ran the crossings (two
+CI (`.ci/run` on a clean clone of 46feff6, empty HOME, eight cores) ran from 03:56 to 05:55
+UTC and exited 2: column.toml SIGNOFF FAIL, its only misses pd_current and pd_nodes_driven at
+ss_cold (no value: the power-down bench stopped), which were not then in signoff/pending and
+are now (so this tree's verdict is OPEN); faults 3 of 3 caught; integ1.toml SIGNOFF PASS. It
+took two hours, on a machine that for most of its first hour also ran the crossings (two
 runs at a time), two converter runs and a low-priority sign-off run, so that time is not CI's
 own; the landing CI of 1df21b9, on a machine of its own, took 61 minutes before the model's
 block runs joined the converter's post (about 3.5 CPU minutes a corner run) and the model,
