@@ -249,10 +249,10 @@ def main(argv):
     print(f"max_abs_x2_v = {swing2:.4f}")
     print(f"max_error_pct_fs = {max(abs(result['error_pct_fs']) for result in results):.4f}")
     print(f"power_mw = {power_mw:.4f}")
-    sys.stdout.flush()
-    model_agreement(results, folder)
     if len(results) != FRAMES:
         raise SystemExit(f"converter: {len(results)} frames, the bench runs {FRAMES}")
+    sys.stdout.flush()
+    model_agreement(results, folder)    # block runs only for a run whose figures stand
 
 
 if __name__ == "__main__":
