@@ -134,7 +134,8 @@ Run time (ngspice's rusage in each run's log; analysis time, the machine shared 
 
 - pd_current and pd_nodes_driven: no value at ss_cold in this run (ngspice stops the power-down
   bench inside its own CLK buffer; signoff leaves a row with a stopped run out of its values,
-  signoff/pending; doc/failures.md, entries 27 and 35). The other corners' runs printed
+  signoff/pending, a 'tool:' row; doc/failures.md, entries 27, 35 and 37: every numerical
+  setting tried moves the stop to another corner, and gives the same current where it runs). The other corners' runs printed
   0.168, 0.149 and 0.619 uA and 0.0037, 0.0079 and 0.0040 mV at tt, ss_hot and ff_hot (from
   their logs: signoff leaves a row with one stopped run out of its table).
 - The ramp rows come from the real-number model with its parameters from block runs at the
@@ -217,6 +218,9 @@ the flow's GDS), Python 3.11 with the packages in requirements.txt, and the IHP 
 PDK_ROOT.
 
 ## Run time
+
+The landing CI of 64a0048 passed in 5615 s (94 minutes), against the 90 that issue 7 asks
+for and the specification's aim of 30 (signoff/pending, ci_runtime).
 
 CI (`.ci/run` on a clean clone of 46feff6, empty HOME, eight cores) ran from 03:56 to 05:55
 UTC and exited 2: column.toml SIGNOFF FAIL, its only misses pd_current and pd_nodes_driven at

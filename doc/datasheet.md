@@ -211,10 +211,12 @@ who integrates the macro should know:
 - **Power-down current at ss_cold and at one crossing.** The power-down bench gives no value
   at ss_cold in the run of this page (0.168, 0.149 and 0.619 uA at tt, ss_hot and ff_hot in
   the same run's logs, and the comparator inputs within 0.008 mV of VCM), nor at the crossing
-  corner sf_cold: ngspice stops in the
-  bench's own clock buffer while PD is low (doc/failures.md, entries 27 and 35). The same
-  deck measured 0.138 uA at ss_cold on the quantizer before this release, and an earlier deck
-  0.14 to 0.50 uA at all four crossings (doc/crossings.md).
+  corner sf_cold: ngspice stops at a clock edge, in the bench's own clock buffer at ss_cold
+  (doc/failures.md, entries 27, 35 and 37). The same deck measured 0.138 uA at ss_cold on the
+  quantizer before this release; on this one, scratch runs with one numerical setting changed
+  (pivrel 1e-2, abstol 1e-10; schematic, extracted integ1) measured 0.138 and 0.139 uA at
+  ss_cold, while stopping at another corner. An earlier deck measured 0.14 to 0.50 uA at all
+  four crossings (doc/crossings.md).
 - **Not in this release:** element rotation in the first DAC (the specification's later step).
 
 ## Files

@@ -324,3 +324,33 @@ corner named (ngspice, kit models), unless an entry says otherwise.
     (column/converter.py, run_header, with tests). The same run's folder, post run again by
     hand with signoff's start-up file: model_u_hat -0.789808 V against the transistors'
     -0.789808 V, model_diff_pct_fs 0.0000, 3.5 CPU minutes of block runs.
+37. **Power-down bench: the stop moves, whatever numerical setting is tried (recorded
+    attempts, 2026-12-24).** The committed deck (entry 35) stops at ss_cold at 2.43156 us
+    ('timestep too small', node xbclk.net1), the same time and node in the clean-clone CI of
+    46feff6 and in a scratch run here, so the stop is deterministic. Scratch runs of this
+    session, one corner each, schematic with extracted integ1, the committed deck with one
+    change: `.option pivrel=1e-2` (Sparse's pivot threshold) went through at tt (0.1681 uA)
+    and ss_cold (0.1383 uA) and stopped at ss_hot and ff_hot (3.408 us, node clk); steps up to
+    1.7 ns stopped at ss_cold (3.330 us, pdsr); the KLU solver, with and without pivtol
+    1e-15, had not reached the end after 18 minutes where the Sparse run stops in 2, and was
+    stopped; `nodedamping=1` stopped at the same time and node (ngspice damps only in
+    operating points); `vntol=1e-5` stopped at ss_cold (3.330 us); `chgtol=1e-13` went through
+    at ss_cold but moved the current to 0.1727 uA from 0.1383 (+25%), so it does not stand;
+    `abstol=1e-10` went through at tt (0.1681 uA), ss_cold (0.1386) and ss_hot (0.1499) and
+    stopped at ff_hot (3.330 us, xbclk.net1) and at the sf_cold crossing (3.018 us);
+    `abstol=1e-10` with steps up to 1 ns went through at ff_hot (0.6195 uA) and stopped at
+    sf_cold (3.017 us); `abstol=1e-9` went through at ff_hot (0.6190 uA), stopped at sf_cold
+    (3.096 us) and at tt (2.900 us). Every setting that ran through a corner gave the same
+    current there within 0.3%, so the figures do not depend on the setting; only where the
+    run stops does. Reading the sf_cold stop with every node saved from 2.95 us: no node is
+    outside the rails; the stop lies at the start of a CLK source fall (the kit buffer's input
+    at 0.677 V, the steps 0.13 to 0.37 ns after the edge's breakpoint), and no step from
+    0.37 ns down to 2.5e-21 s converges, although a step 1e11 times shorter than the last
+    accepted one should start within roundoff of its own answer. That points at the iterate
+    that each retry starts from, not at the circuit (entry 17's reading: ngspice retries a
+    failed step from the failed iterate, which the kit's PSP through OSDI takes without
+    limiting); it is not proven here, as ngspice's source is not in the project. Not fixed:
+    the deck stays as committed, and pd_current and pd_nodes_driven stay pending at ss_cold
+    (signoff/pending, a 'tool:' row: the simulator, not the design, stops there), with the
+    ss_cold figures of the runs that went through standing in (0.1383 and 0.1386 uA against
+    1 uA; 0.0032 mV against 5 mV).
