@@ -17,6 +17,14 @@ OpenROAD flow; the datasheet is doc/datasheet.md. `signoff` is the project's sig
 its last line SIGNOFF PASS means signed off: integ1's own configuration passes; the macro's is
 open, with every open item in signoff/pending (CI prints it).
 
+Release run (`signoff run signoff/column.toml --release -j 6` on a clone of 64a0048 beside the
+shared lock, 08:12 to 09:57 UTC on 2026-12-24): **SIGNOFF FAIL**, as a release admits nothing
+open. lock passed (the locked rows equal), faults 3 of 3 caught, spec 24 of 26 items: the two
+that failed are pd_current and pd_nodes_driven, with no value at ss_cold (the power-down bench's
+stop, signoff/pending). Its figures equal those of the clean-clone CI of 46feff6 in the tables
+below. `signoff run signoff/integ1.toml --release` on the same clone: **SIGNOFF PASS** (lock,
+DRC, LVS, extraction, settling and faults).
+
 ## Block diagram
 
 ```
