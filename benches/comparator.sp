@@ -1,11 +1,4 @@
-* comparator: trip point of one quantizer comparator referred to y, and its decision time
-* The quantizer (summer and three StrongARM comparators) runs from clkgen through the level
-* shifters, its driver nodes loaded by clkgen's DAC gates and the down-shifts by kit inputs.
-* x1 = x2 = 0, so y = b*u with b = 1. One transient is paused in each phi2 (stop and resume)
-* and u is moved for the next cycle: a bisection of u over 12 cycles, one decision a cycle,
-* keeps the sample's mismatch. Two more cycles at 1 mV of overdrive (referred to y), one each
-* way, give the decision time from the CLK fall to the driver node D and to the DAC gate.
-* Figures: offset_y_mv (trip point minus the threshold), decision_ns, dac_ns, p2d_ns.
+* comparator offset and decision time
 .include ../spice/quantizer.spice
 
 .param vddd=1.2 tck=78.125n t0=10n vcm=1.5 vref=0.45
@@ -89,6 +82,7 @@ xsinb inn p1b sin avdd sg13_hv_pmos w=18u l=0.45u ng=3
 xcsn sin vcm cap_cmim w=70.5u l=23.5u
 
 * x1 and x2 at zero, each from its OTA's hold-phase output impedance
+* With x1 = x2 = 0 the summer sees y = b*u with b = 1.
 * Estimates: 1/(gm*beta) with ota1 2.6 mS, beta 0.73 and ota2 0.65 mS, beta 0.81; the
 * node's own load besides the summer (integ2's Cs2 on x1, Ci in series with the OTA input,
 * the CMFB sense caps, wiring): 1.2 pF on x1, 0.3 pF on x2.
@@ -101,6 +95,7 @@ rx2n vcms x2n 1.9k
 cx2p x2p 0 0.3p
 cx2n x2n 0 0.3p
 
+* quantizer, driver nodes loaded by clkgen's DAC gates
 xq inp inn x1p x1n x2p x2n vcm vrefp vrefn p1 p1b p2d p2db ck d0 d1 d2 dl0 dl1 dl2
 + avdd dvdd 0 quantizer
 * down-shifted bits loaded by a kit input each (the sequencer)
@@ -132,6 +127,7 @@ if j = 1
 end
 
 * bisection of y (= u) over 12 cycles: D = 1 above the trip point
+* One transient, stopped and resumed, keeps the sample's mismatch through the search.
 * Each cycle pauses 25 ns after its CLK fall, in phi2: the decision is made, the summer's
 * inputs are open, and u moves for the next cycle.
 let span = 0.2
@@ -229,6 +225,7 @@ while m lt 2
   let n = n + 1
 end
 
+* figures: trip point minus threshold, decision and DAC gate times from the CLK fall
 let offset_y_mv = (trip - th)*1e3
 let decision_ns = 1e9*vecmax(dec)
 let dac_ns = 1e9*vecmax(dac)

@@ -1,17 +1,4 @@
-* noise: input-referred conversion noise of the first integrator, an estimate from .noise
-* (ngspice has no periodic noise analysis). integ1 (sc_int1 with ota1) and the bias cell, with
-* the switches held in each phase by DC levels:
-*  phase 1 (P1, P1E closed): the kT/C that the sampling switches leave on Cs1 - the output is
-*    the mean bottom-plate voltage less the top plate, P side (the N side is its mirror);
-*  phase 2 (P2, DAC switches closed, D = 111): the OTA and the phase-2 switches, seen as the
-*    charge on Ci1 (the voltage across it);
-*    the gain c1 from the signal path (the AC source is VREFP, which enters the integrator as
-*    the input does); and the OTA's own input-referred density (source vota), whose flicker
-*    part the decimation filter passes.
-* Bench-only elements, noiseless (noisy=0): the source resistors, 1 GOhm across Ci1 and a
-* 1 TH inductor that closes the SC CMFB for the operating point only (both open in the band).
-* The post script (python3 -m column.noise_bench) integrates the spectra and prints
-* input_noise_uv with its switch, OTA and flicker shares.
+* noise: first integrator, input-referred
 .include ../spice/integ1.spice
 .param vcm=1.5 vref=0.45 u=0
 * ph = 1: phase 1; ph = 0: phase 2 (set by alterparam in the control block)
@@ -19,6 +6,7 @@
 vavdd avdd 0 {vdd}
 vcms vcms 0 {vcm}
 rcm vcms vcm 25 noisy=0
+* VREFP carries phase 2's AC source: it enters the integrator as the input does (gain c1)
 vrps vrps 0 dc {vcm+vref} ac 1
 rrp vrps vrefp 25 noisy=0
 vrns vrns 0 {vcm-vref}
@@ -33,6 +21,8 @@ vpdb pdb 0 {vdd}
 xbias ib1 ib2 pd pdb avdd 0 bias
 rib2 avdd ib2 100k noisy=0
 * phases: DC levels of phase 1 (ph = 1) or phase 2 (ph = 0)
+* ngspice has no periodic noise analysis, so each phase is held and analysed by .noise.
+* Phase 2 closes P2 and every DAC switch on D = 111.
 vp1 p1 0 {vdd*ph}
 vp1b p1b 0 {vdd*(1-ph)}
 vp1e p1e 0 {vdd*ph}
@@ -52,6 +42,8 @@ xi1 inp inn vgp vgn vgpo vgn x1p x1n vcm vrefp vrefn ib1 p1 p1b p1e p1eb p2 p2b 
 + dp dpb dn dnb dp dpb dn dnb dp dpb dn dnb pd pdb avdd 0 integ1
 vota vgp vgpo dc 0 ac 0
 * operating-point closures (open at every analysed frequency)
+* Both are bench-only and noiseless: 1 GOhm across Ci1, and a 1 TH inductor that closes the SC
+* CMFB for the operating point only.
 rfp vgp x1p 1g noisy=0
 rfn vgn x1n 1g noisy=0
 ecm ncm 0 vol='(v(x1p)+v(x1n))/2 - v(vcm) + v(xi1.xota.vbn)'
@@ -60,11 +52,15 @@ lcm ncm xi1.xota.cmc 1e12
 * also carries the OTA's momentary input noise times (Ci+Cs+Cp)/Ci, which the next cycle drops.
 ecix cix 0 vol='(v(x1p)-v(vgp))-(v(x1n)-v(vgn))'
 * phase-1 output: mean of the three bottom plates less the top plate (P side)
+* It is the kT/C that the sampling switches leave on Cs1; the N side is its mirror.
 eavg avg 0 vol='(v(xi1.xnet.bp0)+v(xi1.xnet.bp1)+v(xi1.xnet.bp2))/3 - v(xi1.xnet.tp)'
+* spectra for the post script (column.noise_bench): switch, OTA and flicker shares
 .control
 noise v(avg) vinps dec 20 1 100g
 setplot noise1
 wrdata noise_ph1.txt onoise_spectrum
+* run time: reset below clears the counts
+rusage all
 * phase 2: integrate, every DAC unit at VREFP on the P side
 alterparam ph=0
 reset
@@ -77,5 +73,7 @@ wrdata noise_ph2_in.txt inoise_spectrum
 noise v(cix) vota dec 20 1 100g
 setplot noise5
 wrdata noise_ota_in.txt inoise_spectrum
+* run time of phase 2
+rusage all
 .endc
 .end

@@ -1,4 +1,4 @@
-ota1 loop bench: integ1 in its integrating state (P2), differential and CMFB loop gains
+ota1 loop gains in integ1
 .include ../spice/integ1.spice
 * the sense cap of ota1 (xschem/ota1.sch, C1 and C2): the replica must be the same size
 .param ccw=9u
@@ -199,6 +199,8 @@ let noise_gamma_nf = $sw/2*$gm/(4*kb*tk)
 let gm_ms = $gm*1e3
 set gng = $&noise_gamma_nf
 set gmms = $&gm_ms
+* run time of every analysis above
+rusage all
 echo "dm_pm_deg = $dmpm"
 echo "cm_pm_deg = $cmpm"
 echo "a0_db = $a0db"

@@ -1,4 +1,4 @@
-ota2 loop bench: integ2 in its integrating state (P2), differential and CMFB loop gains
+ota2 loop gains in integ2
 * the sense cap of ota2 (xschem/ota2.sch, C1 and C2): the replica must be the same size
 .param ccw=6u
 
@@ -193,6 +193,8 @@ let noise_gamma_nf = $sw/2*$gm/(4*kb*tk)
 let gm_ms = $gm*1e3
 set gng = $&noise_gamma_nf
 set gmms = $&gm_ms
+* run time of every analysis above
+rusage all
 echo "dm_pm_deg = $dmpm"
 echo "cm_pm_deg = $cmpm"
 echo "a0_db = $a0db"

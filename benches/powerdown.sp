@@ -1,30 +1,34 @@
-* powerdown: the whole macro with PD high, from a transient (never an operating point).
-* Part A: the supplies ramp with PD high and CLK running; the current from both supplies is
-* averaged over cycles 27 to 37, from 2.02 us after the supplies are up. Part B (second review,
-* case 2): PD falls before edge 38, the macro runs, CLK stops high at edge 45, then PD rises
-* while CLK is high: clkgen must still hold the phi2 state, the summer reset closed. The current
-* is averaged again over ten cycle-times from 2 us after PD rose, and pd_node_dev_mv is the
-* largest distance of the six comparator inputs from VCM from two cycle-times after PD rose to
-* the end of the run.
+* powerdown: macro current and comparator inputs
 .include ../build/netlist/column_seq.spice
 .include ../spice/adc_column.spice
 .param vddd=1.2 tck=78.125n t0=10n vcm=1.5 vref=0.45 u=0.3
 .param tpd1='t0+38*tck-20n' tstop='t0+45*tck' tpd2='t0+45*tck+20n' tend='t0+81*tck'
 * leakage windows: each starts at least 2 us after PD has settled high
+* Part A averages cycles 27 to 37 (PD high from the supply ramp, CLK running), part B ten
+* cycle-times from 2 us after PD rose again.
 .param ta1='t0+27*tck' ta2='t0+37*tck' tb1='tstop+26*tck' tb2='tstop+36*tck'
+* supplies ramp from zero with PD high (no operating point)
 vavdd avdd 0 pwl(0 0 100n {vdd})
 vdvdd dvdd 0 pwl(0 0 100n {vddd})
 vdrv vdrv 0 pwl(0 0 100n {vddd})
-* CLK: 12.8 MHz until edge 45, then held high: two sources in series, the pulse train low from
-* its 45th fall on, before the step rises. They drive the kit buffer's input directly; the buffer
-* is CLK's source impedance and gives it its own edges. The source has 2 ns edges: with 1 ns
-* edges ngspice stopped ('timestep too small') inside the buffer at ff_hot. A B-source max() of
-* the two, through 1 kOhm and 50 fF into the buffer, stopped at one corner or another at a CLK
-* edge while PD was low (doc/failures.md, entries 27 and 35).
-vclkh clkx clkm pwl(0 0 {tstop-1n} 0 {tstop+1n} {vddd})
-vclks clkm 0 pulse(0 {vddd} {t0-1n} 2n 2n {tck/2-2n} {tck} 45)
+* CLK: 12.8 MHz until edge 45, then held high. The pulse train, low from its 45th fall on, is
+* four sources in series, each a quarter of the swing, and the step that holds CLK high after it
+* is one more in series. They drive the kit buffer's input directly; the buffer is CLK's source
+* impedance and gives it its own edges. Each 2 ns edge is thus four straight pieces, and
+* ngspice, which cannot step across a source's corner, keeps its step short while the buffer's
+* input crosses its threshold. One 2 ns ramp let the step grow to several tenths of a ns there,
+* and the run stopped with 'timestep too small' at one corner or another (doc/failures.md,
+* entries 27, 35, 37 and 39).
+vclkh clkx clkm pwl(0 0 {tstop-1n} 0 {tstop-0.5n} {vddd/4} {tstop} {vddd/2} {tstop+0.5n} {vddd*3/4} {tstop+1n} {vddd})
+vclks0 clkm clk1 pulse(0 {vddd/4} {t0-1n} 0.5n 0.5n {tck/2+1n} {tck} 45)
+vclks1 clk1 clk2 pulse(0 {vddd/4} {t0-0.5n} 0.5n 0.5n {tck/2} {tck} 45)
+vclks2 clk2 clk3 pulse(0 {vddd/4} {t0} 0.5n 0.5n {tck/2-1n} {tck} 45)
+vclks3 clk3 0 pulse(0 {vddd/4} {t0+0.5n} 0.5n 0.5n {tck/2-2n} {tck} 45)
 xbclk clk clkx vdrv 0 sg13g2_buf_2
-vpds pds 0 pwl(0 {vddd} {tpd1} {vddd} {tpd1+2n} 0 {tpd2} 0 {tpd2+2n} {vddd})
+* PD falls before edge 38 and rises while CLK is held high (part B, design review case 2);
+* its edges in four pieces too
+vpds pds 0 pwl(0 {vddd} {tpd1} {vddd} {tpd1+0.5n} {vddd*3/4} {tpd1+1n} {vddd/2} {tpd1+1.5n} {vddd/4} {tpd1+2n} 0
++ {tpd2} 0 {tpd2+0.5n} {vddd/4} {tpd2+1n} {vddd/2} {tpd2+1.5n} {vddd*3/4} {tpd2+2n} {vddd})
 rpdsr pds pdsr 1k
 cpdsr pdsr 0 50f
 xbpd pd pdsr vdrv 0 sg13g2_buf_1
@@ -50,6 +54,8 @@ xdut inp inn vrefp vrefn vcm clk pd start code0 code1 valid ready avdd dvdd 0 ad
 .meas tran ipd_b_ua param='-(ia_b+id_b)*1e6'
 .meas tran ipd_ua param='max(ipd_a_ua, ipd_b_ua)'
 * comparator inputs in part B: held at VCM by the summer reset
+* With CLK stopped high, clkgen must still hold the phi2 state. pd_node_dev_mv is the largest
+* distance of the six inputs from VCM, from two cycle-times after PD rose to the end.
 * The distances are bench probes of their own: in a control-block run ngspice saves no vector
 * for a par() expression in .meas, and the measure fails.
 bdev0p dev0p 0 v='abs(v(xdut.xq.s0p)-v(vcm))'

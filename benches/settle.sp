@@ -1,8 +1,4 @@
-* settle: the first integrator (integ1 with ota1 and the bias), loaded by integ2 and the
-* quantizer (summer and comparators), run by clkgen through the level shifters. After two reset
-* cycles the DAC is held at v = -0.9 V (D0..D2 low) with u = -0.5 V, so the first phi2 steps x1
-* by c1*(u - v) = +0.4 V. The post script (python3 -m column.settle) prints settle_ns: the time
-* from the P2 rise until x1 stays within 0.05% of its value at the CLK rise that ends that phi2.
+* settle: first integrator step
 .include ../spice/integ1.spice
 .include ../spice/integ2.spice
 .include ../spice/quantizer.spice
@@ -34,6 +30,7 @@ xlsc clk clk33 avdd dvdd 0 levelshift
 xlsp pd pd33 avdd dvdd 0 levelshift
 xlsr rst rst33 avdd dvdd 0 levelshift
 * comparator decisions held low (D0..D2 = 0): v = -0.9 V in every phi2
+* With u = -0.5 V the first phi2 after the reset steps x1 by c1*(u - v) = +0.4 V.
 vd d 0 0
 xclk clk33 rst33 pd33 d d d p1 p1b p1e p1eb p2 p2b p2d p2db ck rsti rstib
 + dp0 dpb0 dn0 dnb0 dp1 dpb1 dn1 dnb1 dp2 dpb2 dn2 dnb2 pdo pdob avdd 0 clkgen
@@ -48,6 +45,7 @@ vinps inps 0 pwl(0 0 100n {vcm+u/2})
 vinns inns 0 pwl(0 0 100n {vcm-u/2})
 rinp inps inp 1k
 rinn inns inn 1k
+* integ1 loaded by integ2 and the quantizer
 xi1 inp inn x1vp x1vn x1vp x1vn x1p x1n vcm vrefp vrefn ib1 p1 p1b p1e p1eb p2 p2b rsti rstib
 + dp0 dpb0 dn0 dnb0 dp1 dpb1 dn1 dnb1 dp2 dpb2 dn2 dnb2 pdo pdob avdd 0 integ1
 xi2 x1p x1n x2p x2n vcm ib2 p1 p1b p1e p1eb p2 p2b rsti rstib pdo pdob avdd 0 integ2
@@ -58,6 +56,8 @@ xq inp inn x1p x1n x2p x2n vcm vrefp vrefn p1 p1b p2d p2db ck q0 q1 q2 ql0 ql1 q
 run
 * Newton iterations and time, for the run-time table (README)
 rusage all
+* record for the post script (column.settle): settle_ns from the P2 rise until x1 stays within
+* 0.05% of its value at the CLK rise that ends that phi2
 wrdata settle.txt v(clk) v(p2) v(rsti) v(x1p)-v(x1n)
 * batch mode would run the netlist's analysis a second time after this block: stop here
 quit

@@ -1,11 +1,9 @@
-* startup: the bias generator alone, loaded by the two OTAs it feeds, started by a supply ramp
-* from zero (1 us) with every node at zero and PD held low throughout: the start-up must work
-* without a PD fall. The post script (python3 -m column.bias_check startup) prints
-* bias_error_pct: the output currents 1.25 us after the supply is up against their final
-* values (the last 0.5 us of a 10 us run), and fails a final current outside the design band.
+* startup: bias generator from a supply ramp
 .param vcm=1.5
+* supply ramp from zero in 1 us, every node at zero
 vavdd avdd 0 pwl(0 0 1u {vdd})
 * PD held low; PDB follows the supply, as clkgen's buffer would
+* The start-up must work without a PD fall.
 vpd pd 0 0
 xbias ib1 ib2 pd avdd avdd 0 bias
 * the loads: ota1 and ota2 with their phases held (P1 low, P2 at the supply)
@@ -19,6 +17,8 @@ xo2 vcm vcm o2p o2n vcm ib2 0 avdd avdd 0 0 avdd avdd 0 ota2
 run
 * Newton iterations and time, for the run-time table (README)
 rusage all
+* record for the post script (column.bias_check startup): the currents 1.25 us after the
+* supply is up against their final values over the last 0.5 us, in the design band
 wrdata startup.txt v(avdd) @n.xbias.xmo1.nsg13_hv_nmos[ids] @n.xbias.xmo2.nsg13_hv_nmos[ids]
 * batch mode would run the netlist's analysis a second time after this block: stop here
 quit

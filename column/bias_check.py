@@ -26,6 +26,7 @@ import sys
 import numpy as np
 
 from column.waves import at, average, crossings, read_wrdata
+from column import cpu
 
 DESIGN_UA = 10.0
 BAND_UA = (6.0, 16.0)  # every corner's final current lies inside; a dead generator does not
@@ -116,6 +117,7 @@ def main(argv):
         print(f"note: a final bias current lies outside {BAND_UA[0]}..{BAND_UA[1]} uA (design {DESIGN_UA} uA): the generator did not run as designed")
         worst = 100.0
     print(f"bias_error_pct = {worst:.6g}")
+    cpu.report()
 
 
 if __name__ == "__main__":

@@ -1,52 +1,4 @@
-"""Post-processing of the converter bench: decimated outputs, their error and the power.
-
-The bench (benches/converter.sp) writes codes.txt with ngspice's wrdata: for each vector a pair
-of columns (time, value), in this order:
-
-    v(clk) v(code0) v(code1) v(valid) v(ready) v(inps) v(inns) i(vavdd) i(vdvdd)
-
-Codes are read at each falling CLK edge while VALID is high (the sequencer changes them at the
-rising edge). Each run of consecutive valid codes is one frame; a frame has exactly 64 codes.
-
-    u_hat = sum((64 - n) * v_n) / 2080,   v_n = span * (2*code_n - 3)/3       (column.decimate)
-    error = (u_hat - u) / FS * 100 %FS,   FS = 1.6 V, u = v(inps) - v(inns) at the frame's centre
-    power = -(vdd * <i(vavdd)> + vddd * <i(vdvdd)>), time averages over whole frames: from the
-            start edge of the first frame (three cycles before its first valid code) to the end
-            of the last one.
-
-decisions.txt holds, in the same way, the three comparator driver nodes and the three
-comparator inputs (differential) from the summer:
-
-    v(xdut.d0) v(xdut.d1) v(xdut.d2) s0 s1 s2
-
-and states.txt the integrator outputs x1 and x2 (differential). From them:
-
-    code_mismatches  valid cycles whose CODE differs from the popcount of the driver nodes at
-                     the CLK rise that registered it (the DAC and the logic read the same node)
-    first_y_v_k      the middle comparator's input at the first strobe of frame k, referred to
-                     y by the summer's division (Cb + Ck1 + Ck2)/Cb: b*u, since both
-                     integrators start from reset
-    first_s<j>_mv_k  each comparator's own input at that strobe, in mV
-    max_abs_x1_v, max_abs_x2_v   the largest integrator swings over the whole frames
-
-Agreement with the real-number model (design review R13): in a corner run (SIGNOFF_SEED empty;
-a mismatch sample has its seed there) the script then runs column.model's block runs at the
-run's corner on the run's own cells ($SIGNOFF_HEADER, $SIGNOFF_NETLIST) in DIR/model/, and the
-model at the run's u (SIGNOFF_U, else the measured input), and prints
-
-    model_u_hat        the model's decimated output (V)
-    model_diff_pct_fs  max over the frames of |model_u_hat - u_hat| / FS * 100 (%FS)
-
-after every transistor figure. Whatever fails in the model's step prints
-`model_diff_pct_fs = nan` with its reason on a line of its own, and the script goes on as
-before, so that only the model_agreement row fails and the transistor figures stand.
-
-Run as `python3 -m column.converter [DIR] [--partial]` (DIR defaults to $SIGNOFF_DIR); it
-prints `name = number` lines for signoff. --partial is for a run that ngspice stopped early (the
-design review runs of the Makefile): a last frame that the record's end cut short is dropped and
-counted as frames_cut, and the frames before it are printed. Either way the script exits
-non-zero unless the record holds the bench's whole frames (FRAMES, one since issue 6).
-"""
+"""Converter bench post script: frames, errors and power"""
 
 import os
 import re
@@ -57,13 +9,30 @@ import numpy as np
 
 from column.decimate import decimate
 from column.waves import at as sample, average, crossings, read_wrdata
+from column import cpu
 
 FS_V = 1.6
 CYCLES = 64
-FRAMES = 1
+FRAMES = 2  # the deck's default .param frames, where no row sets SIGNOFF_FRAMES
+
+# Record columns, each a wrdata (time, value) pair
 VECTORS = ("clk", "code0", "code1", "valid", "ready", "inps", "inns", "iavdd", "idvdd")
-DECISIONS = ("d0", "d1", "d2", "s0", "s1", "s2")
-STATES = ("x1", "x2")
+DECISIONS = ("d0", "d1", "d2", "s0", "s1", "s2")  # driver nodes, comparator inputs (differential)
+STATES = ("x1", "x2")  # integrator outputs (differential)
+
+
+def expected_frames(environ=os.environ):
+    """Frames that the deck runs: SIGNOFF_FRAMES where a row sets it, else FRAMES."""
+    text = environ.get("SIGNOFF_FRAMES")
+    if text is None:
+        return FRAMES
+    try:
+        value = float(text)
+    except ValueError:
+        value = float("nan")
+    if not (np.isfinite(value) and value >= 1 and value == int(value)):
+        raise ValueError(f"SIGNOFF_FRAMES = {text!r} is not a whole number of frames of at least 1")
+    return int(value)
 
 
 def frames(record, vddd, partial=False):
@@ -73,9 +42,13 @@ def frames(record, vddd, partial=False):
     edges = crossings(t, clk, vddd / 2, rising=False)
     if len(edges) < CYCLES:
         raise ValueError(f"only {len(edges)} falling CLK edges in the record")
+
+    # Read at CLK falls, since the sequencer changes CODE and VALID at the rise
     valid = sample(*record["valid"], edges) > vddd / 2
     bits = [(sample(*record[name], edges) > vddd / 2).astype(int) for name in ("code0", "code1")]
     codes = bits[0] + 2 * bits[1]
+
+    # Split into runs of valid codes
     found, start = [], None
     for k, flag in enumerate(list(valid) + [False]):
         if flag and start is None:
@@ -99,40 +72,80 @@ def cut_short(record, vddd):
     return bool(len(edges)) and bool(sample(*record["valid"], edges[-1:])[0] > vddd / 2)
 
 
+def period_of(found):
+    return float(np.median(np.diff(found[0][1])))
+
+
+def span_of(found):
+    """(begin, end) of the frames, from the first frame's start edge three cycles ahead of its
+    first read to the rise after the last frame's last read."""
+    period = period_of(found)
+    return found[0][1][0] - 3.5 * period, found[-1][1][-1] + 0.5 * period
+
+
+def strobe(reads, period):
+    """The comparator strobes that decided the codes read at `reads`, less 0.5 ns.
+    A code read at a CLK fall was registered at the rise before, from the decision latched at
+    the fall one period before the read. Sampling 0.5 ns early gives the settled input that
+    the comparator decides on."""
+    return reads - period - 0.5e-9
+
+
 def analyse(record, vdd, vddd, span=0.9, partial=False):
     """Decimated values, inputs, errors (%FS) and power (mW) of every frame in the record."""
     found = frames(record, vddd, partial)
     if not found:
         raise ValueError("no whole frame in the record (VALID never rose, or the run ended inside the first frame)")
-    period = float(np.median(np.diff(found[0][1])))
     results = []
     for codes, times in found:
+        # Input at the frame's centre
         centre = float(np.mean(times))
         u = float(sample(*record["inps"], centre) - sample(*record["inns"], centre))
         u_hat = decimate([int(code) for code in codes], span)
         results.append({"u": u, "u_hat": u_hat, "error_pct_fs": (u_hat - u) / FS_V * 100, "first_code": int(codes[0])})
-    begin, end = found[0][1][0] - 3.5 * period, found[-1][1][-1] + 0.5 * period
+
+    # Average power over all frames, from source currents that are negative when delivering
+    begin, end = span_of(found)
     power = -sum(volts * average(*record[name], begin, end) for name, volts in (("iavdd", vdd), ("idvdd", vddd)))
     return results, power * 1e3
 
 
 def decisions(record, decided, vdd, vddd, found):
-    """(code mismatches over the frames, [(s0, s1, s2) at the first strobe of each frame])."""
-    period = float(np.median(np.diff(found[0][1])))
+    """(code mismatches over the frames, [(s0, s1, s2) at the first strobe of each frame]).
+    A mismatch is a valid cycle whose CODE differs from the popcount of the driver nodes at the
+    CLK rise that registered it: the DAC and the logic read the same nodes."""
+    period = period_of(found)
     mismatches, first = 0, []
     for codes, times in found:
         registered = times - period / 2
         count = sum((sample(*decided[name], registered) > vdd / 2).astype(int) for name in ("d0", "d1", "d2"))
         mismatches += int(np.sum(count != codes))
-        strobe = times[0] - period - 0.5e-9
-        first.append(tuple(float(sample(*decided[name], strobe)) for name in ("s0", "s1", "s2")))
+        first.append(tuple(float(sample(*decided[name], strobe(times[0], period))) for name in ("s0", "s1", "s2")))
     return mismatches, first
+
+
+def frame_states(states, found):
+    """[(x1, x2 at the first strobe, x1, x2 at the last strobe)] for each frame.
+    Both integrators have just been reset at the first strobe. The last strobe shows the
+    residue that the next frame's reset must clear."""
+    period = period_of(found)
+    out = []
+    for k, (_, times) in enumerate(found, 1):
+        moments = strobe(times[[0, -1]], period)
+        values = []
+        for name in STATES:
+            t, v = states[name]
+            if moments[0] < t[0] or moments[-1] > t[-1]:
+                raise ValueError(f"states.txt holds no {name} at the strobes of frame {k}")
+            values.append(sample(t, v, moments))
+        (first_x1, end_x1), (first_x2, end_x2) = values
+        out.append(tuple(float(value) for value in (first_x1, first_x2, end_x1, end_x2)))
+    return out
 
 
 def swings(states, found):
     """Largest |x1| and |x2| from the first frame's start to the last frame's end."""
-    period = float(np.median(np.diff(found[0][1])))
-    begin, end = found[0][1][0] - 3.5 * period, found[-1][1][-1] + 0.5 * period
+    begin, end = span_of(found)
     out = []
     for name in STATES:
         t, v = states[name]
@@ -175,8 +188,11 @@ def run_header(run_sp, out):
 
 def model_agreement(results, folder, environ=os.environ, runner=None):
     """Print model_u_hat and model_diff_pct_fs for a corner run, or model_diff_pct_fs = nan and
-    the reason; never raises (R13). runner(folder, u, u_hat, header, netlist, corner) stands in
-    for column.model.agreement in tests."""
+    the reason; never raises (R13). The model runs its blocks at the run's corner on the run's
+    own cells, in FOLDER/model, and converts the run's u (SIGNOFF_U, else the measured input).
+    model_diff_pct_fs is the largest |model_u_hat - u_hat| over the frames, in %FS.
+    runner(folder, u, u_hat, header, netlist, corner) stands in for column.model.agreement in
+    tests."""
     seed = environ.get("SIGNOFF_SEED", "")
     if seed:
         print(f"model: not run in a mismatch sample (seed {seed}); model_agreement is a corner row")
@@ -210,6 +226,10 @@ def model_agreement(results, folder, environ=os.environ, runner=None):
 
 
 def main(argv):
+    """Print `name = number` lines for signoff, then exit non-zero unless the record holds the
+    deck's whole frames. --partial serves runs that ngspice stopped early (the Makefile's
+    design review runs): it drops a last frame cut short, counts it as frames_cut and prints
+    the frames before it."""
     args = [arg for arg in argv[1:] if arg != "--partial"]
     partial = len(args) < len(argv) - 1
     if any(arg.startswith("-") for arg in args) or len(args) > 1:
@@ -222,6 +242,12 @@ def main(argv):
     except (KeyError, ValueError):
         raise SystemExit("converter: SIGNOFF_VDD and SIGNOFF_VDDD must hold the supplies in volts")
     try:
+        wanted = expected_frames()
+    except ValueError as error:
+        raise SystemExit(f"converter: {error}")
+
+    # Read and measure every record before printing
+    try:
         record = read_wrdata(os.path.join(folder, "codes.txt"), VECTORS)
         results, power_mw = analyse(record, vdd, vddd, partial=partial)
         cut = int(partial and cut_short(record, vddd))
@@ -231,16 +257,25 @@ def main(argv):
         division = summer_division()
         states = read_wrdata(os.path.join(folder, "states.txt"), STATES)
         swing1, swing2 = swings(states, found)
+        held = frame_states(states, found)
     except (ValueError, KeyError, OSError) as error:
         raise SystemExit(f"converter: {error}")
+
+    # Print each frame
     for k, result in enumerate(results, 1):
         print(f"u_in_{k} = {result['u']:.6f}")
         print(f"u_hat_{k} = {result['u_hat']:.6f}")
         print(f"error_pct_fs_{k} = {result['error_pct_fs']:.4f}")
         print(f"first_code_{k} = {result['first_code']}")
+        # Refer the middle comparator input to y, b*u after the reset
         print(f"first_y_v_{k} = {first[k - 1][1] * division:.4f}")
         for j, value in enumerate(first[k - 1]):
             print(f"first_s{j}_mv_{k} = {value * 1e3:.2f}")
+        for name, value in zip(("first_x1", "first_x2", "end_x1", "end_x2"), held[k - 1]):
+            print(f"{name}_v_{k} = {value:.4f}")
+
+    # Print the figures over all frames
+    u_hats = [result["u_hat"] for result in results]
     print(f"frames = {len(results)}")
     if partial:
         print(f"frames_cut = {cut}")
@@ -248,11 +283,13 @@ def main(argv):
     print(f"max_abs_x1_v = {swing1:.4f}")
     print(f"max_abs_x2_v = {swing2:.4f}")
     print(f"max_error_pct_fs = {max(abs(result['error_pct_fs']) for result in results):.4f}")
+    print(f"frame_spread_pct_fs = {(max(u_hats) - min(u_hats)) / FS_V * 100:.4f}")
     print(f"power_mw = {power_mw:.4f}")
-    if len(results) != FRAMES:
-        raise SystemExit(f"converter: {len(results)} frames, the bench runs {FRAMES}")
+    if len(results) != wanted:
+        raise SystemExit(f"converter: the record holds {len(results)} whole frames, the bench runs {wanted}")
     sys.stdout.flush()
     model_agreement(results, folder)    # block runs only for a run whose figures stand
+    cpu.report()
 
 
 if __name__ == "__main__":

@@ -1,28 +1,4 @@
-"""The logic bench (signoff bench "logic"): column_seq around the model, and column_decim, in Icarus.
-
-Run as `python3 -m column.logic [OUT] [--strict]`, from any folder; OUT defaults to $SIGNOFF_DIR.
-It compiles rtl/tb/column_logic_tb.sv with rtl/column_seq.sv, rtl/column_decim.sv and
-model/column_model.sv (iverilog -g2012 -Wall, the model with no parameter file: its ideal
-defaults) into OUT, runs vvp there, and reads what the bench wrote:
-
-    logic.log          vvp's output, with one summary line
-                       'column_logic_tb: failures=N unknown_outputs=N frames=N dumped=N ...'
-    logic_frames.txt   one line per DONE of column_decim: 'frame I u=U sum=SUM codes=C...'
-
-The bench compares every output of column_seq and column_decim with its reference (its header
-says how). Here every dumped frame's SUM must equal column.decimate.code_sum of the codes that
-column_decim took, bit for bit: a frame whose SUM differs, or that holds other than 64 codes, is
-one failure; each frame the bench's reference completed and the dump lacks, or the dump holds
-beyond them, is one more; and a run in which one of the four codes never occurs is one more (the
-bench did not exercise CODE). Prints, as signoff reads them:
-
-    failures         the bench's failures plus those above (row logic_bench)
-    unknown_outputs  outputs found X or Z at a check after reset (row logic_reset)
-    frames, codes_checked, cut_frames, back_to_back, checks, cycles: what the run covered
-
-Exits non-zero with its reason when iverilog or vvp is missing or fails, or a record is missing
-or garbled; with --strict also when failures or unknown_outputs is not 0 (make rtl-sim).
-"""
+"""Logic bench of column_seq and column_decim in Icarus."""
 
 import os
 import re
@@ -32,6 +8,7 @@ from dataclasses import dataclass
 from pathlib import Path
 from typing import List
 
+from column import cpu
 from column.decimate import N_CYCLES, code_sum
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -87,8 +64,9 @@ def parse_frames(text: str) -> List[Frame]:
 
 
 def frame_failures(frames: List[Frame], expected_frames: int) -> List[str]:
-    """One message per failure: SUM not code_sum(codes), not 64 codes, frames missing or extra,
-    a code that never occurs."""
+    """One message per failure: SUM not code_sum(codes) bit for bit, not 64 codes, frames that
+    the bench's reference completed missing from the dump or extra in it, and a code that never
+    occurs (the bench did not exercise CODE)."""
     messages = []
     for f in frames:
         if len(f.codes) != N_CYCLES:
@@ -111,7 +89,9 @@ def frame_failures(frames: List[Frame], expected_frames: int) -> List[str]:
 
 
 def figures(log_text: str, dump_text: str) -> dict:
-    """The printed figures from the bench's log and dump, with the messages of the frame checks."""
+    """The printed figures from the bench's log and dump, with the messages of the frame checks.
+    failures (row logic_bench) adds the frame checks' failures to the bench's own, and
+    unknown_outputs (row logic_reset) counts outputs found X or Z at a check after reset."""
     summary = parse_log(log_text)
     frames = parse_frames(dump_text)
     messages = frame_failures(frames, summary["frames"])
@@ -130,7 +110,8 @@ def figures(log_text: str, dump_text: str) -> dict:
 
 
 def run(out: Path, root: Path = ROOT) -> dict:
-    """Compile and run the bench in out; the figures. RuntimeError if a tool is missing or fails."""
+    """Compile and run the bench in out; the figures. RuntimeError if a tool is missing or fails.
+    The model runs with no parameter file, so its ideal defaults hold."""
     out.mkdir(parents=True, exist_ok=True)
     for stale in (LOG, DUMP, "logic_tb.vvp"):
         (out / stale).unlink(missing_ok=True)
@@ -160,6 +141,8 @@ def run(out: Path, root: Path = ROOT) -> dict:
 
 
 def main(argv):
+    """`python3 -m column.logic [OUT] [--strict]` from any folder, OUT defaulting to $SIGNOFF_DIR.
+    --strict (make rtl-sim) also exits non-zero when failures or unknown_outputs is not 0."""
     args = [a for a in argv[1:] if a != "--strict"]
     strict = "--strict" in argv[1:]
     folder = args[0] if args else os.environ.get("SIGNOFF_DIR", "")
@@ -176,6 +159,7 @@ def main(argv):
     for name in ("failures", "unknown_outputs", "frames", "codes_checked", "cut_frames", "back_to_back",
                  "checks", "cycles"):
         print(f"{name} = {result[name]}")
+    cpu.report()
     if strict and (result["failures"] or result["unknown_outputs"]):
         raise SystemExit(f"logic: {result['failures']} failures, {result['unknown_outputs']} unknown outputs")
 

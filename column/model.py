@@ -68,7 +68,7 @@ from pathlib import Path
 
 import numpy as np
 
-from column import noise, noise_bench, ramp, settle
+from column import cpu, noise, noise_bench, ramp, settle
 from column.waves import crossings, read_wrdata
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -715,6 +715,7 @@ def main(argv):
         model_ramp(folder, header, netlist, corner)
     except (ModelError, ValueError, OSError) as error:
         raise SystemExit(f"model: {error}")
+    cpu.report()
 
 
 if __name__ == "__main__":

@@ -28,6 +28,7 @@ import sys
 import numpy as np
 
 from column import noise
+from column import cpu
 
 FS = 12.8e6
 F_WHITE = 1e6
@@ -82,6 +83,7 @@ def main(argv):
     print(f"c1_gain = {result['c1']:.4f}")
     print(f"ota_white_nv_rthz = {result['white_nv_rthz']:.3f}")
     print(f"input_noise_uv = {result['total_uv']:.3f}")
+    cpu.report()
 
 
 if __name__ == "__main__":

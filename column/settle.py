@@ -20,6 +20,7 @@ import sys
 import numpy as np
 
 from column.waves import at, crossings, read_wrdata
+from column import cpu
 
 VECTORS = ("clk", "p2", "rsti", "x1")
 BAND = 5e-4
@@ -68,6 +69,7 @@ def main(argv):
     print(f"settle_ns = {seconds * 1e9:.3f}")
     print(f"step_v = {step:.5f}")
     print(f"final_v = {final:.5f}")
+    cpu.report()
 
 
 if __name__ == "__main__":

@@ -1,7 +1,7 @@
 #!/usr/bin/env bash
 # column_seq through the kit's stock OpenROAD-flow-scripts (platform ihp-sg13g2), then sign-off
 # timing at the slow and fast Liberty corners, then the three figures (column/flow.py):
-#   route_violations, setup_slack_ns, hold_slack_ns
+#   route_violations, setup_slack_ns, hold_slack_ns, and its CPU time (column/cpu.py)
 # Usage: flow/run_flow.sh [WORK]   (default: $SIGNOFF_DIR/orfs, else build/flow/orfs)
 # Everything is written under WORK, which is emptied first. One thread throughout (NUM_CORES=1).
 set -euo pipefail
@@ -32,4 +32,5 @@ for corner in slow fast; do
     "$root/flow/sta_corner.tcl" > "sta_$corner.rpt" 2>&1 \
     || { tail -n 20 "sta_$corner.rpt"; echo "run_flow.sh: STA at $corner failed" >&2; exit 1; }
 done
-cd "$root" && exec python3 -m column.flow "$work"
+# exec keeps this process: cpu_seconds counts the flow and STA too
+cd "$root" && exec python3 -m column.cpu python3 -m column.flow "$work"

@@ -1,58 +1,17 @@
 `timescale 1ns / 1ps
-// column_model: real-number model of abode-column's analog loop (integ1, integ2, the summer and
-// the three comparators), read as the loop's equations. The interface is fixed: column_seq
-// (rtl/column_seq.sv) drives RST_INT and registers CODE = D0 + D1 + D2 at the next edge.
-//
-// Parameters: ideal by default (the loop of column/decimate.py, bit for bit); with
-// +params=FILE they come from a parameter file that column/model.py writes from block runs at
-// one corner (ota1_loop, ota2_loop, settle, noise). The file holds every name below once, as
-// `name = number` lines ('#' starts a comment); a missing, repeated, unknown or garbled line
-// stops the simulation with $fatal.
-//
-// Per rising CLK edge (one cycle n; both integrators delaying; x, u, v differential volts):
-//
-//   RST_INT high:  x1 = x2 = 0 (Ci1, Ci2 shorted); a new flicker offset nf is drawn
-//   else:
-//     v      = span*(2*code - 3)/3 + (span/3)*sum_i e_i*(2*d_i - 1)       DAC of the decisions
-//     q1     = c1*((1 + e_mean)*(U + nf + nw) - v)                        charge step of integ1
-//     x2_t   = (x2*(1 + 1/a2) + c2*x1) / (1 + (1 + c2)/a2)                finite-gain integ2
-//     x1_t   = (x1*(1 + 1/a1) + q1)   / (1 + (1 + c1)/a1)                 finite-gain integ1
-//     x2, x1 = each moved towards its target by settle() within tw, then clipped at +-xmax
-//   y = b*U + k1*x1 + k2*x2;   D_i = (y > th_i + o_i), th = -0.6, 0, +0.6 V, after the edge
-//
-// so that column_seq, which registers D at the next edge, sees decision n at edge E(3+n).
-//
-// Finite gain (derived here). A parasitic-insensitive SC integrator: Cs between the input
-// switches and the virtual ground g, Ci from g to the output x, Cp at g, OTA gain A so that
-// v_g = -x/A. In phi1 Cs holds -Cs*u at its g side (top plate at VCM), Ci holds
-// Ci*(v_g - x) = -Ci*x*(1 + 1/A), Cp holds -Cp*x/A. At the end of phi2 Cs's bottom plate sits
-// at v and its top plate on g. The charge on g is conserved:
-//   Cs*(-x'/A - v) - Ci*x'*(1 + 1/A) - Cp*x'/A = -Cs*u - Ci*x*(1 + 1/A) - Cp*x/A
-// so, with c = Cs/Ci and p = Cp/Ci,
-//   x' = (x*(1 + (1 + p)/A) + c*(u - v)) / (1 + (1 + c + p)/A)
-//      ~ x*(1 - c/A) + c*(u - v)*(1 - (1 + c + p)/A)     (first order in 1/A)
-// The leak per cycle is c/A, whatever p is; p moves only the gain, by p/A (3e-5 for p = 0.15
-// and A = 4000), which the ramp's gain fit removes: the model takes p = 0.
-//
-// Settling (derived here). The loop of the integrating OTA is one pole, tau = 1/(2*pi*UGF of
-// its loop gain), behind a slew limit sr. A step d towards the target slews at sr while
-// |error| > sr*tau, for t_s = (|d| - sr*tau)/sr, then decays as exp(-t/tau). At the end of
-// the window tw (the P2 rise to the CLK rise that ends phi2, less the settle bench's dead
-// time: column/model.py) the error left is
-//   |d| <= sr*tau:  d*exp(-tw/tau)
-//   t_s <  tw:      sign(d)*sr*tau*exp(-(tw - t_s)/tau)
-//   t_s >= tw:      d - sign(d)*sr*tw                  (still slewing)
-// The charge that has not moved by then is lost with Cs's top plate in the next phi1, so the
-// error stays in x. sr = 0 stands for no slew limit, tau = 0 for complete settling.
+// Real-number model of the analog loop
+
 module column_model (
     input  logic CLK,
-    input  logic RST_INT,
+    input  logic RST_INT,  // from column_seq (rtl/column_seq.sv): Ci1 and Ci2 shorted
     input  real  U,        // differential input (V)
     output logic D0,
     output logic D1,
     output logic D2
 );
     // ---- parameters, ideal defaults; each one's source at a corner: column/model.py ----
+    // The defaults give the ideal loop, bit for bit with column/decimate.py; +params=FILE
+    // replaces them with block-run figures of one corner.
     real c1 = 1.0, c2 = 3.0 / 7.0;      // Cs1/Ci1, Cs2/Ci2 (column/gains.toml, drawn units)
     real k1 = 2.0, k2 = 2.0, b = 1.0;   // summer gains (column/gains.toml)
     real span = 0.9;                    // VREFP - VREFN (V), the benches' references
@@ -85,7 +44,15 @@ module column_model (
         return $sqrt(-2.0 * $ln(r1)) * $cos(2.0 * 3.14159265358979 * r2);
     endfunction
 
-    // x moved towards x + d within the window tw (see the derivation above)
+    // x moved towards x + d within the window tw
+    // The integrating OTA's loop is one pole, tau = 1/(2*pi*UGF of its loop gain), behind a slew
+    // limit sr. A step d slews at sr while |error| > sr*tau, for t_s = (|d| - sr*tau)/sr, then
+    // decays as exp(-t/tau). The error left at the end of tw is
+    //   |d| <= sr*tau:  d*exp(-tw/tau)
+    //   t_s <  tw:      sign(d)*sr*tau*exp(-(tw - t_s)/tau)
+    //   t_s >= tw:      d - sign(d)*sr*tw                  (still slewing)
+    // The charge that has not moved by then is lost with Cs's top plate in the next phi1, so the
+    // error stays in x. sr = 0 stands for no slew limit, tau = 0 for complete settling.
     function automatic real settle(real x, real d, real tau, real sr);
         real ad, sgn, ts;
         if (tau <= 0.0) return x + d;
@@ -102,17 +69,32 @@ module column_model (
     endfunction
 
     always @(posedge CLK) begin
+        // DAC level of the decisions
         code = int'(D0) + int'(D1) + int'(D2);  // int: a 1-bit sum would wrap
         v = span * (2.0 * code - 3.0) / 3.0
             + (span / 3.0) * (e0 * (2.0 * D0 - 1.0) + e1 * (2.0 * D1 - 1.0) + e2 * (2.0 * D2 - 1.0));
+        // frame reset draws a new flicker offset
         if (RST_INT) begin
             x1 = 0.0;
             x2 = 0.0;
             if (nf_rms > 0.0) nf = nf_rms * gauss();
         end else begin
             nw = (nw_rms > 0.0) ? nw_rms * gauss() : 0.0;
+            // charge step of integ1
             e_mean = (e0 + e1 + e2) / 3.0;
             q1 = c1 * ((1.0 + e_mean) * (U + nf + nw) - v);
+
+            // Finite gain. A parasitic-insensitive SC integrator: Cs between the input switches
+            // and the virtual ground g, Ci from g to the output x, Cp at g, OTA gain A so that
+            // v_g = -x/A. In phi1 Cs holds -Cs*u at its g side (top plate at VCM), Ci holds
+            // Ci*(v_g - x) = -Ci*x*(1 + 1/A), Cp holds -Cp*x/A. At the end of phi2 Cs's bottom
+            // plate sits at v and its top plate on g. The charge on g is conserved:
+            //   Cs*(-x'/A - v) - Ci*x'*(1 + 1/A) - Cp*x'/A = -Cs*u - Ci*x*(1 + 1/A) - Cp*x/A
+            // so, with c = Cs/Ci and p = Cp/Ci,
+            //   x' = (x*(1 + (1 + p)/A) + c*(u - v)) / (1 + (1 + c + p)/A)
+            //      ~ x*(1 - c/A) + c*(u - v)*(1 - (1 + c + p)/A)     (first order in 1/A)
+            // The leak per cycle is c/A, whatever p is; p moves only the gain, by p/A (3e-5 for
+            // p = 0.15 and A = 4000), which the ramp's gain fit removes: the model takes p = 0.
             x2_t = (x2 * (1.0 + 1.0 / a2) + c2 * x1) / (1.0 + (1.0 + c2) / a2);
             x1_t = (x1 * (1.0 + 1.0 / a1) + q1) / (1.0 + (1.0 + c1) / a1);
             // ideal settling returns the target itself, so that the ideal loop stays exact
@@ -124,12 +106,16 @@ module column_model (
         if ((x1 < 0.0 ? -x1 : x1) > peak_x1) peak_x1 = (x1 < 0.0 ? -x1 : x1);
         if ((x2 < 0.0 ? -x2 : x2) > peak_x2) peak_x2 = (x2 < 0.0 ? -x2 : x2);
         y = b * U + k1 * x1 + k2 * x2;
+
+        // decide after the edge: column_seq registers decision n at E(3+n)
         D0 <= (y > -0.6 + o0);
         D1 <= (y > 0.0 + o1);
         D2 <= (y > 0.6 + o2);
     end
 
     // ---- parameter file: every name once, `name = number` ----
+    // The file comes from column/model.py; '#' starts a comment. A missing, repeated, unknown or
+    // garbled line stops the simulation with $fatal.
     localparam int NPARAM = 24;
     string names[NPARAM] = '{"c1", "c2", "k1", "k2", "b", "span", "a1", "a2", "tau1", "tau2",
                              "sr1", "sr2", "tw", "xmax1", "xmax2", "e0", "e1", "e2", "o0", "o1",

@@ -127,13 +127,21 @@ def test_partial_drops_only_a_frame_cut_short():
     assert only["u_hat"] == pytest.approx(0.3, abs=1e-12)
 
 
+def supplies(monkeypatch, frames=None):
+    """The supplies that signoff sets, and SIGNOFF_FRAMES where a row would set it."""
+    monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
+    monkeypatch.setenv("SIGNOFF_VDDD", str(VDDD))
+    if frames is None:
+        monkeypatch.delenv("SIGNOFF_FRAMES", raising=False)
+    else:
+        monkeypatch.setenv("SIGNOFF_FRAMES", frames)
+
+
 def test_partial_run_prints_and_still_fails(tmp_path, monkeypatch, capsys):
     rec = record([[2] * 64, [3] * 64], [0.3, 0.9])
     write_run(tmp_path, cut(rec, (5 + 3 + 64 + 3 + 10) * T))
-    monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
-    monkeypatch.setenv("SIGNOFF_VDDD", str(VDDD))
-    monkeypatch.setattr(converter, "FRAMES", 2)
-    with pytest.raises(SystemExit, match="1 frames, the bench runs 2"):
+    supplies(monkeypatch)
+    with pytest.raises(SystemExit, match="holds 1 whole frames, the bench runs 2"):
         converter.main(["converter", str(tmp_path), "--partial"])
     out = capsys.readouterr().out
     assert "u_hat_1 = 0.300000" in out and "frames_cut = 1" in out
@@ -200,19 +208,110 @@ def test_main_prints_every_figure_and_needs_every_record(tmp_path, monkeypatch, 
     frames = [[2] * 64, [1] * 64]
     rec = record(frames, [0.3, -0.3])
     write_run(tmp_path, rec)
-    monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
-    monkeypatch.setenv("SIGNOFF_VDDD", str(VDDD))
-    # the bench runs one frame: a record of two fails, and passes where two are asked for
-    with pytest.raises(SystemExit, match="2 frames, the bench runs 1"):
-        converter.main(["converter", str(tmp_path)])
-    capsys.readouterr()
-    monkeypatch.setattr(converter, "FRAMES", 2)
+    # SIGNOFF_FRAMES unset: the deck's two frames
+    supplies(monkeypatch)
     converter.main(["converter", str(tmp_path)])
     out = capsys.readouterr().out
     for line in ("u_hat_1 = 0.300000", "u_hat_2 = -0.300000", "code_mismatches = 0",
                  "max_abs_x2_v = 0.0500", "max_error_pct_fs = 0.0000", "frames = 2",
-                 "first_y_v_1 = 0.0000", "first_s2_mv_2 = 0.00"):
+                 "first_y_v_1 = 0.0000", "first_s2_mv_2 = 0.00", "first_x2_v_2 = 0.0500",
+                 "end_x2_v_1 = 0.0500", "frame_spread_pct_fs = 37.5000"):
         assert line in out
+    # a row that asks for one frame fails on a record of two, after the figures
+    supplies(monkeypatch, "1")
+    with pytest.raises(SystemExit, match="holds 2 whole frames, the bench runs 1"):
+        converter.main(["converter", str(tmp_path)])
+    assert "u_hat_2 = -0.300000" in capsys.readouterr().out
     (tmp_path / "decisions.txt").unlink()
     with pytest.raises(SystemExit, match="decisions.txt: no such record"):
         converter.main(["converter", str(tmp_path)])
+
+
+def test_one_frame_record_against_two_and_one(tmp_path, monkeypatch, capsys):
+    write_run(tmp_path, record([[2] * 64], [0.3]))
+    for frames in (None, "2"):
+        supplies(monkeypatch, frames)
+        with pytest.raises(SystemExit, match="holds 1 whole frames, the bench runs 2"):
+            converter.main(["converter", str(tmp_path)])
+        assert "u_hat_1 = 0.300000" in capsys.readouterr().out
+    supplies(monkeypatch, "1")
+    converter.main(["converter", str(tmp_path)])
+    out = capsys.readouterr().out
+    assert "frames = 1" in out and "frame_spread_pct_fs = 0.0000" in out
+
+
+def test_expected_frames_from_the_row():
+    assert converter.expected_frames({}) == 2
+    assert converter.expected_frames({"SIGNOFF_FRAMES": "1"}) == 1
+    assert converter.expected_frames({"SIGNOFF_FRAMES": "3"}) == 3
+
+
+@pytest.mark.parametrize("text", ["two", "0", "1.5", "", "-2", "inf", "nan"])
+def test_garbled_frames_stop_the_script(text, tmp_path, monkeypatch, capsys):
+    with pytest.raises(ValueError, match="SIGNOFF_FRAMES = .* is not a whole number of frames of at least 1"):
+        converter.expected_frames({"SIGNOFF_FRAMES": text})
+    write_run(tmp_path, record([[2] * 64, [2] * 64], [0.3, 0.3]))
+    supplies(monkeypatch, text)
+    with pytest.raises(SystemExit, match="converter: SIGNOFF_FRAMES"):
+        converter.main(["converter", str(tmp_path)])
+    assert capsys.readouterr().out == ""
+
+
+def figure_lines(out):
+    return dict(line.split(" = ") for line in out.splitlines() if " = " in line)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_every_frame_is_judged_and_the_worst_picked_in_either_order(order, tmp_path, monkeypatch, capsys):
+    # Frame a: all codes 2, u_hat = 0.3, input 0.31 V: error -0.625 %FS, the worst.
+    # Frame b: a 3 first, weight 64 of 2080: u_hat = 0.3 + 0.6 * 64/2080 = 0.318462,
+    # error +0.0084615/1.6 = +0.5288 %FS. A max without abs picks b.
+    # Spread 0.6 * 64/2080 / 1.6 = 1.1538 %FS, in either order.
+    a, b = ([2] * 64, 0.31), ([3] + [2] * 63, 0.31)
+    frames, inputs = zip(*[a, b][::order])
+    write_run(tmp_path, record(list(frames), list(inputs)))
+    supplies(monkeypatch)
+    converter.main(["converter", str(tmp_path)])
+    out = figure_lines(capsys.readouterr().out)
+    first, second = ("1", "2")[::order]
+    assert out[f"u_hat_{first}"] == "0.300000" and out[f"u_hat_{second}"] == "0.318462"
+    assert out[f"error_pct_fs_{first}"] == "-0.6250" and out[f"error_pct_fs_{second}"] == "0.5288"
+    assert out[f"first_code_{first}"] == "2" and out[f"first_code_{second}"] == "3"
+    assert out["max_error_pct_fs"] == "0.6250"
+    assert out["frame_spread_pct_fs"] == "1.1538"
+    assert out["frames"] == "2" and out["code_mismatches"] == "0"
+
+
+def counting_states(rec):
+    """x1 = +1 mV and x2 = -2 mV times the CLK cycle count: each strobe reads its own cycle."""
+    t = rec["clk"][0]
+    cycle = np.floor(t / T)
+    return {"x1": (t, 1e-3 * cycle), "x2": (t, -2e-3 * cycle)}
+
+
+def test_states_at_the_first_and_last_strobe_of_each_frame(tmp_path, monkeypatch, capsys):
+    # lead 5, gap 3: frame 1 reads codes at the CLK falls of cycles 8..71, frame 2 at 75..138.
+    # A code is decided at the fall a period before its read: cycles 7 and 70, then 74 and 137.
+    rec = record([[2] * 64, [1] * 64], [0.3, -0.3])
+    found = converter.frames(rec, VDDD)
+    held = converter.frame_states(counting_states(rec), found)
+    assert held[0] == pytest.approx((0.007, -0.014, 0.070, -0.140), abs=1e-12)
+    assert held[1] == pytest.approx((0.074, -0.148, 0.137, -0.274), abs=1e-12)
+    write_run(tmp_path, rec)
+    write(tmp_path / "states.txt", counting_states(rec), converter.STATES)
+    supplies(monkeypatch)
+    converter.main(["converter", str(tmp_path)])
+    out = figure_lines(capsys.readouterr().out)
+    assert [out[f"{name}_v_1"] for name in ("first_x1", "first_x2", "end_x1", "end_x2")] == \
+        ["0.0070", "-0.0140", "0.0700", "-0.1400"]
+    assert [out[f"{name}_v_2"] for name in ("first_x1", "first_x2", "end_x1", "end_x2")] == \
+        ["0.0740", "-0.1480", "0.1370", "-0.2740"]
+
+
+def test_states_that_miss_a_strobe_are_refused():
+    rec = record([[2] * 64, [1] * 64], [0.3, -0.3])
+    found = converter.frames(rec, VDDD)
+    states = counting_states(rec)
+    early = {name: (t[t < found[1][1][0]], v[t < found[1][1][0]]) for name, (t, v) in states.items()}
+    with pytest.raises(ValueError, match="states.txt holds no x1 at the strobes of frame 2"):
+        converter.frame_states(early, found)

@@ -79,10 +79,14 @@ def test_a_failing_model_prints_nan_and_its_reason(env, runner, why, capsys):
     assert why in out
 
 
-def test_main_prints_the_transistor_figures_first_and_exits_as_before(tmp_path, monkeypatch, capsys):
-    write_run(tmp_path, record([[2] * 64], [0.3]))
+@pytest.mark.parametrize("order", [1, -1])
+def test_main_prints_the_transistor_figures_first_and_exits_as_before(order, tmp_path, monkeypatch, capsys):
+    # Frames of u_hat 0.3 and 0.3 + 0.6 * 64/2080 = 0.318462, in either order
+    frames = [[2] * 64, [3] + [2] * 63][::order]
+    write_run(tmp_path, record(frames, [0.3, 0.3]))
     for key, value in dict(ENV, SIGNOFF_VDD=str(VDD), SIGNOFF_VDDD=str(VDDD), SIGNOFF_U="0.3").items():
         monkeypatch.setenv(key, value)
+    monkeypatch.delenv("SIGNOFF_FRAMES", raising=False)
 
     def broken(*args):
         raise model.ModelError("the model run exited 1")
@@ -90,11 +94,14 @@ def test_main_prints_the_transistor_figures_first_and_exits_as_before(tmp_path, 
     converter.main(["converter", str(tmp_path)])          # no exit: the transistor figures stand
     out = capsys.readouterr().out.splitlines()
     names = [m.group(1) for m in map(FIGURE.match, out) if m]
-    assert names[-1] == "model_diff_pct_fs" and names.index("power_mw") < names.index("model_diff_pct_fs")
-    assert "u_hat_1 = 0.300000" in out and "model_diff_pct_fs = nan" in out
+    # the model's figure follows every transistor figure; only the CPU time comes after it
+    assert names[-2:] == ["model_diff_pct_fs", "cpu_seconds"]
+    assert names.index("power_mw") < names.index("model_diff_pct_fs")
+    assert f"u_hat_{(1, 2)[::order][0]} = 0.300000" in out and "model_diff_pct_fs = nan" in out
+    # the frame farther from the model: |0.3008 - 0.318462| / 1.6 = 1.1038 %FS, not 0.0500
     monkeypatch.setattr(model, "agreement", runner_giving(0.3008))
     converter.main(["converter", str(tmp_path)])
-    assert "model_diff_pct_fs = 0.0500" in capsys.readouterr().out.splitlines()
+    assert "model_diff_pct_fs = 1.1038" in capsys.readouterr().out.splitlines()
 
 
 RUN_SP = """* run at ss, 3 V, -40 C

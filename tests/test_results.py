@@ -1,6 +1,7 @@
 """column.results: the README's results table from a signoff values.csv."""
 
 import json
+from pathlib import Path
 
 import pytest
 
@@ -104,13 +105,89 @@ def test_splice_replaces_between_markers_only():
 def test_costs_known_answer():
     text = results.costs(f"{CASES}/runs")
     assert "| settle | 2 | 4,000 | 4.0 | 3.0 |" in text
-    assert "| noise | 1 | not counted" in text
+    assert "| noise | 1 | not counted (neither rusage nor cpu_seconds in its logs) | | |" in text
 
 
-def test_costs_unequal_counts_and_missing_folder(tmp_path):
-    log = tmp_path / "run.log"
-    log.write_text("Transient iterations = 10\nTransient iterations = 20\nTotal analysis time (seconds) = 1\n")
+COSTS = f"{CASES}/costs"
+
+
+def test_log_cost_rusage_only_and_reset_blocks():
+    assert results.log_cost(f"{COSTS}/both/tt/run.log") == (1000, 60.0, None)
+    # two rusage blocks (a reset between them) add up; the last time point's count is not one
+    assert results.log_cost(f"{COSTS}/ac_noise/tt/run.log") == (0, 30.0, None)
+
+
+def test_log_cost_cpu_only_and_neither():
+    assert results.log_cost(f"{COSTS}/command/tt/command.log") == (None, None, 90.0)
+    assert results.log_cost(f"{COSTS}/neither/tt/run.log") == (None, None, None)
+
+
+def test_run_cost_adds_rusage_and_the_post_scripts_cpu():
+    assert results.run_cost(f"{COSTS}/both/ss_cold") == (2500, 180.0)
+    assert results.run_cost(f"{COSTS}/command/tt") == (None, 90.0)
+    assert results.run_cost(f"{COSTS}/neither/tt") is None
+
+
+def test_summary_sum_and_longest_both_orders():
+    runs = [(10, 60.0), (20, 240.0)]
+    assert results.summary(runs) == ("30", 5.0, 4.0)
+    assert results.summary(runs[::-1]) == ("30", 5.0, 4.0)
+    assert results.summary([(None, 30.0), (None, 90.0)]) == ("not counted (a command)", 2.0, 1.5)
+    assert results.summary([(None, 90.0), (None, 30.0)]) == ("not counted (a command)", 2.0, 1.5)
+    assert results.summary([(0, 12.0), (0, 18.0)])[0] == "none (AC and noise only)"
     with pytest.raises(ValueError):
-        results.run_cost(log)
+        results.summary([])
+
+
+def test_costs_each_kind_of_bench():
+    text = results.costs(COSTS)
+    assert "| both | 2 | 3,500 | 4.5 | 3.0 |" in text
+    assert "| command | 2 | not counted (a command) | 2.0 | 1.5 |" in text
+    assert "| ac_noise | 1 | none (AC and noise only) | 0.5 | 0.5 |" in text
+    assert "| neither | 1 | not counted (neither rusage nor cpu_seconds in its logs) | | |" in text
+    assert "| partial | 2 (1 not counted) | 100 | 0.1 | 0.1 |" in text
+
+
+def test_costs_a_bench_with_no_run_logs(tmp_path):
+    (tmp_path / "flow" / "tt").mkdir(parents=True)
+    assert "| flow | 0 | not counted (no run logs) | | |" in results.costs(tmp_path)
+
+
+@pytest.mark.parametrize("name, text, message", [
+    ("run.log", "Transient iterations = many\nTotal analysis time (seconds) = 1\n", "'many' is not a number"),
+    ("run.log", "Transient iterations = 10\nTotal analysis time (seconds) = nan\n", "not a count"),
+    ("run.log", "Transient iterations = 10\nTransient iterations = 20\nTotal analysis time (seconds) = 1\n",
+     "2 iteration counts against 1 analysis times"),
+    ("command.log", "cpu_seconds = fast\n", "'fast' is not a number"),
+    ("command.log", "cpu_seconds = -3.0\n", "not a count"),
+    ("post.log", "cpu_seconds = 3.0\ncpu_seconds = 4.0\n", "2 cpu_seconds lines"),
+])
+def test_garbled_log_fails(tmp_path, name, text, message):
+    run = tmp_path / "bench" / "tt"
+    run.mkdir(parents=True)
+    (run / "run.log").write_text("No. of Data Rows : 1\n")
+    (run / name).write_text(text)
+    with pytest.raises(ValueError, match=message):
+        results.costs(tmp_path)
+
+
+def test_main_costs_garbled_fails_and_missing_folder(tmp_path):
+    (tmp_path / "values.csv").write_text((Path(CASES) / "values.csv").read_text())
+    (tmp_path / "logic" / "tt").mkdir(parents=True)
+    (tmp_path / "logic" / "tt" / "command.log").write_text("cpu_seconds = 1.2.3\n")
+    with pytest.raises(SystemExit):
+        results.main([str(tmp_path / "values.csv"), "--config", f"{CASES}/config.toml", "--costs"])
     with pytest.raises(ValueError):
         results.costs(tmp_path / "none")
+
+
+def test_main_costs_intro_and_table(tmp_path):
+    out = tmp_path / "results.md"
+    (tmp_path / "values.csv").write_text((Path(CASES) / "values.csv").read_text())
+    (tmp_path / "logic" / "tt").mkdir(parents=True)
+    (tmp_path / "logic" / "tt" / "command.log").write_text("cycles = 51928\ncpu_seconds = 120.0\n")
+    assert results.main([str(tmp_path / "values.csv"), "--config", f"{CASES}/config.toml", "--costs",
+                         "-o", str(out)]) == 0
+    text = out.read_text()
+    assert results.COSTS_INTRO in text
+    assert "| logic | 1 | not counted (a command) | 2.0 | 2.0 |" in text

@@ -3,7 +3,7 @@
 Each entry: what did not work, why, and what changed. Figures are schematic simulations at the
 corner named (ngspice, kit models), unless an entry says otherwise.
 
-## Issue 2: the first cut of the whole converter
+## The first cut of the whole converter
 
 1. **StrongARM: the same decision at +25 mV and -25 mV.** The first comparator read its
    output nodes straight into a NAND SR latch. The latch's input capacitance depends on its
@@ -107,19 +107,19 @@ corner named (ngspice, kit models), unless an entry says otherwise.
     sg13_lv MOS at 1.2 V, none. In a scratch copy of the kit's hv model card, turning off GIDL,
     impact ionisation, gate current, the junctions, or the bulk and gate resistances changed
     nothing. Newton fails at an hv edge, and every shorter step then fails too; one likely
-    reason, not proven here, is that ngspice retries a failed step from the last failed
+    reason, not proven, is that ngspice retries a failed step from the last failed
     iterate, which the kit's PSP model (compiled Verilog-A, no voltage limiting) takes as is.
-    Not fixed in this issue: the converter at tt and ss_cold runs through under trap with
+    Left open in the first cut: the converter at tt and ss_cold runs through under trap with
     reltol 5e-4, and the other corners and the samples stay in signoff/pending. The next step
     (corners and mismatch) weighs gear with reltol 1e-4, which did not stop in the chain,
     against its run time.
 
-## Issue 6: corners and mismatch, the first integrator drawn
+## Corners and mismatch, the first integrator drawn
 
 18. **Converter bench: 'timestep too small' at ss_hot, ff_hot and in the mismatch samples, and
     hours of run time.** Trap stops on sg13_hv MOS switching at 3.3 V whatever its reltol (entry
     17). The chain of twenty hv inverters of that entry (a reproducer kept in the project until
-    this issue) counted: trap stopped at 8 of 8 clock phases at reltol 1e-4, 2e-4 and 5e-4, and
+    this fix) counted: trap stopped at 8 of 8 clock phases at reltol 1e-4, 2e-4 and 5e-4, and
     at 3 or 4 of 8 with xmu 0 to 0.3; gear stopped at 8 of 8 at reltol 3e-4 and 5e-4 and at none
     at 2e-4 and 1e-4. Fix: every transient bench of the macro runs under the sign-off default,
     gear with reltol 1e-4 (signoff/column.toml [spice]); the converter bench converts one DC
@@ -150,7 +150,7 @@ corner named (ngspice, kit models), unless an entry says otherwise.
     Tried: strobing after P1 opens (CK = not P1) left the sum nodes floating and the kick grew
     to 0.6 V with the sign of the decision flipped (reverted); 4 and 8 times wider shared
     switches, 59 and 40 mV at tt. Fix: every comparator has far plates and switches of its own
-    (xschem/summer.sch): 17 mV at tt with the issue 2 pair; ss_hot and ss_cold now give the
+    (xschem/summer.sch): 17 mV at tt with the first cut's pair; ss_hot and ss_cold now give the
     first code 0 at u = -0.79 V.
 21. **Comparator memory.** With a larger input pair the bisection of the comparator bench
     settled on the points one third of the way between its steps (33.3 mV), a sign that each
@@ -162,7 +162,7 @@ corner named (ngspice, kit models), unless an entry says otherwise.
     +0.3 V ahead of the same input gave the same decision in every case tried.
 22. **Comparator offset sigma above 15 mV referred to y (R16).** Recorded attempts, comparator
     bench, outer comparator, 10 fixed-seed samples at tt (schematic):
-    (1) issue 2 design: mean 150 mV, sigma 43 mV (9 of 10 samples bracketed, one outside the
+    (1) the first cut: mean 150 mV, sigma 43 mV (9 of 10 samples bracketed, one outside the
     bench's window); (2) far plates of their own and reset at P2D, pair 8 um2: sigma 22.9 mV;
     (3) pair 32 um2: sigma 14.4 mV with 1/3 um far-plate switches, and 16.35 mV (mean 36 mV)
     with the 0.5/1.5 um switches that settling allows (the committed design); (4) pair 64 um2:
@@ -172,7 +172,7 @@ corner named (ngspice, kit models), unless an entry says otherwise.
     against integ1's settling (entry 23), so the row stays pending with 16.35 mV. The committed
     gains still hold the swings under the measured comparator (outward 32.7 mV, +-3 sigma of
     16.35 mV: max |x1| 0.70 V, |x2| 0.54 V, tests/test_gains.py).
-    Issue 7, more attempts (comparator bench, 10 samples at tt unless said, schematic; device
+    More attempts (comparator bench, 10 samples at tt unless said, schematic; device
     shares measured by a 10 mV source in one gate at a time, nominal): the input pair gives
     11.6 mV (its gate capacitance raises the summer's division from 5.33 to 6.62), the NMOS
     latch at 2/0.45 um 8.6 mV, the PMOS latch 3.1 mV, an x1 far-plate NMOS 2.75 mV a device.
@@ -198,7 +198,7 @@ corner named (ngspice, kit models), unless an entry says otherwise.
     shorter P2D delay (L = 1.1 um in place of 1.5 um) gained 0.2 ns and made a 1 mV decision
     fail at ss_cold: reverted. The step at ss_cold overshoots by 11 % before it settles (the
     slew of ota1's 60 uA output branch); more output current means redrawing the OTA, which is
-    left to the next issue and listed in signoff/pending.
+    left open and listed in signoff/pending.
 24. **Bench clock buffer stops at two corners.** The powerdown bench at ff_hot and the wakeup
     bench at ss_cold_rc (a crossing) stopped with 'timestep too small' inside the kit buffer
     that drives CLK, fed by a 1 ns source edge through 1 kOhm. Fix: the CLK source ahead of the
@@ -225,8 +225,8 @@ corner named (ngspice, kit models), unless an entry says otherwise.
     changed.** CI on 071c027 (CLK source edges 2 ns, PD 1 ns, steps up to 5 ns, kit buffers
     ahead of CLK and PD, the sequencer on transistors in both benches) stopped the wake-up
     bench at three of its four corners (tt at 3.56 us, node clksr, the buffer's input) and the
-    power-down bench at tt (3.13 us, node pdsr); a scratch run of that power-down deck here
-    stopped at the same time and node, so the stops repeat from machine to machine. Scratch
+    power-down bench at tt (3.13 us, node pdsr); a scratch run of that power-down deck outside
+    CI stopped at the same time and node, so the stops repeat from machine to machine. Scratch
     runs since, one corner each (schematic, extracted integ1). Wake-up, sequencer on
     transistors: steps up to 2 ns and PD edges of 2 ns stopped at tt (0.67 us, inside the CLK
     buffer); without the bench buffers (CLK and PD from sources scaled by DVDD) it went through
@@ -241,7 +241,7 @@ corner named (ngspice, kit models), unless an entry says otherwise.
     the wake-up bench is that last deck, and the sequencer's power on transistors, which only
     this bench printed, stands here: 4.31 uW at tt, 3.33 uW at ss_hot and 6.94 uW at ff_hot over
     the wake-up count with the clock running (the buffer-free deck with the sequencer on
-    transistors, scratch runs of this issue).
+    transistors, scratch runs).
     Power-down (it needs the sequencer on transistors for its leakage), six decks: the CI one
     stopped at tt; steps up to 2 ns and PD edges of 2 ns went through at tt, ss_cold and ff_hot
     and stopped at ss_hot (3.45 us, clkxr); without the bench buffers it stopped at ss_cold and
@@ -266,7 +266,7 @@ corner named (ngspice, kit models), unless an entry says otherwise.
     decimated to the first one's value; a frame that follows a full conversion is not
     simulated by CI any more.
 
-## Issue 7: the real-number model, the sequencer's sign-off and flow, the datasheet
+## The real-number model, the sequencer's sign-off and flow, the datasheet
 
 29. **CoI2 decimator: the first accumulator wrapped.** rtl/column_decim.sv held acc1 in 7 bits
     although its own comment gives 3 x 64 = 192 as its largest value: any frame whose codes add
@@ -301,7 +301,7 @@ corner named (ngspice, kit models), unless an entry says otherwise.
 35. **Power-down bench: the stop at ss_hot traced to the bench's clock source.** Every stop of
     entry 27 lay at a CLK edge in the 1.2 V clock path, and most named clkxr, the node between
     the bench's B-source (max() of the pulse train and the final step) and the kit buffer that
-    drives CLK, fed through 1 kOhm and 50 fF. Scratch runs of this issue (one corner each,
+    drives CLK, fed through 1 kOhm and 50 fF. Scratch runs (one corner each,
     schematic with extracted integ1): Newton's iteration limit raised (itl4 = 100) stopped at the
     same time and node; a 1 fF shunt capacitor on every node (cshunt) went through at ss_hot,
     tt and ff_hot and stopped at ss_cold (3.49 us, inside the buffer), and raised the measured
@@ -324,12 +324,11 @@ corner named (ngspice, kit models), unless an entry says otherwise.
     (column/converter.py, run_header, with tests). The same run's folder, post run again by
     hand with signoff's start-up file: model_u_hat -0.789808 V against the transistors'
     -0.789808 V, model_diff_pct_fs 0.0000, 3.5 CPU minutes of block runs.
-37. **Power-down bench: the stop moves, whatever numerical setting is tried (recorded
-    attempts, 2026-12-24).** The committed deck (entry 35) stops at ss_cold at 2.43156 us
-    ('timestep too small', node xbclk.net1), the same time and node in the clean-clone CI of
-    46feff6 and in a scratch run here, so the stop is deterministic. Scratch runs of this
-    session, one corner each, schematic with extracted integ1, the committed deck with one
-    change: `.option pivrel=1e-2` (Sparse's pivot threshold) went through at tt (0.1681 uA)
+37. **Power-down bench: the stop moves, whatever numerical setting is tried (ten recorded
+    attempts).** The committed deck (entry 35) stops at ss_cold at 2.43156 us ('timestep too
+    small', node xbclk.net1), the same time and node in the clean-clone CI of 46feff6 and in a
+    scratch run, so the stop is deterministic. Scratch runs, one corner each (schematic with
+    extracted integ1), each the committed deck with one change: `.option pivrel=1e-2` (Sparse's pivot threshold) went through at tt (0.1681 uA)
     and ss_cold (0.1383 uA) and stopped at ss_hot and ff_hot (3.408 us, node clk); steps up to
     1.7 ns stopped at ss_cold (3.330 us, pdsr); the KLU solver, with and without pivtol
     1e-15, had not reached the end after 18 minutes where the Sparse run stops in 2, and was
@@ -349,8 +348,57 @@ corner named (ngspice, kit models), unless an entry says otherwise.
     accepted one should start within roundoff of its own answer. That points at the iterate
     that each retry starts from, not at the circuit (entry 17's reading: ngspice retries a
     failed step from the failed iterate, which the kit's PSP through OSDI takes without
-    limiting); it is not proven here, as ngspice's source is not in the project. Not fixed:
+    limiting); it is not proven, as ngspice's source is not in the project. Not fixed:
     the deck stays as committed, and pd_current and pd_nodes_driven stay pending at ss_cold
     (signoff/pending, a 'tool:' row: the simulator, not the design, stops there), with the
     ss_cold figures of the runs that went through standing in (0.1383 and 0.1386 uA against
     1 uA; 0.0032 mV against 5 mV).
+
+## Two conversions at every corner, a cheaper converter run
+
+38. **Converter bench: two conversions a run did not fit CI, and a looser truncation tolerance
+    stopped runs at random.** The one-frame bench at tt, u = 0.013 V, took 276,014 Newton
+    iterations over 87.25 cycles (3,163 a cycle; CI of 38d4d99), and a second conversion would
+    have taken CI past its budget (design review R18). A record of every node over five
+    cycles of a scratch run at tt showed where the points go: about 600 accepted points a
+    cycle, nearly all in the 4 ns after the rising CLK edge and the 7 ns after the falling one,
+    where the clock path's chain of edges (bench buffer, clock gate, level shifter, clkgen's
+    non-overlap, P2D, the DAC drivers, the comparators) switches one stage after the other at
+    steps of 5 to 30 ps. The fastest edges there are 40 to 60 ps, inside the kit's clock gate.
+    Recorded attempts, first 30 cycles at tt, one change each against 90,542 iterations:
+    (1) reltol 2e-4, 72,241 (-20 %); (2) the truncation tolerance xtrtol 14, stopped with
+    'timestep too small' at 61.6 ns, in the supply ramp; xtrtol 20, 66,325 (-27 %); xtrtol 30,
+    stopped at 1.963 us; xtrtol 40, 52,789 (-42 %); (3) reltol 2e-4 with xtrtol 14 stopped at
+    0.557 us, with xtrtol 20 went through at 52,225; chgtol 3e-14 with xtrtol 20, 50,478;
+    maxord 3, no change; abstol 1e-10 with vntol 1e-5, 86,638 (-4 %). The stops were read from
+    a run with every node saved up to the stop at 1.963 us: the step had grown to 0.34 ns on
+    the CLK source's straight 2 ns ramp, where nothing moves yet, and the next step of about
+    0.7 ns had to carry the bench's kit buffer through its whole switching at once. Newton did
+    not converge, and every retry from the failed iterate failed down to the minimum step
+    (the mechanism of entry 37). Fix: the bench's sources are drawn so that no step can be
+    long where a kit buffer or a latch switches. ngspice cannot step across a corner of a
+    source, so each 2 ns CLK edge is eight straight pieces, PD's and START's 1 ns edges four,
+    and AVDD's 100 ns ramp 2 ns pieces; the waveforms are the same lines as before. With
+    these sources, xtrtol 30 went through where it had stopped, and over the first 3.2 cycles
+    (the supply ramp, the PD fall) xtrtol 14, 30 and 40 and chgtol 3e-14 with xtrtol 20 went
+    through at all four corners (16 of 16 runs), where the plain ramp stopped 2 of 16. One
+    frame at every corner and input (24 scratch runs, xtrtol 40 and chgtol 3e-14 with xtrtol
+    20) went through; xtrtol 40 gave the same decimated output as the CI of 38d4d99 at every
+    corner's worst input (0.0661, 0.012, 0.03 and 0.0661 %FS at tt, ss_cold, ss_hot and
+    ff_hot), the other setting moved three of them by one code's weight, so the bench keeps
+    reltol 1e-4 and sets xtrtol 40 alone. Over 11 strobes at tt the integrator outputs moved
+    by at most 0.09 mV against the xtrtol 7 run. Two conversions at tt, u = 0.013 V (signoff
+    sim, extracted integ1): 280,167 iterations over 154.25 cycles, 1,816 a cycle, 1.74 times
+    fewer than before; both frames u_hat 0.012981 V, x1 and x2 at each frame's first strobe
+    0.1 mV and 0.0 mV. `make review-phase` (t0 = 23.7 and 51.3 ns, two conversions each) went
+    through with the same u_hat. At ss_cold, u = 0.61 V, both frames gave 0.610096 V with the
+    largest |x1| 0.942 V. The wake-up and power-down benches keep xtrtol 7.
+39. **Power-down bench: the stop at ss_cold was the CLK source's straight edge.** The stop of
+    entry 37 (2.43 us, the kit buffer's input at the start of a CLK source edge) is the
+    mechanism of entry 38. Fix: the pulse train is four sources in series, each a quarter of
+    the swing and each rising and falling in its own 0.5 ns, so that each 2 ns edge has four
+    straight pieces; the step that holds CLK high and the PD edges are four pieces too. Scratch
+    runs (signoff sim, schematic with extracted integ1): through at tt, ss_cold, ss_hot and
+    ff_hot (0.1683, 0.1432, 0.1467 and 0.6194 uA; 0.0037, 0.0032, 0.0078 and 0.0040 mV) and at
+    the sf_cold crossing (0.1440 uA), where it had stopped, in about 46,000 to 50,000 Newton
+    iterations a run.
