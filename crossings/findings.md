@@ -1,19 +1,13 @@
-**What ran.** `make crossings CROSSINGS_JOBS=2` on the tree of 7ca361c (the quantizer of
-issue 7: StrongARM latch 4/1 um, the summer's switches with less junction on x1; the wake-up
-bench with the sequencer co-simulated; the power-down bench with its CLK sources driving the
-bench's kit buffer directly): eight benches at each of the four corners, one nominal sample
-each. integ1 was its extraction with the fingers merged in every bench that holds it; every
-other cell was its schematic (the lists under each bench below).
+**What ran.** `make crossings CROSSINGS_JOBS=4` on the tree of ae98508 (the power-down bench
+with its CLK and PD edges drawn in straight pieces, doc/failures.md, entry 39): eight benches at
+each of the four corners, one nominal sample each. integ1 was its extraction with the fingers
+merged in every bench that holds it; every other cell was its schematic (the lists under each
+bench below).
 
-**Every run gave its figures and every row was met, except the power-down bench at sf_cold.**
-There ngspice stopped with 'timestep too small' at 3.10 us, at a CLK edge while PD was low,
-inside the bench's CLK buffer: the stop of doc/failures.md, entries 27 and 35, which each deck
-tried so far met at one corner or another, always in the 1.2 V clock and PD path while the
-sequencer's kit cells switch on transistors. The same deck on the quantizer before 7ca361c
-stopped at sf_cold and ss_cold_rc; the deck before 63e4e40 went through at all four crossings
-(0.143, 0.245, 0.139 and 0.498 uA) but stopped at the sign-off corner ss_hot, so the committed
-deck is the one that serves CI (signoff/pending, crossings_powerdown). The mismatch row
-(comparator_offset) is left out, as the crossings run one nominal sample.
+**Every run gave its figures and every row was met.** The power-down bench, which had stopped
+with 'timestep too small' at sf_cold (and earlier decks at other crossings, doc/failures.md,
+entries 27, 35 and 37), went through at all four, at 0.144, 0.246, 0.143 and 0.497 uA. The
+mismatch row (comparator_offset) is left out, as the crossings run one nominal sample.
 
 **Margins.** Settling is the closest row: 26.50 ns at ff_hot_rc against 30 ns (ota1's loop
 crosses unity at 80.8 MHz there, tau 1.97 ns, the slowest of the crossings); at the sign-off

@@ -18,7 +18,7 @@ The crossings are the corners that the specification's ranges allow beyond the f
 | noise | at most 30 uV (at temp = 85) | 17.635 uV, met on the schematic | 17.755 uV, met on the schematic | 18.836 uV, met on the schematic | 16.752 uV, met on the schematic |
 | settling | at most 30 ns | 21.52 ns, met on the schematic | 22.33 ns, met on the schematic | 19.735 ns, met on the schematic | 26.497 ns, met on the schematic |
 | bias_at_ready | at most 1 % | 0.02469 %, met on the schematic | 0.005572 %, met on the schematic | 0.0050461 %, met on the schematic | 0.0078296 %, met on the schematic |
-| pd_current | at most 1 uA | not measured | 0.24511 uA, met on the schematic | 0.13853 uA, met on the schematic | 0.49791 uA, met on the schematic |
+| pd_current | at most 1 uA | 0.14395 uA, met on the schematic | 0.24564 uA, met on the schematic | 0.14319 uA, met on the schematic | 0.49728 uA, met on the schematic |
 | noise_stretch | at most 20 uV (at temp = 85) | 17.635 uV, met on the schematic (stretch) | 17.755 uV, met on the schematic (stretch) | 18.836 uV, met on the schematic (stretch) | 16.752 uV, met on the schematic (stretch) |
 | ready_delay | at least 16 and at most 16 cycles | 16 cycles, met on the schematic | 16 cycles, met on the schematic | 16 cycles, met on the schematic | 16 cycles, met on the schematic |
 | bias_startup | at most 1 % | 2.0325e-14 %, met on the schematic | 0 %, met on the schematic | 0 %, met on the schematic | 1.7962e-14 %, met on the schematic |
@@ -27,7 +27,7 @@ The crossings are the corners that the specification's ranges allow beyond the f
 | ota1_cm_pm | at least 45 deg | 94.802 deg, met on the schematic | 96.039 deg, met on the schematic | 95.839 deg, met on the schematic | 95.311 deg, met on the schematic |
 | ota2_dm_pm | at least 60 deg | 83.755 deg, met on the schematic | 90.427 deg, met on the schematic | 88.021 deg, met on the schematic | 89.541 deg, met on the schematic |
 | ota2_cm_pm | at least 45 deg | 89.116 deg, met on the schematic | 90.316 deg, met on the schematic | 89.985 deg, met on the schematic | 89.766 deg, met on the schematic |
-| pd_nodes_driven | at most 5 mV | not measured | 0.0065337 mV, met on the schematic | 0.0032476 mV, met on the schematic | 0.005694 mV, met on the schematic |
+| pd_nodes_driven | at most 5 mV | 0.0018043 mV, met on the schematic | 0.006534 mV, met on the schematic | 0.003248 mV, met on the schematic | 0.0056806 mV, met on the schematic |
 | comparator_offset | at most 15 mV | mismatch row, left out | mismatch row, left out | mismatch row, left out | mismatch row, left out |
 
 ## Figures
@@ -46,6 +46,7 @@ Every figure that each bench printed, one nominal run a corner.
 | settle_ns | 21.52 | 22.33 | 19.735 | 26.497 |
 | step_v | 0.39866 | 0.39693 | 0.39647 | 0.39821 |
 | final_v | 0.39951 | 0.39918 | 0.39856 | 0.39947 |
+| cpu_seconds | 0.25 | 0.2 | 0.21 | 0.27 |
 
 ### ota1_loop
 
@@ -119,6 +120,7 @@ Every figure that each bench printed, one nominal run a corner.
 | ib1_final_ua | 8.3347 | 11.341 | 9.8861 | 9.4315 |
 | ib2_final_ua | 8.3347 | 11.341 | 9.8861 | 9.4315 |
 | bias_error_pct | 2.0325e-14 | 0 | 0 | 1.7962e-14 |
+| cpu_seconds | 0.16 | 0.19 | 0.16 | 0.19 |
 
 ### wakeup
 
@@ -133,6 +135,7 @@ Every figure that each bench printed, one nominal run a corner.
 | ib1_final_ua | 8.3347 | 11.341 | 9.8861 | 9.4315 |
 | ib2_final_ua | 8.3347 | 11.341 | 9.8861 | 9.4315 |
 | bias_error_pct | 0.02469 | 0.005572 | 0.0050461 | 0.0078296 |
+| cpu_seconds | 0.26 | 0.28 | 0.35 | 0.28 |
 
 ### powerdown
 
@@ -143,20 +146,20 @@ Every figure that each bench printed, one nominal run a corner.
 
 | figure | sf_cold | fs_hot | ss_cold_rc | ff_hot_rc |
 |---|---|---|---|---|
-| ia_a | none | -9.2689e-09 | -4.9045e-09 | -1.2897e-08 |
-| id_a | none | -2.3585e-07 | -1.3363e-07 | -4.8501e-07 |
-| ipd_a_ua | none | 0.24511 | 0.13853 | 0.49791 |
-| ia_b | none | -9.2725e-09 | -4.9092e-09 | -1.2863e-08 |
-| id_b | none | -6.2406e-08 | -7.1303e-10 | -3.3832e-07 |
-| ipd_b_ua | none | 0.071678 | 0.0056223 | 0.35118 |
-| ipd_ua | none | 0.24511 | 0.13853 | 0.49791 |
-| m0p | none | 5.1804e-06 | 1.817e-06 | 4.4858e-06 |
-| m0n | none | 5.1804e-06 | 1.817e-06 | 4.4859e-06 |
-| m1p | none | 6.5203e-06 | 3.2393e-06 | 5.6817e-06 |
-| m1n | none | 6.5203e-06 | 3.2393e-06 | 5.6817e-06 |
-| m2p | none | 6.5337e-06 | 3.2476e-06 | 5.694e-06 |
-| m2n | none | 6.5337e-06 | 3.2476e-06 | 5.694e-06 |
-| pd_node_dev_mv | none | 0.0065337 | 0.0032476 | 0.005694 |
+| ia_a | -4.4783e-09 | -9.2689e-09 | -4.904e-09 | -1.2897e-08 |
+| id_a | -1.3947e-07 | -2.3637e-07 | -1.3828e-07 | -4.8438e-07 |
+| ipd_a_ua | 0.14395 | 0.24564 | 0.14319 | 0.49728 |
+| ia_b | -4.4384e-09 | -9.2725e-09 | -4.9093e-09 | -1.2862e-08 |
+| id_b | -2.5464e-09 | -6.2411e-08 | -7.1199e-10 | -3.3832e-07 |
+| ipd_b_ua | 0.0069848 | 0.071684 | 0.0056212 | 0.35118 |
+| ipd_ua | 0.14395 | 0.24564 | 0.14319 | 0.49728 |
+| m0p | 9.9267e-07 | 5.1807e-06 | 1.8175e-06 | 4.4772e-06 |
+| m0n | 9.9267e-07 | 5.1808e-06 | 1.8175e-06 | 4.4772e-06 |
+| m1p | 1.7939e-06 | 6.5206e-06 | 3.2396e-06 | 5.6683e-06 |
+| m1n | 1.7939e-06 | 6.5206e-06 | 3.2396e-06 | 5.6683e-06 |
+| m2p | 1.8043e-06 | 6.534e-06 | 3.248e-06 | 5.6805e-06 |
+| m2n | 1.8043e-06 | 6.534e-06 | 3.248e-06 | 5.6805e-06 |
+| pd_node_dev_mv | 0.0018043 | 0.006534 | 0.003248 | 0.0056806 |
 
 ### noise
 
@@ -174,32 +177,24 @@ Every figure that each bench printed, one nominal run a corner.
 | c1_gain | 0.9997 | 0.9998 | 0.9997 | 0.9998 |
 | ota_white_nv_rthz | 4.506 | 5.132 | 5.022 | 5.178 |
 | input_noise_uv | 17.635 | 17.755 | 18.836 | 16.752 |
+| cpu_seconds | 0.57 | 0.49 | 0.7 | 0.78 |
 
 ## Runs that stopped and rows not met
 
-- sf_cold, powerdown: no figure printed (build/crossings/sf_cold/spec/powerdown/sf_cold)
-- sf_cold, powerdown: doAnalyses: TRAN:  Timestep too small; time = 3.09554e-06, timestep = 2.5e-21: trouble with node "xbclk.net1" (build/crossings/sf_cold/spec/powerdown/sf_cold)
-- sf_cold, row pd_current: not measured
-- sf_cold, row pd_nodes_driven: not measured
+None.
 
 ## Findings
 
-**What ran.** `make crossings CROSSINGS_JOBS=2` on the tree of 7ca361c (the quantizer of
-issue 7: StrongARM latch 4/1 um, the summer's switches with less junction on x1; the wake-up
-bench with the sequencer co-simulated; the power-down bench with its CLK sources driving the
-bench's kit buffer directly): eight benches at each of the four corners, one nominal sample
-each. integ1 was its extraction with the fingers merged in every bench that holds it; every
-other cell was its schematic (the lists under each bench below).
+**What ran.** `make crossings CROSSINGS_JOBS=4` on the tree of ae98508 (the power-down bench
+with its CLK and PD edges drawn in straight pieces, doc/failures.md, entry 39): eight benches at
+each of the four corners, one nominal sample each. integ1 was its extraction with the fingers
+merged in every bench that holds it; every other cell was its schematic (the lists under each
+bench below).
 
-**Every run gave its figures and every row was met, except the power-down bench at sf_cold.**
-There ngspice stopped with 'timestep too small' at 3.10 us, at a CLK edge while PD was low,
-inside the bench's CLK buffer: the stop of doc/failures.md, entries 27 and 35, which each deck
-tried so far met at one corner or another, always in the 1.2 V clock and PD path while the
-sequencer's kit cells switch on transistors. The same deck on the quantizer before 7ca361c
-stopped at sf_cold and ss_cold_rc; the deck before 63e4e40 went through at all four crossings
-(0.143, 0.245, 0.139 and 0.498 uA) but stopped at the sign-off corner ss_hot, so the committed
-deck is the one that serves CI (signoff/pending, crossings_powerdown). The mismatch row
-(comparator_offset) is left out, as the crossings run one nominal sample.
+**Every run gave its figures and every row was met.** The power-down bench, which had stopped
+with 'timestep too small' at sf_cold (and earlier decks at other crossings, doc/failures.md,
+entries 27, 35 and 37), went through at all four, at 0.144, 0.246, 0.143 and 0.497 uA. The
+mismatch row (comparator_offset) is left out, as the crossings run one nominal sample.
 
 **Margins.** Settling is the closest row: 26.50 ns at ff_hot_rc against 30 ns (ota1's loop
 crosses unity at 80.8 MHz there, tau 1.97 ns, the slowest of the crossings); at the sign-off
