@@ -28,11 +28,16 @@ clean:
 # write_spice can't give the kit's pin order (nor VDD/VSS), so flow/netlist_spice.py writes the
 # .subckt from yosys's JSON and the kit's .subckt lines. opt_merge after dfflibmap shares the one
 # PD inverter that dfflibmap puts ahead of each flop's RESET_B. abc needs TMPDIR=/tmp.
+# The kit has no flop with an asynchronous set: R0, set by PD, is mapped first and alone onto
+# sg13g2_dfrbp_1, whose Q_N then drives R0 (a flop's own output, as every output of the
+# sequencer); the other flops take sg13g2_dfrbpq_1 (Q only, smaller).
 SEQ_KIT := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
 SEQ_LIB := $(SEQ_KIT)/lib/sg13g2_stdcell_typ_1p20V_25C.lib
-SEQ_PORTS := CLK PD START D0 D1 D2 CODE0 CODE1 VALID READY RST_INT DVDD VSS
+SEQ_PORTS := CLK PD START ROT D0 D1 D2 CODE0 CODE1 VALID READY RST_INT R0 R1 R2 DVDD VSS
 SEQ_YS := read_liberty -lib $(SEQ_LIB); read_slang rtl/column_seq.sv; \
-  synth -flatten -top column_seq; dfflibmap -liberty $(SEQ_LIB); opt_merge; opt_clean; \
+  synth -flatten -top column_seq; \
+  dfflibmap -dont_use sg13g2_dfrbpq_* -liberty $(SEQ_LIB) t:$$_DFF_PP1_; \
+  dfflibmap -liberty $(SEQ_LIB); opt_merge; opt_clean; \
   abc -liberty $(SEQ_LIB); opt_clean -purge; \
   hilomap -singleton -hicell sg13g2_tiehi L_HI -locell sg13g2_tielo L_LO; \
   insbuf -buf sg13g2_buf_1 A X; check -assert; \
@@ -47,7 +52,7 @@ build/netlist/column_seq.spice: rtl/column_seq.sv flow/netlist_spice.py
 	$(PYTHON) flow/netlist_spice.py build/seq/column_seq.json $(SEQ_KIT)/spice/sg13g2_stdcell.spice \
 	  --probe vsupply -o $@
 	@grep -qx '\.subckt column_seq $(SEQ_PORTS)' $@ || { echo "$@: port order is not $(SEQ_PORTS)"; rm -f $@; exit 1; }
-	@grep -E '^ +[0-9]+ .* cells$$' build/seq/column_seq.stat | awk '{print "column_seq: " $$1 " kit cells (budget < 60)"}'
+	@grep -E '^ +[0-9]+ .* cells$$' build/seq/column_seq.stat | awk '{print "column_seq: " $$1 " kit cells (budget < 75, architecture section 4)"}'
 
 # The logic bench as signoff runs it (column/logic.py: column_seq around the model, and
 # column_decim, in Icarus); fails on any failure or unknown output.

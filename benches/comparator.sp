@@ -36,7 +36,8 @@ xbpd pd pdsr vdrv 0 sg13g2_buf_1
 xlsc clk clk33 avdd dvdd 0 levelshift
 xlsp pd pd33 avdd dvdd 0 levelshift
 xlsr rst rst33 avdd dvdd 0 levelshift
-xclk clk33 rst33 pd33 d0 d1 d2 p1 p1b p1e p1eb p2 p2b p2d p2db ck rsti rstib
+* ROT low: the pointer at 1-0-0 (R0 high), unit j driven from comparator j
+xclk clk33 rst33 pd33 d0 d1 d2 avdd 0 0 p1 p1b p1e p1eb p2 p2b p2d p2db ck rsti rstib
 + dp0 dpb0 dn0 dnb0 dp1 dpb1 dn1 dnb1 dp2 dpb2 dn2 dnb2 pdo pdob avdd 0 clkgen
 
 * phase loads of the macro

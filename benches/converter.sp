@@ -9,6 +9,8 @@
 .param u=0.013
 * conversions back to back
 .param frames=2
+* element rotation of the first DAC: 0 (ROT low, no rotation) or 1 (ROT high)
+.param rot=0
 
 * timing
 * CLK rises at t0 + k*tck. PD falls 20 ns before edge 3 and READY rises at edge 18. START is
@@ -64,6 +66,8 @@ vsts sts 0 pwl(0 0 {tstart} 0 {tstart+0.25n} {vddd/4} {tstart+0.5n} {vddd/2}
 rstsr sts stsr 1k
 cstsr stsr 0 50f
 xbst start stsr vdrv 0 sg13g2_buf_1
+* ROT, a level for the whole run (0 or 1.2 V with DVDD): registered at the START of each frame
+vrot rot 0 pwl(0 0 100n {rot*vddd})
 
 * references, 25 Ohm each
 vcms vcms 0 pwl(0 0 100n {vcm})
@@ -80,7 +84,7 @@ rinp inps inp 1k
 rinn inns inn 1k
 
 * macro, the sequencer co-simulated (d_cosim, Icarus) behind bridges and kit buffers
-xdut inp inn vrefp vrefn vcm clk pd start code0 code1 valid ready avdd dvdd 0 adc_column
+xdut inp inn vrefp vrefn vcm clk pd start rot code0 code1 valid ready avdd dvdd 0 adc_column
 * outputs loaded by a kit input each (the column logic)
 xlc0 nc0 code0 dvdd 0 sg13g2_inv_1
 xlc1 nc1 code1 dvdd 0 sg13g2_inv_1
@@ -96,6 +100,7 @@ xlr nr ready dvdd 0 sg13g2_inv_1
 .save v(clk) v(code0) v(code1) v(valid) v(ready) v(inps) v(inns) i(vavdd) i(vdvdd)
 + v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n) v(xdut.d0) v(xdut.d1) v(xdut.d2)
 + v(xdut.xq.s0p) v(xdut.xq.s0n) v(xdut.xq.s1p) v(xdut.xq.s1n) v(xdut.xq.s2p) v(xdut.xq.s2n)
++ v(xdut.dp0) v(xdut.dp1) v(xdut.dp2) v(xdut.dn0) v(xdut.dn1) v(xdut.dn2)
 .tran 5n {tend} uic
 
 * records for the post script (python3 -m column.converter)
@@ -105,6 +110,8 @@ rusage all
 wrdata codes.txt v(clk) v(code0) v(code1) v(valid) v(ready) v(inps) v(inns) i(vavdd) i(vdvdd)
 wrdata decisions.txt v(xdut.d0) v(xdut.d1) v(xdut.d2) v(xdut.xq.s0p)-v(xdut.xq.s0n) v(xdut.xq.s1p)-v(xdut.xq.s1n) v(xdut.xq.s2p)-v(xdut.xq.s2n)
 wrdata states.txt v(xdut.x1p)-v(xdut.x1n) v(xdut.x2p)-v(xdut.x2n)
+* the first DAC's unit gates, the selection that the DAC makes (rotated with ROT high)
+wrdata units.txt v(xdut.dp0) v(xdut.dp1) v(xdut.dp2) v(xdut.dn0) v(xdut.dn1) v(xdut.dn2)
 * batch mode would run the netlist's analysis a second time after this block: stop here
 quit
 .endc

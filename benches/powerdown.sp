@@ -33,6 +33,8 @@ rpdsr pds pdsr 1k
 cpdsr pdsr 0 50f
 xbpd pd pdsr vdrv 0 sg13g2_buf_1
 vsts start 0 0
+* ROT low: no rotation, the pointer held at 1-0-0
+vrot rot 0 0
 vcms vcms 0 pwl(0 0 100n {vcm})
 rcm vcms vcm 25
 vrps vrps 0 pwl(0 0 100n {vcm+vref})
@@ -43,7 +45,7 @@ vinps inps 0 pwl(0 0 100n {vcm+u/2})
 vinns inns 0 pwl(0 0 100n {vcm-u/2})
 rinp inps inp 1k
 rinn inns inn 1k
-xdut inp inn vrefp vrefn vcm clk pd start code0 code1 valid ready avdd dvdd 0 adc_column
+xdut inp inn vrefp vrefn vcm clk pd start rot code0 code1 valid ready avdd dvdd 0 adc_column
 * Integration: the sign-off default (gear, reltol 1e-4, signoff/column.toml [spice]).
 * current from both supplies together, in uA (both sources deliver current: i() < 0)
 .meas tran ia_a avg i(vavdd) from='ta1' to='ta2'

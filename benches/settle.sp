@@ -32,7 +32,8 @@ xlsr rst rst33 avdd dvdd 0 levelshift
 * comparator decisions held low (D0..D2 = 0): v = -0.9 V in every phi2
 * With u = -0.5 V the first phi2 after the reset steps x1 by c1*(u - v) = +0.4 V.
 vd d 0 0
-xclk clk33 rst33 pd33 d d d p1 p1b p1e p1eb p2 p2b p2d p2db ck rsti rstib
+* ROT low: the pointer at 1-0-0 (R0 high)
+xclk clk33 rst33 pd33 d d d avdd 0 0 p1 p1b p1e p1eb p2 p2b p2d p2db ck rsti rstib
 + dp0 dpb0 dn0 dnb0 dp1 dpb1 dn1 dnb1 dp2 dpb2 dn2 dnb2 pdo pdob avdd 0 clkgen
 xbias ib1 ib2 pdo pdob avdd 0 bias
 vcms vcms 0 pwl(0 0 100n {vcm})

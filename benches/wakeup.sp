@@ -24,6 +24,8 @@ rpdsr pds pdsr 1k
 cpdsr pdsr 0 50f
 xbpd pd pdsr vdrv 0 sg13g2_buf_1
 vsts start 0 0
+* ROT low: no rotation, the pointer held at 1-0-0
+vrot rot 0 0
 vcms vcms 0 pwl(0 0 100n {vcm})
 rcm vcms vcm 25
 vrps vrps 0 pwl(0 0 100n {vcm+vref})
@@ -34,7 +36,7 @@ vinps inps 0 pwl(0 0 100n {vcm+u/2})
 vinns inns 0 pwl(0 0 100n {vcm-u/2})
 rinp inps inp 1k
 rinn inns inn 1k
-xdut inp inn vrefp vrefn vcm clk pd start code0 code1 valid ready avdd dvdd 0 adc_column
+xdut inp inn vrefp vrefn vcm clk pd start rot code0 code1 valid ready avdd dvdd 0 adc_column
 xlr nr ready dvdd 0 sg13g2_inv_1
 * Integration: the sign-off default (gear, reltol 1e-4). With an XSPICE device in the deck,
 * ngspice cuts trtol to 1 and takes twice the time points; xtrtol keeps the default of 7.

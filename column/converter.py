@@ -1,4 +1,12 @@
-"""Converter bench post script: frames, errors and power"""
+"""Converter bench post script: frames, errors and power
+
+Records that the deck writes in its run folder (wrdata, time-value pairs): codes.txt (VECTORS),
+decisions.txt (DECISIONS), units.txt (UNITS, the first DAC's unit gates) and states.txt
+(STATES). The run's ROT comes from SIGNOFF_ROT (0 where no row sets it, as the deck's
+`.param rot = 0`); code_mismatches counts the valid cycles whose CODE is not the popcount of the
+driver nodes or whose units, as the DAC gates select them, are not column.decimate's
+rotated_units of the frame's codes in that mode.
+"""
 
 import os
 import re
@@ -7,7 +15,7 @@ import tomllib
 
 import numpy as np
 
-from column.decimate import decimate
+from column.decimate import decimate, rotated_units
 from column.waves import at as sample, average, crossings, read_wrdata
 from column import cpu
 
@@ -19,6 +27,10 @@ FRAMES = 2  # the deck's default .param frames, where no row sets SIGNOFF_FRAMES
 VECTORS = ("clk", "code0", "code1", "valid", "ready", "inps", "inns", "iavdd", "idvdd")
 DECISIONS = ("d0", "d1", "d2", "s0", "s1", "s2")  # driver nodes, comparator inputs (differential)
 STATES = ("x1", "x2")  # integrator outputs (differential)
+# The first DAC's unit gates (clkgen's DP_j and DN_j, at AVDD): in phi2, DP_j high takes unit j
+# to VREFP, DN_j high to VREFN. They are the selection that the DAC really makes from the
+# driver nodes d and the pointer R0..R2, one complex gate a unit and rail (design review R19).
+UNITS = ("dp0", "dp1", "dp2", "dn0", "dn1", "dn2")
 
 
 def expected_frames(environ=os.environ):
@@ -33,6 +45,22 @@ def expected_frames(environ=os.environ):
     if not (np.isfinite(value) and value >= 1 and value == int(value)):
         raise ValueError(f"SIGNOFF_FRAMES = {text!r} is not a whole number of frames of at least 1")
     return int(value)
+
+
+def expected_rot(environ=os.environ):
+    """ROT of the run, False or True: SIGNOFF_ROT where a row sets it (0 or 1), else False,
+    the deck's default `.param rot = 0`. Anything else is refused: a mode the post script
+    cannot name would judge the DAC against the wrong selection."""
+    text = environ.get("SIGNOFF_ROT")
+    if text is None:
+        return False
+    try:
+        value = float(text)
+    except ValueError:
+        value = float("nan")
+    if value not in (0.0, 1.0):
+        raise ValueError(f"SIGNOFF_ROT = {text!r} is not 0 or 1 (ROT low or high)")
+    return value == 1.0
 
 
 def frames(record, vddd, partial=False):
@@ -110,18 +138,61 @@ def analyse(record, vdd, vddd, span=0.9, partial=False):
     return results, power * 1e3
 
 
+def count_flags(record, decided, vdd, found):
+    """For each frame, a flag a valid cycle: True where its CODE differs from the popcount of
+    the driver nodes at the CLK rise that registered it."""
+    period = period_of(found)
+    flags = []
+    for codes, times in found:
+        registered = times - period / 2
+        count = sum((sample(*decided[name], registered) > vdd / 2).astype(int) for name in ("d0", "d1", "d2"))
+        flags.append(count != codes)
+    return flags
+
+
 def decisions(record, decided, vdd, vddd, found):
     """(code mismatches over the frames, [(s0, s1, s2) at the first strobe of each frame]).
     A mismatch is a valid cycle whose CODE differs from the popcount of the driver nodes at the
     CLK rise that registered it: the DAC and the logic read the same nodes."""
     period = period_of(found)
-    mismatches, first = 0, []
-    for codes, times in found:
-        registered = times - period / 2
-        count = sum((sample(*decided[name], registered) > vdd / 2).astype(int) for name in ("d0", "d1", "d2"))
-        mismatches += int(np.sum(count != codes))
-        first.append(tuple(float(sample(*decided[name], strobe(times[0], period))) for name in ("s0", "s1", "s2")))
+    mismatches = int(sum(np.sum(flags) for flags in count_flags(record, decided, vdd, found)))
+    first = [tuple(float(sample(*decided[name], strobe(times[0], period))) for name in ("s0", "s1", "s2"))
+             for _, times in found]
     return mismatches, first
+
+
+def selected_units(units, vdd, found):
+    """For each frame, the first DAC's selection read from its gates, n x 3: 1 where DP_j is
+    high and DN_j low (unit j to VREFP), 0 where DN_j is high and DP_j low, -1 where both or
+    neither is (a unit on both rails or on none). Read in the middle of the phi2 that each code
+    steers: the code read at a CLK fall was decided at the fall one period before and
+    registered at the rise between, so its phi2 is the low half-cycle ending at that rise."""
+    period = period_of(found)
+    out = []
+    for k, (_, times) in enumerate(found, 1):
+        moments = times - 0.75 * period
+        high = {}
+        for name in UNITS:
+            t, v = units[name]
+            if moments[0] < t[0] or moments[-1] > t[-1]:
+                raise ValueError(f"units.txt holds no {name} at the phi2 of every code of frame {k}")
+            high[name] = sample(t, v, moments) > vdd / 2
+        picked = np.full((len(times), 3), -1, dtype=int)
+        for j in range(3):
+            dp, dn = high[f"dp{j}"], high[f"dn{j}"]
+            picked[dp & ~dn, j] = 1
+            picked[dn & ~dp, j] = 0
+        out.append(picked)
+    return out
+
+
+def unit_flags(units, vdd, found, rot):
+    """For each frame, a flag a valid cycle: True where the units that the DAC gates select
+    differ from the selection of the frame's codes (column.decimate.rotated_units: the
+    thermometer with ROT low, the rotated units with ROT high, the pointer at 0 at the frame's
+    start)."""
+    return [np.any(picked != rotated_units(np.asarray(codes, dtype=int), rot), axis=1)
+            for picked, (codes, _) in zip(selected_units(units, vdd, found), found)]
 
 
 def frame_states(states, found):
@@ -190,9 +261,10 @@ def model_agreement(results, folder, environ=os.environ, runner=None):
     """Print model_u_hat and model_diff_pct_fs for a corner run, or model_diff_pct_fs = nan and
     the reason; never raises (R13). The model runs its blocks at the run's corner on the run's
     own cells, in FOLDER/model, and converts the run's u (SIGNOFF_U, else the measured input).
-    model_diff_pct_fs is the largest |model_u_hat - u_hat| over the frames, in %FS.
-    runner(folder, u, u_hat, header, netlist, corner) stands in for column.model.agreement in
-    tests."""
+    model_diff_pct_fs is the largest |model_u_hat - u_hat| over the frames, in %FS. The model
+    runs with the run's ROT (SIGNOFF_ROT, expected_rot), so that its units rotate as the
+    transistors' did. runner(folder, u, u_hat, header, netlist, corner, rot=rot) stands in for
+    column.model.agreement in tests."""
     seed = environ.get("SIGNOFF_SEED", "")
     if seed:
         print(f"model: not run in a mismatch sample (seed {seed}); model_agreement is a corner row")
@@ -205,11 +277,12 @@ def model_agreement(results, folder, environ=os.environ, runner=None):
                   "cap": environ["SIGNOFF_CAP"], "vdd": float(environ["SIGNOFF_VDD"]),
                   "vddd": float(environ["SIGNOFF_VDDD"])}
         u_hat = results[0]["u_hat"]
+        rot = expected_rot(environ)
         header = environ["SIGNOFF_HEADER"]
         if not os.path.exists(header) and os.path.exists(os.path.join(folder, "run.sp")):
             header = run_header(os.path.join(folder, "run.sp"), os.path.join(folder, "model", "header.spice"))
         _, model_u_hat, _ = runner(os.path.join(folder, "model"), u, u_hat,
-                                   header, environ["SIGNOFF_NETLIST"], corner)
+                                   header, environ["SIGNOFF_NETLIST"], corner, rot=rot)
         diff = max(abs(model_u_hat - result["u_hat"]) for result in results) / FS_V * 100
         if not np.isfinite(diff):
             raise ValueError(f"the model's output {model_u_hat!r} is not a number")
@@ -227,7 +300,7 @@ def model_agreement(results, folder, environ=os.environ, runner=None):
 
 def main(argv):
     """Print `name = number` lines for signoff, then exit non-zero unless the record holds the
-    deck's whole frames. --partial serves runs that ngspice stopped early (the Makefile's
+    deck's whole frames. The run's ROT comes from SIGNOFF_ROT (expected_rot). --partial serves runs that ngspice stopped early (the Makefile's
     design review runs): it drops a last frame cut short, counts it as frames_cut and prints
     the frames before it."""
     args = [arg for arg in argv[1:] if arg != "--partial"]
@@ -243,6 +316,7 @@ def main(argv):
         raise SystemExit("converter: SIGNOFF_VDD and SIGNOFF_VDDD must hold the supplies in volts")
     try:
         wanted = expected_frames()
+        rot = expected_rot()
     except ValueError as error:
         raise SystemExit(f"converter: {error}")
 
@@ -253,7 +327,10 @@ def main(argv):
         cut = int(partial and cut_short(record, vddd))
         found = frames(record, vddd, partial)
         decided = read_wrdata(os.path.join(folder, "decisions.txt"), DECISIONS)
-        mismatches, first = decisions(record, decided, vdd, vddd, found)
+        _, first = decisions(record, decided, vdd, vddd, found)
+        counted = count_flags(record, decided, vdd, found)
+        units = read_wrdata(os.path.join(folder, "units.txt"), UNITS)
+        steered = unit_flags(units, vdd, found, rot)
         division = summer_division()
         states = read_wrdata(os.path.join(folder, "states.txt"), STATES)
         swing1, swing2 = swings(states, found)
@@ -279,7 +356,13 @@ def main(argv):
     print(f"frames = {len(results)}")
     if partial:
         print(f"frames_cut = {cut}")
-    print(f"code_mismatches = {mismatches}")
+    # code_mismatches: valid cycles whose CODE is not the popcount of the driver nodes, or
+    # whose units, as the DAC gates select them, are not the selection of the codes in the
+    # run's mode; each cycle counts once
+    print(f"rot = {int(rot)}")
+    print(f"count_mismatches = {sum(int(np.sum(f)) for f in counted)}")
+    print(f"unit_mismatches = {sum(int(np.sum(f)) for f in steered)}")
+    print(f"code_mismatches = {sum(int(np.sum(a | b)) for a, b in zip(counted, steered))}")
     print(f"max_abs_x1_v = {swing1:.4f}")
     print(f"max_abs_x2_v = {swing2:.4f}")
     print(f"max_error_pct_fs = {max(abs(result['error_pct_fs']) for result in results):.4f}")

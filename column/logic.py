@@ -8,8 +8,10 @@ from dataclasses import dataclass
 from pathlib import Path
 from typing import List
 
+import numpy as np
+
 from column import cpu
-from column.decimate import N_CYCLES, code_sum
+from column.decimate import N_CYCLES, code_sum, rotated_units
 
 ROOT = Path(__file__).resolve().parents[1]
 SOURCES = ("rtl/column_seq.sv", "rtl/column_decim.sv", "model/column_model.sv",
@@ -20,15 +22,24 @@ DUMP_HEADER = "# column_logic_tb:"
 SUMMARY_FIELDS = ("failures", "unknown_outputs", "frames", "dumped", "cut_frames", "back_to_back",
                   "checks", "cycles")
 SUMMARY = re.compile(r"^column_logic_tb: " + " ".join(rf"{f}=(\d+)" for f in SUMMARY_FIELDS) + r"$")
-FRAME = re.compile(r"^frame (\d+) u=(-?\d+\.\d+) sum=(\d+) codes=([0-3]*)$")
+FRAME = re.compile(r"^frame (\d+) u=(-?\d+\.\d+) rot=([01]) sum=(\d+) codes=([0-3]*) units=([0-7]*)$")
 
 
 @dataclass(frozen=True)
 class Frame:
+    """One DONE of the bench: the frame's mode (ROT as its E0 took it), its SUM, its codes and,
+    for each code, the first DAC's unit selection as a digit s0 + 2*s1 + 4*s2 (s_j = 1: unit j
+    to VREFP), made by the DAC gate from D and R0..R2 before the edge that registered it."""
     index: int
     u: float
+    rot: bool
     sum: int
     codes: List[int]
+    units: List[int]
+
+    def selection(self) -> np.ndarray:
+        """The unit selection as an n x 3 array of 0/1, column j for unit j."""
+        return (np.asarray(self.units, dtype=np.int64)[:, None] >> np.arange(3)) & 1
 
 
 def parse_log(text: str) -> dict:
@@ -59,22 +70,47 @@ def parse_frames(text: str) -> List[Frame]:
         index = int(m.group(1))
         if index != len(frames):
             raise ValueError(f"{DUMP}, line {number}: frame {index}, expected frame {len(frames)}")
-        frames.append(Frame(index, float(m.group(2)), int(m.group(3)), [int(c) for c in m.group(4)]))
+        frames.append(Frame(index, float(m.group(2)), m.group(3) == "1", int(m.group(4)),
+                            [int(c) for c in m.group(5)], [int(c) for c in m.group(6)]))
     return frames
 
 
+def pointer_steps(codes: List[int]) -> set:
+    """The (p, k) pairs of a rotating frame: the pointer before each code and the code."""
+    steps, p = set(), 0
+    for k in codes:
+        steps.add((p, k))
+        p = (p + k) % 3
+    return steps
+
+
 def frame_failures(frames: List[Frame], expected_frames: int) -> List[str]:
-    """One message per failure: SUM not code_sum(codes) bit for bit, not 64 codes, frames that
-    the bench's reference completed missing from the dump or extra in it, and a code that never
-    occurs (the bench did not exercise CODE)."""
+    """One message per failure: SUM not code_sum(codes) bit for bit, not 64 codes or not one unit
+    selection a code, a unit selection that is not column/decimate.py's rotated_units(codes, rot),
+    frames that the bench's reference completed missing from the dump or extra in it, a code that
+    never occurs (the bench did not exercise CODE), no frame of one of the modes, and a pointer
+    step (p, k) that no rotating frame takes (the bench did not exercise the rotation).
+
+    With ideal units the rotation moves no level, so a frame of either mode has the SUM of its
+    codes: the SUM check is the same for both, and the selection check is the rotation's."""
     messages = []
     for f in frames:
         if len(f.codes) != N_CYCLES:
             messages.append(f"frame {f.index}: {len(f.codes)} codes, expected {N_CYCLES}")
             continue
+        if len(f.units) != len(f.codes):
+            messages.append(f"frame {f.index}: {len(f.units)} unit selections for {len(f.codes)} codes")
+            continue
         want = int(code_sum(f.codes))
         if f.sum != want:
             messages.append(f"frame {f.index} (u = {f.u} V): SUM {f.sum}, column/decimate.py gives {want}")
+        expected = rotated_units(f.codes, f.rot)
+        wrong = np.flatnonzero((f.selection() != expected).any(axis=1))
+        if wrong.size:
+            n = int(wrong[0])
+            messages.append(f"frame {f.index} (rot = {int(f.rot)}): unit selection differs from "
+                            f"rotated_units in {wrong.size} cycles, first cycle {n}: units "
+                            f"{f.selection()[n].tolist()}, expected {expected[n].tolist()} (code {f.codes[n]})")
     if len(frames) < expected_frames:
         messages += [f"frame {i}: completed by the reference, absent from the dump"
                      for i in range(len(frames), expected_frames)]
@@ -85,6 +121,14 @@ def frame_failures(frames: List[Frame], expected_frames: int) -> List[str]:
     missing = sorted({0, 1, 2, 3} - seen)
     if missing:
         messages.append(f"coverage: code(s) {missing} never occur in the dumped frames")
+    modes = {f.rot for f in frames}
+    for rot in (False, True):
+        if rot not in modes:
+            messages.append(f"coverage: no dumped frame with ROT {'high' if rot else 'low'}")
+    steps = set().union(*[pointer_steps(f.codes) for f in frames if f.rot])
+    untaken = sorted({(p, k) for p in range(3) for k in range(4)} - steps)
+    if True in modes and untaken:
+        messages.append(f"coverage: pointer step(s) (p, k) {untaken} never taken in a frame with ROT high")
     return messages
 
 
@@ -99,6 +143,7 @@ def figures(log_text: str, dump_text: str) -> dict:
         "failures": summary["failures"] + len(messages),
         "unknown_outputs": summary["unknown_outputs"],
         "frames": summary["frames"],
+        "rot_frames": sum(f.rot for f in frames),
         "codes_checked": sum(len(f.codes) for f in frames),
         "cut_frames": summary["cut_frames"],
         "back_to_back": summary["back_to_back"],
@@ -156,8 +201,8 @@ def main(argv):
         print(line)                                   # the bench's first failures
     for message in result["messages"][:10]:
         print(f"FAIL {message}")
-    for name in ("failures", "unknown_outputs", "frames", "codes_checked", "cut_frames", "back_to_back",
-                 "checks", "cycles"):
+    for name in ("failures", "unknown_outputs", "frames", "rot_frames", "codes_checked", "cut_frames",
+                 "back_to_back", "checks", "cycles"):
         print(f"{name} = {result[name]}")
     cpu.report()
     if strict and (result["failures"] or result["unknown_outputs"]):

@@ -49,11 +49,17 @@ The first DAC's units at +-3 sigma, sigma from the kit's cap_cmim mismatch card
 (agauss(1, A, 1) scaled by 1/sqrt(area in um^2)) for the unit as drawn in the netlist: a unit's
 two halves act averaged, so sigma_unit = A/sqrt(area_P + area_N). The comparator thresholds at
 +-3 times the comparator_offset row's bound (signoff/column.toml). Every sign pattern (8 for the
-DAC times 8 for the comparators) is run; the pattern with the largest rms error gives
-rms_error_mv and peak_error_mv. Noise is on (fixed seed).
+DAC times 8 for the comparators) is run twice, with ROT low and with ROT high (the first DAC's
+units rotated, architecture.md section 9), on the same parameter file of the same block runs.
+In each mode the pattern with the largest rms error gives the figures: rms_error_mv and
+peak_error_mv with ROT low, rms_error_rot_mv and peak_error_rot_mv with ROT high. Noise is on
+(fixed seed, so both modes draw the same noise). Records: model/ramp_<tag>.csv (ROT low) and
+model/ramp_rot_<tag>.csv (ROT high); the worst tags in worst_pattern.txt and
+worst_pattern_rot.txt (column/plots.py reads them).
 
 Agreement (design review R13): the model at the converter run's u, with the corner's block
-parameters and no mismatch, offsets or noise (the transistor run has none), against u_hat.
+parameters and no mismatch, offsets or noise (the transistor run has none), against u_hat; with
+ROT as the converter run had it (rot, from SIGNOFF_ROT in the converter's post).
 """
 
 import math
@@ -493,11 +499,20 @@ def compile_model(folder):
     return out
 
 
-def run_model(vvp, params_path, out_csv, lo, hi=None, points=1):
+def rot_flag(rot):
+    """ROT as 0 or 1 for +rot=: False/True or 0/1; ModelError for anything else."""
+    if isinstance(rot, (bool, np.bool_)) or (isinstance(rot, (int, np.integer)) and rot in (0, 1)):
+        return int(rot)
+    raise ModelError(f"ROT must be False/True or 0/1, got {rot!r}")
+
+
+def run_model(vvp, params_path, out_csv, lo, hi=None, points=1, rot=False):
     """Run the model over `points` inputs from lo to hi; (inputs, outputs, swings).
 
-    params_path None runs the ideal loop. swings = (max |x1|, max |x2|) over all frames."""
-    cmd = ["vvp", "-n", str(vvp), f"+out={out_csv}", f"+points={points}", f"+lo={lo!r}"]
+    params_path None runs the ideal loop. rot: ROT held high through the run (the first DAC's
+    units rotated). swings = (max |x1|, max |x2|) over all frames."""
+    cmd = ["vvp", "-n", str(vvp), f"+out={out_csv}", f"+points={points}", f"+lo={lo!r}",
+           f"+rot={rot_flag(rot)}"]
     if points > 1:
         cmd.append(f"+hi={hi!r}")
     if params_path is not None:
@@ -651,7 +666,8 @@ def corner_parameters(folder, header, netlist, corner):
 
 
 def model_ramp(folder, header, netlist, corner, out=print):
-    """The model_ramp bench; prints its figures through out."""
+    """The model_ramp bench; prints its figures through out. Returns (pick, pick_rot): the worst
+    pattern's result with ROT low and with ROT high."""
     params, sources, blocks = corner_parameters(folder, header, netlist, corner)
     for name in ("ota1_loop.a0_db", "ota1_loop.tau_ns", "ota2_loop.a0_db", "ota2_loop.tau_ns",
                  "settle.settle_ns", "settle.window_ns", "noise.total_uv"):
@@ -666,7 +682,7 @@ def model_ramp(folder, header, netlist, corner, out=print):
     out(f"comparator_offset_v = {offset:.6g}")
     start = _cpu_children()
     vvp = compile_model(folder / "model")
-    results = []
+    results = {False: [], True: []}          # ROT low, ROT high
     for dac in patterns():
         for comp in patterns():
             trial = dict(params)
@@ -676,32 +692,47 @@ def model_ramp(folder, header, netlist, corner, out=print):
             tag = "".join("+" if s > 0 else "-" for s in dac) + "_" + "".join("+" if s > 0 else "-" for s in comp)
             path = folder / "model" / f"params_{tag}.txt"
             write_params(path, trial, sources, f"DAC units and comparators at pattern {tag}")
-            u, o, swing = run_model(vvp, path, folder / "model" / f"ramp_{tag}.csv",
-                                    -RAMP_HALF_V, RAMP_HALF_V, RAMP_POINTS)
-            rms, peak = ramp.rms_and_peak(u, o)
-            results.append({"rms": rms, "peak": peak, "swing": swing, "dac": dac, "comp": comp,
-                            "tag": tag, "params": trial})
-    pick = worst(results)
+            # one parameter file, both modes: the same units, thresholds and noise draws
+            for rot in (False, True):
+                record = folder / "model" / (f"ramp_rot_{tag}.csv" if rot else f"ramp_{tag}.csv")
+                u, o, swing = run_model(vvp, path, record, -RAMP_HALF_V, RAMP_HALF_V, RAMP_POINTS, rot)
+                rms, peak = ramp.rms_and_peak(u, o)
+                results[rot].append({"rms": rms, "peak": peak, "swing": swing, "dac": dac,
+                                     "comp": comp, "tag": tag, "params": trial})
+    pick, pick_rot = worst(results[False]), worst(results[True])
+    every = results[False] + results[True]
     for i in range(3):
         out(f"dac_error_ppm_{i} = {pick['params'][f'e{i}'] * 1e6:.6g}")
         out(f"comparator_offset_mv_{i} = {pick['params'][f'o{i}'] * 1e3:.6g}")
-    out(f"max_abs_x1_v = {max(r['swing'][0] for r in results):.6g}")
-    out(f"max_abs_x2_v = {max(r['swing'][1] for r in results):.6g}")
-    out(f"peak_error_any_pattern_mv = {max(r['peak'] for r in results) * 1e3:.6g}")
+    for i in range(3):
+        out(f"dac_error_ppm_rot_{i} = {pick_rot['params'][f'e{i}'] * 1e6:.6g}")
+        out(f"comparator_offset_mv_rot_{i} = {pick_rot['params'][f'o{i}'] * 1e3:.6g}")
+    out(f"max_abs_x1_v = {max(r['swing'][0] for r in every):.6g}")
+    out(f"max_abs_x2_v = {max(r['swing'][1] for r in every):.6g}")
+    out(f"peak_error_any_pattern_mv = {max(r['peak'] for r in results[False]) * 1e3:.6g}")
+    out(f"peak_error_any_pattern_rot_mv = {max(r['peak'] for r in results[True]) * 1e3:.6g}")
     out(f"model_cpu_s = {_cpu_children() - start:.4g}")
     out(f"blocks_cpu_s = {blocks['cpu_s']:.4g}")
     out(f"rms_error_mv = {pick['rms'] * 1e3:.6g}")
     out(f"peak_error_mv = {pick['peak'] * 1e3:.6g}")
+    out(f"rms_error_rot_mv = {pick_rot['rms'] * 1e3:.6g}")
+    out(f"peak_error_rot_mv = {pick_rot['peak'] * 1e3:.6g}")
     (folder / "worst_pattern.txt").write_text(f"{pick['tag']}\n")
-    return pick
+    (folder / "worst_pattern_rot.txt").write_text(f"{pick_rot['tag']}\n")
+    return pick, pick_rot
 
 
-def agreement(folder, u, u_hat, header, netlist, corner):
-    """(|model u_hat - transistor u_hat| / FS * 100 in %FS, model u_hat, block figures)."""
+def agreement(folder, u, u_hat, header, netlist, corner, rot=False):
+    """(|model u_hat - transistor u_hat| / FS * 100 in %FS, model u_hat, block figures).
+
+    rot: the converter run's ROT (its post reads SIGNOFF_ROT); the model runs with +rot=1 when
+    it is high, so that its units rotate as the transistors' did."""
+    rot = rot_flag(rot)                      # a bad mode fails before any block run
     folder = Path(folder)
     params, sources, blocks = corner_parameters(folder, header, netlist, corner)
     vvp = compile_model(folder / "model")
-    _, outputs, _ = run_model(vvp, folder / "params.txt", folder / "model" / "at_u.csv", u)
+    _, outputs, _ = run_model(vvp, folder / "params.txt", folder / "model" / "at_u.csv", u,
+                              rot=rot)
     model_u_hat = float(outputs[0])
     return abs(model_u_hat - u_hat) / FS_V * 100, model_u_hat, blocks
 

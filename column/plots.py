@@ -7,6 +7,8 @@
                           corner), with the 0.05% band
     ramp_error.png        the model's ramp error after gain and offset correction against the
                           input, in the worst sign pattern of model_ramp's run at one corner
+    ramp_rotation.png     the same with ROT low and ROT high (the first DAC's units rotated),
+                          each in its own worst sign pattern of the same model_ramp run
     noise_shares.png      the noise bench's shares (switches, OTA, flicker) and their total at
                           each corner that ran (an estimate from .noise, as the bench says)
 
@@ -14,6 +16,7 @@ Both benches hold the extracted integ1; every other block is its schematic.
 """
 
 import os
+import re
 import sys
 
 import matplotlib
@@ -131,6 +134,55 @@ def ramp_error(folder, out, corner):
     plt.close(fig)
 
 
+def worst_record(folder, rot):
+    """(tag, inputs, outputs) of the worst pattern's ramp record of a model_ramp run (folder),
+    with ROT low (worst_pattern.txt, model/ramp_TAG.csv) or high (worst_pattern_rot.txt,
+    model/ramp_rot_TAG.csv); ValueError naming what is missing or garbled."""
+    from pathlib import Path
+
+    from column import ramp
+    folder = Path(folder)
+    name = "worst_pattern_rot.txt" if rot else "worst_pattern.txt"
+    try:
+        tag = (folder / name).read_text().split()
+    except OSError as exc:
+        raise ValueError(f"{folder / name}: cannot read the worst pattern ({exc.strerror or exc})") from None
+    if len(tag) != 1 or not re.fullmatch(r"[+-]{3}_[+-]{3}", tag[0]):
+        raise ValueError(f"{folder / name}: expected one pattern tag (DAC and comparator signs, "
+                         f"as +-+_--+), got {tag!r}")
+    record = folder / "model" / (f"ramp_rot_{tag[0]}.csv" if rot else f"ramp_{tag[0]}.csv")
+    u, o = ramp.read_record(record)
+    return tag[0], u, o
+
+
+def ramp_rotation(folder, out, corner):
+    """Ramp error against input with ROT low and with ROT high, each mode's worst DAC and
+    threshold pattern (3-sigma units) from one model_ramp run (folder). Returns
+    {rot: (rms, peak)} in V as plotted."""
+    from column import ramp
+    records = {rot: worst_record(folder, rot) for rot in (False, True)}   # both, before drawing
+    shown = {}
+    fig, ax = plt.subplots(figsize=(6.4, 2.8), dpi=100)
+    for rot, colour, mode in ((False, "tab:blue", "ROT low"), (True, "tab:orange", "ROT high")):
+        tag, u, o = records[rot]
+        rms, peak = ramp.rms_and_peak(u, o)
+        shown[rot] = (rms, peak)
+        ax.plot(u, ramp.errors(u, o) * 1e3, ".", ms=1.5, color=colour,
+                label=f"{mode} ({tag}): {rms * 1e3:.3f} mV rms, {peak * 1e3:.3f} mV peak")
+    ax.axhline(1.2, color="r", lw=0.8, ls="--", label="peak limit 1.2 mV")
+    ax.axhline(-1.2, color="r", lw=0.8, ls="--")
+    ax.set_xlabel("input u (V, differential)")
+    ax.set_ylabel("error (mV)")
+    ax.set_title(f"Ramp error with and without element rotation, model at {corner}, 3-sigma DAC\n"
+                 f"units and thresholds, each mode's worst sign pattern (DAC_comparators)", fontsize=8)
+    ax.legend(fontsize=7, loc="upper right", markerscale=4)
+    ax.grid(alpha=0.3)
+    fig.tight_layout()
+    fig.savefig(out)
+    plt.close(fig)
+    return shown
+
+
 def main(argv):
     if len(argv) < 2:
         raise SystemExit("usage: python3 -m column.plots RUNS_DIR [CORNER]")
@@ -146,6 +198,7 @@ def main(argv):
     settle_step(os.path.join(runs, "spec", "settle", "ss_cold"), "doc/img/settle_step.png", *levels["ss_cold"])
     noise_shares(os.path.join(runs, "spec", "noise"), "doc/img/noise_shares.png")
     ramp_error(os.path.join(runs, "spec", "model_ramp", corner), "doc/img/ramp_error.png", corner)
+    ramp_rotation(os.path.join(runs, "spec", "model_ramp", corner), "doc/img/ramp_rotation.png", corner)
 
 
 if __name__ == "__main__":

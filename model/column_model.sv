@@ -2,12 +2,14 @@
 // Real-number model of the analog loop
 
 module column_model (
-    input  logic CLK,
-    input  logic RST_INT,  // from column_seq (rtl/column_seq.sv): Ci1 and Ci2 shorted
-    input  real  U,        // differential input (V)
-    output logic D0,
-    output logic D1,
-    output logic D2
+    input  logic       CLK,
+    input  logic       RST_INT,  // from column_seq (rtl/column_seq.sv): Ci1 and Ci2 shorted
+    input  logic       ROT,      // the frame's mode, held through the frame by the bench: element rotation
+    input  real        U,        // differential input (V)
+    output logic       D0,
+    output logic       D1,
+    output logic       D2,
+    output logic [2:0] R         // the model's own one-hot pointer, R[0] = (p == 0), as column_seq's R0..R2
 );
     // ---- parameters, ideal defaults; each one's source at a corner: column/model.py ----
     // The defaults give the ideal loop, bit for bit with column/decimate.py; +params=FILE
@@ -30,9 +32,12 @@ module column_model (
     real x1 = 0.0, x2 = 0.0, y, v, x1_t, x2_t, q1, e_mean, nf = 0.0, nw;
     real peak_x1 = 0.0, peak_x2 = 0.0;
     integer code;
+    integer p = 0;                      // rotation pointer: unit j takes d_((j - p) mod 3)
+    logic u0, u1, u2;                   // the first DAC's units: 1 = to VREFP
 
     initial begin
         D0 = 1'b0; D1 = 1'b0; D2 = 1'b0;
+        R = 3'b001;
         load_params();
     end
 
@@ -69,10 +74,34 @@ module column_model (
     endfunction
 
     always @(posedge CLK) begin
-        // DAC level of the decisions
+        // A mode that is neither low nor high (a bench that leaves ROT open: Z) selects nothing
+        if (ROT !== 1'b0 && ROT !== 1'b1)
+            $fatal(1, "column_model: ROT is %b at a CLK rise; drive it 0 or 1", ROT);
+
+        // Element rotation (architecture.md section 9). The decisions D steer the phi2 that ends at
+        // this rise, and the pointer p that steers that phi2 is the one the previous rise left
+        // (column_seq updates R at the rise that registers the previous code). Unit j takes
+        // d_((j - p) mod 3): with d a thermometer of k ones, units p .. p+k-1 (mod 3) go to VREFP.
+        // p = 0 gives u = D, the unrotated DAC.
+        case (p)
+            0:       begin u0 = D0; u1 = D1; u2 = D2; end
+            1:       begin u0 = D2; u1 = D0; u2 = D1; end
+            default: begin u0 = D1; u1 = D2; u2 = D0; end
+        endcase
+
+        // DAC level: each unit moves (span/3)*(1 + e_j) towards its reference; e_j belongs to
+        // unit j (its capacitor), whichever decision drives it. CODE = popcount(d) = popcount(u).
         code = int'(D0) + int'(D1) + int'(D2);  // int: a 1-bit sum would wrap
         v = span * (2.0 * code - 3.0) / 3.0
-            + (span / 3.0) * (e0 * (2.0 * D0 - 1.0) + e1 * (2.0 * D1 - 1.0) + e2 * (2.0 * D2 - 1.0));
+            + (span / 3.0) * (e0 * (2.0 * u0 - 1.0) + e1 * (2.0 * u1 - 1.0) + e2 * (2.0 * u2 - 1.0));
+
+        // Pointer for the next phi2, as column_seq's R: 0 at a rise of the frame's reset (RST_INT
+        // high, so the first code of a frame takes p = 0) and while ROT is low; else advanced by
+        // the code consumed at this rise, p <- (p + k) mod 3.
+        if (RST_INT || !ROT) p = 0;
+        else p = (p + code) % 3;
+        R <= 3'b001 << p;                   // a flop output: other blocks see it after the rise
+
         // frame reset draws a new flicker offset
         if (RST_INT) begin
             x1 = 0.0;
@@ -80,7 +109,8 @@ module column_model (
             if (nf_rms > 0.0) nf = nf_rms * gauss();
         end else begin
             nw = (nw_rms > 0.0) ? nw_rms * gauss() : 0.0;
-            // charge step of integ1
+            // charge step of integ1; u is sampled on all three units, so its gain error is their
+            // mean whatever the rotation
             e_mean = (e0 + e1 + e2) / 3.0;
             q1 = c1 * ((1.0 + e_mean) * (U + nf + nw) - v);
 

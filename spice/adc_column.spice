@@ -3,21 +3,30 @@
 * level shifters (review R5). The deck includes the sequencer: the synthesised netlist of kit
 * cells (build/netlist/column_seq.spice, `make seq`) where its current counts, or its
 * co-simulated view (spice/column_seq_cosim.spice) in the converter bench.
+* ROT (1.2 V) selects element rotation of the first DAC (architecture, section 9): the sequencer
+* registers it at the START that opens a frame and keeps the pointer R0..R2 (one-hot, 1-0-0 with
+* ROT low or PD high), which three more level shifters carry to clkgen's DAC gates.
 .include integ1.spice
 .include integ2.spice
 .include quantizer.spice
-.subckt adc_column INP INN VREFP VREFN VCM CLK PD START CODE0 CODE1 VALID READY AVDD DVDD VSS
+.subckt adc_column INP INN VREFP VREFN VCM CLK PD START ROT CODE0 CODE1 VALID READY AVDD DVDD VSS
 * pin-level clock gate on DVDD
 xpdn PDN PD DVDD VSS sg13g2_inv_1
 xcg GCLK CLK PDN DVDD VSS sg13g2_lgcp_1
 * sequencer (kit cells, DVDD)
-xseq GCLK PD START DL0 DL1 DL2 CODE0 CODE1 VALID READY RSTL DVDD VSS column_seq
-* level shifters DVDD -> AVDD; inputs static while PD is high (GCLK low, PD high, RST_INT high)
+xseq GCLK PD START ROT DL0 DL1 DL2 CODE0 CODE1 VALID READY RSTL RL0 RL1 RL2 DVDD VSS column_seq
+* level shifters DVDD -> AVDD; inputs static while PD is high (GCLK low, PD high, RST_INT high,
+* R 1-0-0)
 xlsc GCLK CLK33 AVDD DVDD VSS levelshift
 xlsp PD PD33 AVDD DVDD VSS levelshift
 xlsr RSTL RST33 AVDD DVDD VSS levelshift
+* the rotation pointer: it moves at the CLK rise that registers CODE, and clkgen holds it
+* through phi2 (its pass gates open in phi1 and in PD)
+xlsr0 RL0 R033 AVDD DVDD VSS levelshift
+xlsr1 RL1 R133 AVDD DVDD VSS levelshift
+xlsr2 RL2 R233 AVDD DVDD VSS levelshift
 * phases, comparator clock, reset retiming, DAC drivers
-xclk CLK33 RST33 PD33 D0 D1 D2 P1 P1B P1E P1EB P2 P2B P2D P2DB CK RSTI RSTIB
+xclk CLK33 RST33 PD33 D0 D1 D2 R033 R133 R233 P1 P1B P1E P1EB P2 P2B P2D P2DB CK RSTI RSTIB
 + DP0 DPB0 DN0 DNB0 DP1 DPB1 DN1 DNB1 DP2 DPB2 DN2 DNB2 PDO PDOB AVDD VSS clkgen
 * bias
 xbias IB1 IB2 PDO PDOB AVDD VSS bias

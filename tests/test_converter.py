@@ -38,10 +38,12 @@ def write(path, rec, names=converter.VECTORS):
     np.savetxt(path, rows, fmt="%.9e")
 
 
-def write_run(folder, rec):
-    """The three records of a run: codes, decisions that agree with them, flat states."""
+def write_run(folder, rec, rot=False):
+    """The four records of a run: codes, decisions and DAC units that agree with them (units
+    in the mode rot), flat states."""
     write(folder / "codes.txt", rec)
     write(folder / "decisions.txt", decided_record(rec), converter.DECISIONS)
+    write(folder / "units.txt", units_record(rec, rot), converter.UNITS)
     t = rec["clk"][0]
     write(folder / "states.txt", {"x1": (t, 0.1 * np.sin(t * 1e6)), "x2": (t, 0.05 + 0 * t)}, converter.STATES)
 
@@ -163,6 +165,35 @@ def decided_record(rec, wrong=(), first_s1=0.0):
             counts[(t > read - T) & (t <= read)] = code
     nodes = {f"d{k}": (t, np.where(counts > k, VDD, 0.0)) for k in range(3)}
     nodes.update({f"s{k}": (t, np.full_like(t, first_s1)) for k in range(3)})
+    return nodes
+
+
+def units_record(rec, rot=False, wrong=(), stuck=()):
+    """The first DAC's gates DP_j, DN_j (AVDD) as the bench saves them: both low in phi1; in the
+    phi2 that each code steers (the low half-cycle ending at the rise that registered it)
+    DP_j = s_j and DN_j = not s_j, s the frame's rotated_units in the mode rot. `wrong` lists
+    (frame, cycle) whose selection moves by one unit (popcount kept where it can be), `stuck`
+    (frame, cycle, j) whose unit j has both gates high."""
+    from column.decimate import rotated_units
+    t = rec["clk"][0]
+    sel = np.zeros((len(t), 3))
+    on = np.zeros((len(t), 3))
+    for f, (codes, reads) in enumerate(converter.frames(rec, VDDD, partial=True)):
+        picked = rotated_units(np.asarray(codes, dtype=int), rot)
+        for n, read in enumerate(reads):
+            s = picked[n].copy()
+            if (f, n) in wrong:
+                s = np.roll(s, 1) if 0 < s.sum() < 3 else 1 - s
+            inside = (t > read - T) & (t < read - T / 2)
+            sel[inside] = s
+            on[inside] = 1
+            for ff, nn, j in stuck:
+                if (ff, nn) == (f, n):
+                    sel[inside, j] = 2      # both gates high
+    nodes = {}
+    for j in range(3):
+        nodes[f"dp{j}"] = (t, VDD * on[:, j] * (sel[:, j] >= 1))
+        nodes[f"dn{j}"] = (t, VDD * on[:, j] * (sel[:, j] != 1))
     return nodes
 
 

@@ -10,7 +10,7 @@ import numpy as np
 import pytest
 
 from column import model, noise, ramp
-from column.decimate import Gains, decimate, ideal_loop
+from column.decimate import Gains, decimate, ideal_loop, rotated_units
 
 CASES = model.ROOT / "tests" / "cases" / "model"
 STEP_TB = CASES / "column_model_step_tb.sv"
@@ -38,15 +38,21 @@ def params_file(path, **changes):
     return path
 
 
-def steps(step_vvp, u, cycles, params=None):
-    """[(x1, x2, (D0, D1, D2))] after the reset edge and each of `cycles` edges."""
+def steps(step_vvp, u, cycles, params=None, rot=None, with_r=False):
+    """[(x1, x2, (D0, D1, D2))] after the reset edge and each of `cycles` edges; with_r adds
+    the model's pointer R as its bits (R0, R1, R2). rot: ROT held at 0 or 1 (None: 0)."""
     cmd = ["vvp", "-n", str(step_vvp), f"+u={u!r}", f"+cycles={cycles}"]
     if params:
         cmd.append(f"+params={params}")
+    if rot is not None:
+        cmd.append(f"+rot={rot}")
     done = subprocess.run(cmd, capture_output=True, text=True)
     assert done.returncode == 0 and "FATAL" not in done.stdout, done.stdout + done.stderr
     rows = [line.split() for line in done.stdout.splitlines() if line.startswith("edge ")]
     assert len(rows) == cycles + 1
+    if with_r:
+        return [(float(r[2]), float(r[3]), tuple(int(b) for b in r[4:7]),
+                 tuple(int(b) for b in r[7][::-1])) for r in rows]
     return [(float(r[2]), float(r[3]), tuple(int(b) for b in r[4:7])) for r in rows]
 
 
@@ -387,3 +393,170 @@ def test_block_figures_refuse_an_integrator_that_does_not_step(tmp_path):
     corner = {"name": "tt", "temp": 27.0, "cap": "typ", "vdd": 3.3, "vddd": 1.2}
     with pytest.raises(model.ModelError, match="does not integrate its step"):
         model.block_figures(tmp_path, corner)
+
+
+# ---- element rotation of the first DAC (ROT, architecture.md section 9) -------------------------
+
+def rotated_level(d, p, span=0.9, e=(0.0, 0.0, 0.0)):
+    """DAC level of the decisions d with pointer p: unit j takes d_((j - p) mod 3)."""
+    return level([d[(j - p) % 3] for j in range(3)], span, e)
+
+
+def test_rotated_units_cycle_by_cycle(step_vvp, tmp_path):
+    """ROT high, units 1%, -2%, 3%: each cycle's level from the units that the pointer selects,
+    e_j with unit j; p <- (p + popcount(d)) mod 3 after the level is taken, R its one-hot."""
+    e = (0.01, -0.02, 0.03)
+    u = 0.13
+    rows = steps(step_vvp, u, 12, params_file(tmp_path / "p.txt", e0=e[0], e1=e[1], e2=e[2]),
+                 rot=1, with_r=True)
+    x1 = x2 = 0.0
+    p = 0
+    assert rows[0][3] == (1, 0, 0)      # the reset edge leaves p at 0
+    moved = set()
+    for k in range(1, 13):
+        d = rows[k - 1][2]
+        x1, x2 = x1 + (1 + sum(e) / 3) * u - rotated_level(d, p, e=e), x2 + 3.0 / 7.0 * x1
+        assert rows[k][0] == pytest.approx(x1, rel=1e-12)
+        assert rows[k][1] == pytest.approx(x2, rel=1e-12)
+        p = (p + sum(d)) % 3
+        moved.add(p)
+        assert rows[k][3] == tuple(int(j == p) for j in range(3)), k
+    assert moved == {0, 1, 2}           # the pointer visits every unit in these cycles
+
+
+def test_rot_low_holds_the_pointer_at_zero(step_vvp, tmp_path):
+    e = (0.01, -0.02, 0.03)
+    rows = steps(step_vvp, 0.13, 6, params_file(tmp_path / "p.txt", e0=e[0], e1=e[1], e2=e[2]),
+                 rot=0, with_r=True)
+    assert all(row[3] == (1, 0, 0) for row in rows)
+    assert rows == steps(step_vvp, 0.13, 6, params_file(tmp_path / "p.txt", e0=e[0], e1=e[1], e2=e[2]),
+                         with_r=True)
+
+
+def test_an_undriven_rot_stops_the_model(step_vvp):
+    done = subprocess.run(["vvp", "-n", str(step_vvp), "+u=0.1", "+cycles=2", "+rot=z"],
+                          capture_output=True, text=True)
+    assert "ROT is z at a CLK rise" in done.stdout + done.stderr
+    assert "edge 1" not in done.stdout
+
+
+def test_ideal_rotation_is_the_rot_low_output_exactly(vvp, tmp_path):
+    """Ideal units: ROT high gives every frame's u_hat of ROT low, which is column.decimate's
+    ideal loop (the ramp bench also checks the sequencer's R0..R2 against the model's R)."""
+    u, low, _ = model.run_model(vvp, None, tmp_path / "low.csv", -0.8, 0.8, 81)
+    _, high, _ = model.run_model(vvp, None, tmp_path / "high.csv", -0.8, 0.8, 81, rot=True)
+    assert np.array_equal(low, high)
+    assert np.max(np.abs(high - decimate(ideal_loop(u, IDEAL_GAINS, rot=True)[0]))) < 1e-9
+
+
+@pytest.mark.parametrize("e", [(0.004, -0.003, 0.001), (0.001, -0.003, 0.004)])
+def test_model_with_units_is_decimates_loop_in_both_modes(vvp, tmp_path, e):
+    """Unequal units in both orders: the model's u_hat, ROT low and high, equals column.decimate's
+    loop with the same unit errors (e_j following unit j), frame by frame; rotation moves it."""
+    path = params_file(tmp_path / "p.txt", e0=e[0], e1=e[1], e2=e[2])
+    out = {}
+    for rot in (False, True):
+        u, out[rot], _ = model.run_model(vvp, path, tmp_path / f"r{rot}.csv", -0.72, 0.72, 61, rot)
+        codes, _, _ = ideal_loop(u, IDEAL_GAINS, unit_errors=e, rot=rot)
+        assert np.max(np.abs(out[rot] - decimate(codes))) < 1e-9, rot
+    assert np.max(np.abs(out[True] - out[False])) > 1e-4
+
+
+@pytest.mark.parametrize("rot", ["1", 2, None])
+def test_run_model_refuses_a_bad_mode(vvp, tmp_path, rot):
+    with pytest.raises(model.ModelError, match="ROT must be"):
+        model.run_model(vvp, None, tmp_path / "o.csv", 0.1, rot=rot)
+
+
+def test_the_ramp_bench_refuses_a_missing_mode(vvp, tmp_path):
+    done = subprocess.run(["vvp", "-n", str(vvp), f"+out={tmp_path / 'o.csv'}", "+points=1",
+                           "+lo=0.1"], capture_output=True, text=True)
+    assert "give +rot=0 or +rot=1" in done.stdout + done.stderr
+
+
+def test_rotated_units_of_the_model_match_decimate():
+    # the model's case (p 0: u = d; p 1: u0 = d2, u1 = d0, u2 = d1; p 2: u0 = d1, u1 = d2,
+    # u2 = d0) is unit j <- d_((j - p) mod 3), the selection of column.decimate
+    for code in range(4):
+        d = [int(i < code) for i in range(3)]
+        for p in range(3):
+            units = [d[(j - p) % 3] for j in range(3)]
+            # a frame of codes that leaves the pointer at p, then this code
+            lead = {0: [], 1: [1], 2: [2]}[p]
+            assert rotated_units(lead + [code], True)[-1].tolist() == units
+
+
+# ---- model_ramp with both modes, the block runs stood in for ---------------------------------
+
+def stand_in_blocks(monkeypatch, params_extra=None):
+    """model_ramp and agreement without ngspice: the ideal parameters, units of area 1 um2 and
+    a card A of 1%/3, so that 3 sigma is 1%; no comparator offset, no noise."""
+    def corner_parameters(folder, header, netlist, corner):
+        params = dict(model.IDEAL, **(params_extra or {}))
+        folder.mkdir(parents=True, exist_ok=True)
+        model.write_params(folder / "params.txt", params)
+        blocks = {name: 1.0 for name in ("ota1_loop.a0_db", "ota1_loop.tau_ns", "ota2_loop.a0_db",
+                                         "ota2_loop.tau_ns", "settle.settle_ns", "settle.window_ns",
+                                         "noise.total_uv")}
+        blocks["cpu_s"] = 0.0
+        return params, {}, blocks
+    monkeypatch.setattr(model, "corner_parameters", corner_parameters)
+    monkeypatch.setattr(model, "card_sigma", lambda header: (0.01 / 3, "card"))
+    monkeypatch.setattr(model, "unit_areas_um2", lambda text: [1.0, 1.0, 1.0])
+    monkeypatch.setattr(model, "comparator_bound_v", lambda: 0.0)
+
+
+def test_model_ramp_prints_both_modes_from_one_set_of_block_runs(tmp_path, monkeypatch):
+    """Two DAC patterns (+1%, -1%, +1% and the other signs), 200 points: each mode's worst rms
+    and peak are column.decimate's loop with those units, corrected by column.ramp."""
+    stand_in_blocks(monkeypatch)
+    monkeypatch.setattr(model, "patterns", lambda: [(1, -1, 1), (-1, 1, -1)])
+    monkeypatch.setattr(model, "RAMP_POINTS", 200)
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("* cells\n")
+    lines = []
+    pick, pick_rot = model.model_ramp(tmp_path, "h", netlist, {"name": "tt"}, out=lines.append)
+    found = {}
+    for line in lines:
+        name, value = line.split(" = ")
+        found[name] = float(value)
+    u = np.linspace(-model.RAMP_HALF_V, model.RAMP_HALF_V, 200)
+    want = {}
+    for rot in (False, True):
+        rms = [ramp.rms_and_peak(u, decimate(ideal_loop(u, IDEAL_GAINS, unit_errors=[s * 0.01 for s in dac],
+                                                        rot=rot)[0])) for dac in [(1, -1, 1), (-1, 1, -1)]]
+        want[rot] = max(rms)   # the larger rms and its peak
+    assert found["rms_error_mv"] == pytest.approx(want[False][0] * 1e3, rel=1e-5)
+    assert found["peak_error_mv"] == pytest.approx(want[False][1] * 1e3, rel=1e-5)
+    assert found["rms_error_rot_mv"] == pytest.approx(want[True][0] * 1e3, rel=1e-5)
+    assert found["peak_error_rot_mv"] == pytest.approx(want[True][1] * 1e3, rel=1e-5)
+    assert found["rms_error_rot_mv"] < found["rms_error_mv"] / 3     # 1% units: rotation shapes them
+    assert found["dac_error_ppm_0"] == pytest.approx(10000 * pick["dac"][0])
+    assert found["dac_error_ppm_rot_0"] == pytest.approx(10000 * pick_rot["dac"][0])
+    # every ROT-low figure of before, and the ROT-high ones beside them
+    for name in ("rms_error_mv", "peak_error_mv", "peak_error_any_pattern_mv", "max_abs_x1_v",
+                 "model_cpu_s", "blocks_cpu_s", "peak_error_any_pattern_rot_mv"):
+        assert name in found
+    assert (tmp_path / "worst_pattern.txt").read_text().strip() == pick["tag"]
+    assert (tmp_path / "worst_pattern_rot.txt").read_text().strip() == pick_rot["tag"]
+    for result in (pick, pick_rot):
+        assert (tmp_path / "model" / f"ramp_{result['tag']}.csv").exists()
+        assert (tmp_path / "model" / f"ramp_rot_{result['tag']}.csv").exists()
+    # one parameter file a pattern, both modes read it: 4 pattern pairs, 4 files
+    assert len(list((tmp_path / "model").glob("params_*.txt"))) == 4
+
+
+def test_agreement_runs_the_model_in_the_converters_mode(tmp_path, monkeypatch):
+    """Units 0.4%, -0.3%, 0.1% in the stand-in parameter file: the model's u_hat at u = -0.41 is
+    column.decimate's loop in the mode asked for, and differs between the modes."""
+    e = (0.004, -0.003, 0.001)
+    stand_in_blocks(monkeypatch, {"e0": e[0], "e1": e[1], "e2": e[2]})
+    got = {}
+    for rot in (False, True):
+        diff, got[rot], _ = model.agreement(tmp_path / f"m{rot}", -0.41, 0.0, "h", "n", {"name": "tt"}, rot=rot)
+        assert got[rot] == pytest.approx(decimate(ideal_loop(-0.41, IDEAL_GAINS, unit_errors=e, rot=rot)[0]), abs=1e-9)
+        assert diff == pytest.approx(abs(got[rot]) / 1.6 * 100)
+    assert got[True] != pytest.approx(got[False], abs=1e-5)
+    with pytest.raises(model.ModelError, match="ROT must be"):
+        model.agreement(tmp_path / "bad", -0.41, 0.0, "h", "n", {"name": "tt"}, rot="1")
+    assert not (tmp_path / "bad").exists()     # refused before any block run

@@ -19,10 +19,13 @@ def figures(out):
     return {m.group(1): m.group(2) for m in map(FIGURE.match, out.splitlines()) if m}
 
 
-def runner_giving(value, calls=None):
-    def run(folder, u, u_hat, header, netlist, corner):
+def runner_giving(value, calls=None, modes=None):
+    """A stand-in for column.model.agreement; calls gets its arguments, modes its rot."""
+    def run(folder, u, u_hat, header, netlist, corner, rot):
         if calls is not None:
             calls.append((folder, u, u_hat, header, netlist, corner))
+        if modes is not None:
+            modes.append(rot)
         return None, value, {}
     return run
 
@@ -71,7 +74,7 @@ def test_mismatch_sample_skips_the_model(capsys):
 def test_a_failing_model_prints_nan_and_its_reason(env, runner, why, capsys):
     env = {k: v for k, v in env.items() if v is not None}
     if runner == "raise":
-        def runner(*args):
+        def runner(*args, **kwargs):
             raise model.ModelError("ngspice in /run/model/blocks/settle exited 1:\na0_db = 3")
     assert converter.model_agreement([{"u": 0.0, "u_hat": 0.0}], "/run", env, runner) is None
     out = capsys.readouterr().out
@@ -88,7 +91,7 @@ def test_main_prints_the_transistor_figures_first_and_exits_as_before(order, tmp
         monkeypatch.setenv(key, value)
     monkeypatch.delenv("SIGNOFF_FRAMES", raising=False)
 
-    def broken(*args):
+    def broken(*args, **kwargs):
         raise model.ModelError("the model run exited 1")
     monkeypatch.setattr(model, "agreement", broken)
     converter.main(["converter", str(tmp_path)])          # no exit: the transistor figures stand

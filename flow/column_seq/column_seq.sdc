@@ -29,21 +29,23 @@ set_input_delay -clock clk -min $t_half $d_ports
 # est.: the down-shift ends in a thin-oxide inverter on DVDD (xschem/strongarm.sch); inv_1 stands in.
 set_driving_cell -lib_cell sg13g2_inv_1 -pin Y $d_ports
 
-# START and PD come from the column logic outside the macro, launched at the CLK rise (arch 2:
-# START is sampled at the CLK rise). No figure is given for them: latest T/2 (half the cycle to
-# the outside logic, est.), earliest 0 (no clock-to-output credit for the launching register).
-# PD is the flops' asynchronous reset: its release is timed as recovery and removal.
-set ext_in [get_ports {START PD}]
+# START, ROT and PD come from the column logic outside the macro, launched at the CLK rise (arch
+# 2: START is sampled at the CLK rise; ROT is registered at the START that opens a frame, arch 9).
+# No figure is given for them: latest T/2 (half the cycle to the outside logic, est.), earliest 0
+# (no clock-to-output credit for the launching register). PD is the flops' asynchronous reset:
+# its release is timed as recovery and removal.
+set ext_in [get_ports {START ROT PD}]
 set_input_delay -clock clk -max $t_half $ext_in
 set_input_delay -clock clk -min 0.0 $ext_in
 # est.: a kit buffer, as the benches drive CLK (arch 6).
 set_driving_cell -lib_cell sg13g2_buf_1 -pin X $ext_in
 
 # Outputs. RST_INT goes through a level shifter to clkgen's latch, which is open in phi1 (CLK
-# high) and closes at the falling edge (xschem/clkgen.sch, review R1); CODE0/1, VALID and READY
-# leave the macro for the column logic. All must settle 2 ns (est.: the level shifter's 0.7 ns
-# rise at ss_cold, xschem/levelshift.sch, and the latch's setup) before the falling edge; the
-# outside registers get no hold credit (min 0).
+# high) and closes at the falling edge (xschem/clkgen.sch, review R1); R0..R2 go through level
+# shifters to clkgen's DAC gates, where they must be settled in phi1, before the decision they
+# steer (arch 9, review R19); CODE0/1, VALID and READY leave the macro for the column logic. All
+# must settle 2 ns (est.: the level shifter's 0.7 ns rise at ss_cold, xschem/levelshift.sch, and
+# the latch's setup) before the falling edge; the outside registers get no hold credit (min 0).
 set_output_delay -clock clk -max [expr {$t_half + 2.0}] [all_outputs]
 set_output_delay -clock clk -min 0.0 [all_outputs]
 # est.: the level shifter's input (a thin-oxide inverter and two 4 um hv NMOS gates) with its

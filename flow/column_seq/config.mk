@@ -23,15 +23,16 @@ export CORNERS = slow fast
 export HOLD_SLACK_MARGIN  = 0.1
 export SETUP_SLACK_MARGIN = 0
 
-# About 940 um2 of kit cells after ORFS's yosys (53 cells). The core is the smallest that the
-# platform's grid takes: its TopMetal1 stripes (offset 13.6 um) and ring need more than 53.6 um
-# of core width (PDN-0185 at 51.4 um), so 61.44 um x 60.48 um (128 sites x 16 rows of 3.78 um),
-# 25% filled, inside the platform's 17.5 um margin for the TopMetal power ring (CORE_MARGIN).
+# About 1630 um2 of kit cells after ORFS's yosys (101 cells, 15 flops with the rotation's four).
+# The core is the smallest that the platform's grid takes: its TopMetal1 stripes (offset 13.6 um)
+# and ring need more than 53.6 um of core width (PDN-0185 at 51.4 um), so 61.44 um x 60.48 um
+# (128 sites x 16 rows of 3.78 um), 49% filled after the flow's repairs, inside the platform's
+# 17.5 um margin for the TopMetal power ring (CORE_MARGIN).
 export DIE_AREA  = 0 0 96.96 98.28
 export CORE_AREA = 17.76 18.90 79.20 79.38
 export PLACE_DENSITY     = 0.60
 
-# closing, ihp-sg13g2: Liberty's fanout limit of 8 binds the clock tree too (11 flops here).
+# closing, ihp-sg13g2: Liberty's fanout limit of 8 binds the clock tree too (15 flops here).
 export CTS_CLUSTER_SIZE  = 8
 export CTS_BUF_DISTANCE  = 100
 # closing, ihp-sg13g2: tracks on the cells' grid (0.48 um in x, 0.42 um in y on Metal1..Metal5)
