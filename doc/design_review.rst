@@ -7,10 +7,9 @@ after the third landing) and the two cases of the second review of the first lan
 the design does about each, the test or run that shows it, and what that run showed. Runs
 outside CI are make targets. Every figure names its run and says whether it comes from the
 schematic or the extracted integ1 (the rest of the macro is schematic everywhere). CI means
-`signoff run signoff/column.toml` on a clean clone. The latest whole CI runs, the clean-clone CI
-of 46feff6 and that of 38d4d99, gave equal figures (README.md, results), quoted here in
-signoff's words as the CI of 38d4d99. Those runs converted once a run, so the converter rows
-will be refreshed from the next CI, which converts twice (R17).
+`signoff run signoff/column.toml` on a clean clone. The latest whole CI run is the clean-clone
+CI of e00a90b (README.md, results): two conversions back to back in each corner run, one in
+each mismatch sample. Its figures are quoted here in signoff's words.
 
 .. list-table::
    :header-rows: 1
@@ -43,7 +42,7 @@ will be refreshed from the next CI, which converts twice (R17).
      - The project's row code_matches_dac (CI, every converter run): cycles whose CODE differs
        from the popcount of the three driver nodes. `make review-u0`: u = 0 exactly, a tie.
      - code_mismatches is 0 in every review run (seven runs at tt, recorded with d55ea69) and in
-       every converter run of the CI of 38d4d99 (clean clone, one conversion a run):
+       every converter run of the CI of e00a90b (clean clone, both frames of each corner run):
        code_matches_dac 0 count (at most 0) at tt u=-0.79; 12 values from 0 to 0 [pass].
 
        `make review-u0`, recorded with d55ea69 (tt, extracted integ1): u = 0 exactly gives first
@@ -53,7 +52,7 @@ will be refreshed from the next CI, which converts twice (R17).
      - high
      - Residue u - u_hat = (x2[N] + c2*x1[N])/(c1*c2*2080).
      - tests/test_decimate.py (CI): the identity on the ideal loop over many inputs, to 1e-12.
-     - Passes (pytest in the CI of 38d4d99, clean clone).
+     - Passes (pytest in the CI of e00a90b, clean clone).
    * - R4
      - high
      - Reference span 0.9 V (VCM +- 0.45 V in every bench); gains chosen so that the swings
@@ -64,32 +63,27 @@ will be refreshed from the next CI, which converts twice (R17).
        -0.798 and +0.798 V give u_hat -0.79702 and +0.79702 V (0.0613 %FS), largest \|x1\| 0.614
        and 0.593 V, \|x2\| 0.396 and 0.394 V, under the swing the gains were chosen for.
 
-       The CI of 38d4d99 (clean clone, one conversion a run) converts u = -0.79 V at every corner
+       The CI of e00a90b (clean clone, two conversions a corner run) converts u = -0.79 V at every corner
        and sample. function: 0.0661 %FS (at most 1) at tt u=-0.79; 12 values from 0.0012 to 0.0661
        [pass]. function_mismatch: 0.2825 %FS (at most 1) at tt u=0.61 sample 4; 12 values from
-       0.012 to 0.2825 [pass].
+       0.012 to 0.2825 [pass]. Both frames of each corner run gave the same u_hat.
    * - R5
      - medium
      - CLK is gated at the pin by sg13g2_lgcp_1 (enable = not PD) ahead of the sequencer and
        the level shifters; the powerdown bench runs the sequencer as kit cells on transistors,
        so that its leakage counts.
      - powerdown (CI, every corner): current from both supplies with CLK running.
-     - In the CI of 38d4d99 (clean clone) pd_current has no value at ss_cold [error]. ngspice
-       stops the bench there at 2.43 us, a CLK edge, inside the bench's CLK buffer ('timestep too
-       small', node xbclk.net1). The runs at the other corners printed 0.168, 0.149 and 0.619 uA
-       against 1 uA at tt, ss_hot and ff_hot (read from their logs in the CI of 46feff6, as
-       signoff leaves a row with a stopped run out of its values).
-
-       At ss_cold, scratch runs of the committed deck with one numerical setting changed went
-       through with 0.1383 uA (pivrel 1e-2) and 0.1386 uA (abstol 1e-10), schematic with extracted
-       integ1 (doc/failures.md, entry 37). The row stays in signoff/pending as a 'tool:' row.
+     - CI of e00a90b (clean clone). pd_current: 0.619381 uA (at most 1) at ff_hot; 4 values from
+       0.14319 to 0.61938 [pass]. The bench's CLK edges are drawn in straight pieces, and the run
+       at ss_cold goes through (0.1432 uA; doc/failures.md, entry 39), where earlier CI runs
+       stopped inside the bench's CLK buffer (entries 27, 35 and 37).
    * - R6
      - high
      - The bias start-up is a PD-gated pull-up: off while PD is high, armed whenever PD is low,
        so each PD fall re-arms it.
      - powerdown; wakeup with two PD cycles (CI, ss_cold among the corners); startup with PD
        low through the supply ramp (CI, every corner and 10 samples).
-     - CI of 38d4d99 (clean clone). bias_startup: 2.48076e-14 % (at most 1) at ff_hot; 4 values
+     - CI of e00a90b (clean clone). bias_startup: 2.48076e-14 % (at most 1) at ff_hot; 4 values
        from 0 to 2.4808e-14 [pass]. bias_startup_mismatch: 1.81135e-10 % (at most 1) at tt sample
        8; 10 values from 0 to 1.8113e-10 [pass]. bias_at_ready: 0.0753699 % (at most 1) at ff_hot;
        4 values from 0.00017669 to 0.07537 [pass]. ready_delay: 16 cycles (at least 16, at most
@@ -105,14 +99,14 @@ will be refreshed from the next CI, which converts twice (R17).
      - Cs1 = 3 units of 0.832 pF a side (2.5 pF); the noise bench prints the switch, OTA and
        flicker shares.
      - noise (CI, every corner at 85 C, extracted integ1).
-     - CI of 38d4d99 (clean clone, extracted integ1). noise: 18.535 uV (at most 30) at ff_hot
+     - CI of e00a90b (clean clone, extracted integ1). noise: 18.535 uV (at most 30) at ff_hot
        temp=85; 4 values from 17.043 to 18.535 [pass].
    * - R9
      - high
      - gains.py holds the swings under +-3 sigma threshold shifts referred to y and +-1% gain
        errors; the comparator's offset referred to y has its own row (R16).
      - tests/test_gains.py (CI); the comparator bench (R16).
-     - tests/test_gains.py passes (pytest in the CI of 38d4d99, clean clone). It takes the
+     - tests/test_gains.py passes (pytest in the CI of e00a90b, clean clone). It takes the
        comparator of doc/failures.md entry 22, attempt 3 (outer thresholds 32.7 mV outward, sigma
        16.35 mV), whose sigma is larger than the committed comparator's 14.70 mV (R16). With +-3
        sigma on every threshold and +-1 % gain errors over 401 inputs, the largest \|x1\| is 0.703
@@ -131,28 +125,30 @@ will be refreshed from the next CI, which converts twice (R17).
        build/review/phase): with t0 = 23.7 and 51.3 ns both runs went through and gave the same
        u_hat as t0 = 10 ns (0.012981 V, 0.0012 %FS) and no code mismatch.
 
-       In the CI of 38d4d99 (clean clone, one conversion a run) every one of the 24 converter runs
-       went through. function: 0.0661 %FS (at most 1) at tt u=-0.79; 12 values from 0.0012 to
-       0.0661 [pass]. The wake-up bench went through at every corner. The power-down bench stops
-       at ss_cold (doc/failures.md, entries 27, 35 and 37; signoff/pending).
+       In the CI of e00a90b (clean clone) every one of the 24 converter runs went through, the
+       twelve corner runs with two conversions each. function: 0.0661 %FS (at most 1) at tt
+       u=-0.79; 12 values from 0.0012 to 0.0661 [pass]. The wake-up and power-down benches went
+       through at every corner. `make review-phase` was run again on the two-conversion bench
+       with its sources in pieces and xtrtol 40 (doc/failures.md, entry 38): both shifted runs
+       went through.
    * - R11
      - medium
      - Each bench budgeted in CPU minutes; wakeup ends at the second READY; integ1.toml runs
        beside column.toml.
      - CI on a clean clone, total and per bench, in README.md.
-     - The clean-clone CI of d55ea69 took 122 minutes, past the 120 allowed, and the converter
-       bench was cut to one conversion (doc/failures.md, entry 28). The landing CI of 64a0048 took
-       5615 s (94 minutes) against 90 (signoff/pending, ci_runtime). The clean-clone CI of 46feff6
-       took two hours on a machine that also ran other work, so that time is not CI's own. Its
-       converter runs took 531 of the counted analysis minutes (24 runs). Per bench: README.md,
-       run time.
+     - The clean-clone CI of e00a90b took 5590 s (93 minutes) and exited 0, on a machine shared
+       with scratch runs for most of its first hour; its spec phase took 4890 s against 4550 s in
+       the CI of 32a85cd the same night (90.6 minutes, its faults phase cut short by a stale
+       patch). Every bench's minutes are counted, commands by their CPU time: the converter's 24
+       runs take 465 of the 621 counted minutes (README.md, run time; signoff/pending,
+       ci_runtime).
    * - R12
      - medium
      - integ1 exposes its virtual grounds (VGP, VGN) and the OTA's input pins (VGPA, VGNA) as
        ports; the noise bench instantiates integ1 and puts its probe source between VGP and
        VGPA, so settle, noise and the converter all hold the drawn core.
      - Each bench's run.sp and cells.spice in CI: the extracted integ1.
-     - In the CI of 38d4d99 (clean clone) the results table marks settling, noise, function and
+     - In the CI of e00a90b (clean clone) the results table marks settling, noise, function and
        the model's rows E, runs that hold the extracted integ1 (README.md, results). Each
        converter, settle and noise run's cells.spice was read with grep in the CI of d55ea69,
        where each opens integ1 with signoff's header 'integ1, extracted by the project'.
@@ -164,13 +160,13 @@ will be refreshed from the next CI, which converts twice (R17).
        leaves the transistor figures and the exit status as they were (column/converter.py).
      - tests/test_model_agreement.py (a failing model prints nan and its reason, the
        transistor figures stand, samples skip); the converter runs of CI (model_agreement).
-     - tests/test_model_agreement.py passes (pytest in the CI of 38d4d99, clean clone). A scratch
+     - tests/test_model_agreement.py passes (pytest in the CI of e00a90b, clean clone). A scratch
        converter run at ss_cold, u = -0.79 V (extracted integ1) first printed nan with its reason
        (no header file; doc/failures.md, entry 36) and kept its transistor figures, as designed.
        After the fix its post gave model_diff_pct_fs 0.0000.
 
-       CI of 38d4d99 (clean clone, one conversion a run). model_agreement: 0.0541 %FS (at most
-       0.3) at tt u=-0.79; 12 values from 0 to 0.0541 [pass].
+       CI of e00a90b (clean clone, every frame of the corner runs). model_agreement: 0.0541 %FS
+       (at most 0.3) at tt u=-0.79; 12 values from 0 to 0.0541 [pass].
    * - R14
      - medium
      - model_ramp takes the unit sigma from the kit's cap_cmim mismatch card (read from the
@@ -183,7 +179,7 @@ will be refreshed from the next CI, which converts twice (R17).
        (+-903 ppm at 3 sigma). Its worst pattern gives 0.142 mV rms, 0.660 mV peak, \|x1\| 0.730 V
        and \|x2\| 0.530 V.
 
-       CI of 38d4d99 (clean clone, extracted integ1). ramp_rms: 0.143975 mV (at most 0.25) at
+       CI of e00a90b (clean clone, extracted integ1). ramp_rms: 0.143975 mV (at most 0.25) at
        ss_hot; 4 values from 0.14233 to 0.14397 [pass]. ramp_peak: 0.662021 mV (at most 1.2) at
        ff_hot; 4 values from 0.45178 to 0.66202 [pass].
    * - R15
@@ -196,7 +192,7 @@ will be refreshed from the next CI, which converts twice (R17).
      - A comparator bench with 10 fixed-seed samples and the project's own row
        comparator_offset (sigma referred to y at most 15 mV).
      - comparator (CI, 10 samples at tt, and the corners without mismatch).
-     - CI of 38d4d99 (clean clone, schematic). comparator_offset: 14.69556 mV (at most 15) at tt,
+     - CI of e00a90b (clean clone, schematic). comparator_offset: 14.69556 mV (at most 15) at tt,
        sigma of 10 samples [pass]. It is met with 2 % to spare, and ten samples give a sigma only
        to about +-24 % (doc/failures.md, entry 22). The margin is R20's.
    * - case 1
@@ -205,7 +201,7 @@ will be refreshed from the next CI, which converts twice (R17).
        value; startup holds PD low through the whole supply ramp.
      - startup and wakeup (CI): a final current outside 6 to 16 uA prints a bias error of
        100 %.
-     - CI of 38d4d99 (clean clone). bias_startup: 2.48076e-14 % (at most 1) at ff_hot; 4 values
+     - CI of e00a90b (clean clone). bias_startup: 2.48076e-14 % (at most 1) at ff_hot; 4 values
        from 0 to 2.4808e-14 [pass]. bias_at_ready: 0.0753699 % (at most 1) at ff_hot; 4 values
        from 0.00017669 to 0.07537 [pass].
    * - case 2
@@ -214,11 +210,8 @@ will be refreshed from the next CI, which converts twice (R17).
        comparators in reset, whatever CLK does.
      - powerdown part B (CI, every corner): CLK stops high before PD rises; the project's row
        pd_nodes_driven (at most 5 mV).
-     - In the CI of 38d4d99 (clean clone) pd_nodes_driven has no value at ss_cold [error], from
-       the same stop of the power-down bench as R5. The runs at the other corners printed 0.0037,
-       0.0079 and 0.0040 mV against 5 mV at tt, ss_hot and ff_hot (read from their logs in the CI
-       of 46feff6). At ss_cold the two scratch runs of doc/failures.md, entry 37, that went
-       through gave 0.0032 mV. The row stays in signoff/pending as a 'tool:' row.
+     - CI of e00a90b (clean clone). pd_nodes_driven: 0.0078491 mV (at most 5) at ss_hot; 4 values
+       from 0.0031869 to 0.0078491 [pass], ss_cold among them (the same bench as R5).
    * - R17
      - high
      - The converter bench converts twice back to back at every corner and judges both frames
@@ -228,10 +221,13 @@ will be refreshed from the next CI, which converts twice (R17).
        row passes frames = 1.
      - function, function_tt, active_power, model_agreement and code_matches_dac on the
        two-conversion runs at 4 corners (CI).
-     - CI has not yet run two conversions a run. The review's five held-out DC inputs were run at
-       tt with two conversions each (a scratch copy of the deck, run at that review). Both frames
-       of each run gave the same u_hat, the worst error was 0.064 %FS, no cycle's code differed
-       from the DAC, and the model agreed within 0.054 %FS.
+     - CI of e00a90b (clean clone, extracted integ1): every corner run converted twice and
+       both frames gave the same u_hat at every corner and input (for example 0.610096 and
+       0.610096 V at ss_cold, u = 0.61 V); function: 0.0661 %FS (at most 1) at tt u=-0.79; 12
+       values from 0.0012 to 0.0661 [pass]; active_power: 2.7582 mW (at most 5.3) at tt u=0.013
+       [pass]; model_agreement: 0.0541 %FS (at most 0.3) at tt u=-0.79 [pass]; code_matches_dac:
+       0 count in all 12 runs [pass]. function_mismatch (one conversion, frames = 1): 0.2825 %FS
+       at tt u=0.61 sample 4 [pass].
    * - R18
      - medium
      - Corner runs convert twice and the mismatch samples once (the lock's function_mismatch row
@@ -242,10 +238,12 @@ will be refreshed from the next CI, which converts twice (R17).
        corner as a recorded make target and stays listed in signoff/pending.
      - CI time and CPU minutes a bench in README.md. Every converter run of CI and the two
        shifted-phase runs (`make review-phase`) go through.
-     - The landing CI of 64a0048 took 5615 s (94 minutes) with one conversion a run, against 90
-       (README.md, run time; signoff/pending, ci_runtime). At the review, 30 cycles of the
-       converter at tt (scratch runs) took 20 % fewer iterations under gear reltol 2e-4 than under
-       1e-4. itl4 = 30 changed nothing, and chgtol 1e-13 stopped at 63 ns.
+     - Three recorded attempts and the kept change are in doc/failures.md, entry 38 (30 cycles at
+       tt, scratch runs): reltol 2e-4 72,241 iterations against 90,542; xtrtol 20 66,325; xtrtol
+       40 52,789; xtrtol 40 with the sources in straight pieces 51,750, kept. CI of e00a90b at tt,
+       u = 0.013 V: 280,167 iterations over 154.25 cycles, 1,816 a cycle against 3,163 (1.74
+       times fewer), and every one of its 24 converter runs went through; `make review-phase`
+       went through with both shifts. CI time: R11.
    * - R19
      - high
      - Element rotation, the specification's later item (architecture, section 9), is not built
@@ -264,7 +262,7 @@ will be refreshed from the next CI, which converts twice (R17).
        at every corner on the extracted integ1 and an offset sigma within 13.5 mV.
      - settle at 4 corners on the extracted integ1; the comparator bench (sigma and decision
        time).
-     - CI of 38d4d99 (clean clone): settling 29.81 ns at ss_cold against 30 (extracted integ1),
+     - CI of e00a90b (clean clone): settling 29.81 ns at ss_cold against 30 (extracted integ1),
        comparator offset sigma 14.70 mV against 15 (schematic). The margins are pending
        (signoff/pending, settling_margin).
    * - R21
@@ -274,5 +272,5 @@ will be refreshed from the next CI, which converts twice (R17).
      - ota1_loop or settle printing the swing at which ota1's gain falls by 10 % at ss_cold,
        against the largest x1 of the transistor runs.
      - The linear swing is not measured yet; it comes with the margins (R20). The largest x1 seen
-       on transistors is 0.94 V, a transient at ss_cold, u = 0.61 V, cycle 66 (CI of 38d4d99,
+       on transistors is 0.94 V, a transient at ss_cold, u = 0.61 V, cycle 66 (CI of e00a90b,
        clean clone, extracted integ1).

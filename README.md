@@ -33,7 +33,7 @@ levels: doc/interfaces.md.
 
 ## Results
 
-From one `signoff run signoff/column.toml`, that of the clean-clone CI of 46feff6 (eight
+From one `signoff run signoff/column.toml`, that of the clean-clone CI of e00a90b (eight
 cores, empty HOME; the run folders under build/signoff/column/spec): each cell is the worst value at that corner over the three inputs
 and, at tt, the mismatch samples; E marks a figure from runs that hold the extracted integ1,
 S a figure from schematics alone. Corners: tt 3.3 V 27 C; ss_cold 3.0 V -40 C; ss_hot 3.0 V
@@ -53,6 +53,7 @@ specification says so. The table and the run-time table are written by
 | settling | <= 30 ns | 22.02 E | 29.81 E | 26.72 E | 16.1 E |
 | function | <= 1 %FS | 0.0661 E | 0.012 E | 0.03 E | 0.0661 E |
 | bias_at_ready | <= 1 % | 0.008319 E | 0.003155 E | 0.0001767 E | 0.07537 E |
+| pd_current | <= 1 uA | 0.1683 E | 0.1432 E | 0.1467 E | 0.6194 E |
 | active_power | <= 5.3 mW | 2.758 E |  |  |  |
 | ramp_rms_stretch (stretch) | <= 0.18 mV | 0.1423 E | 0.1425 E | 0.144 E | 0.1432 E |
 | noise_stretch (stretch) | <= 20 uV | 17.69 E | 17.04 E | 17.04 E | 18.54 E |
@@ -72,6 +73,7 @@ specification says so. The table and the run-time table are written by
 | flow_setup_slack | >= 0 ns | 31.59 S |  |  |  |
 | flow_hold_slack | >= 0 ns | 0.1509 S |  |  |  |
 | code_matches_dac | <= 0 count | 0 E | 0 E | 0 E | 0 E |
+| pd_nodes_driven | <= 5 mV | 0.003661 E | 0.003187 E | 0.007849 E | 0.004044 E |
 
 S: schematic; E: the extracted integ1 in the run (the rest of the macro schematic).
 
@@ -83,10 +85,10 @@ S: schematic; E: the extracted integ1 in the run (the rest of the macro schemati
 | settling | pass | 29.814 ns (at most 30) at ss_cold; 4 values from 16.096 to 29.814 |
 | function | pass | 0.0661 %FS (at most 1) at tt u=-0.79; 12 values from 0.0012 to 0.0661 |
 | bias_at_ready | pass | 0.0753699 % (at most 1) at ff_hot; 4 values from 0.00017669 to 0.07537 |
-| pd_current | error | 1 of 4 runs gave no value: at ss_cold, ngspice: doAnalyses: TRAN:  Timestep too small; time = 2.43156e-06, timestep = 2.5e-21: trouble with node "xbclk.net1", run simulation(s) aborted; see build/signoff/column/spec/powerdown/ss_cold/run.log |
-| active_power | pass | 2.7576 mW (at most 5.3) at tt u=0.013; 3 values from 2.7472 to 2.7576 |
+| pd_current | pass | 0.619381 uA (at most 1) at ff_hot; 4 values from 0.14319 to 0.61938 |
+| active_power | pass | 2.7582 mW (at most 5.3) at tt u=0.013; 3 values from 2.748 to 2.7582 |
 | function_tt | pass | 0.0661 %FS (at most 1) at tt u=-0.79; 3 values from 0.0012 to 0.0661 |
-| function_mismatch | pass | 0.2825 %FS (at most 1) at tt u=0.61 sample 4; 12 values from 0.012 to 0.2825 |
+| function_mismatch | pass | 0.2825 %FS (at most 1) at tt frames=1 u=0.61 sample 4; 12 values from 0.012 to 0.2825 |
 | ready_delay | pass | 16 cycles (at least 16, at most 16) at tt; 4 values from 16 to 16 |
 | bias_startup | pass | 2.48076e-14 % (at most 1) at ff_hot; 4 values from 0 to 2.4808e-14 |
 | bias_startup_mismatch | pass | 1.81135e-10 % (at most 1) at tt sample 8; 10 values from 0 to 1.8113e-10 |
@@ -101,33 +103,33 @@ S: schematic; E: the extracted integ1 in the run (the rest of the macro schemati
 | flow_setup_slack | pass | 31.589 ns (at least 0) at tt |
 | flow_hold_slack | pass | 0.1509 ns (at least 0) at tt |
 | code_matches_dac | pass | 0 count (at most 0) at tt u=-0.79; 12 values from 0 to 0 |
-| pd_nodes_driven | error | 1 of 4 runs gave no value: at ss_cold, ngspice: doAnalyses: TRAN:  Timestep too small; time = 2.43156e-06, timestep = 2.5e-21: trouble with node "xbclk.net1", run simulation(s) aborted; see build/signoff/column/spec/powerdown/ss_cold/run.log |
+| pd_nodes_driven | pass | 0.0078491 mV (at most 5) at ss_hot; 4 values from 0.0031869 to 0.0078491 |
 | comparator_offset | pass | 14.69556 mV (at most 15) at tt, sigma of 10 samples |
 
-Run time (ngspice's rusage in each run's log; analysis time, the machine shared by parallel runs):
+Each bench's run time below adds up its runs. A deck's run counts the analysis time that ngspice's `rusage all` prints, which is wall-clock time and reads above the CPU time on a machine shared by parallel runs. A command bench or a post script counts the CPU time that it prints as cpu_seconds (user plus system, its child processes included). Newton iterations are ngspice's transient iterations.
 
-| bench | runs | Newton iterations | analysis minutes, all runs | longest run (min) |
+| bench | runs | Newton iterations | minutes, all runs | longest run (min) |
 |---|---|---|---|---|
-| comparator | 10 | 498,079 | 19.7 | 2.2 |
-| converter | 24 | 6,450,192 | 531.0 | 26.1 |
-| flow | 0 | not counted (no rusage in the deck) | | |
-| logic | 0 | not counted (no rusage in the deck) | | |
-| model_ramp | 0 | not counted (no rusage in the deck) | | |
-| noise | 4 | not counted (no rusage in the deck) | | |
-| ota1_loop | 4 | not counted (no rusage in the deck) | | |
-| ota2_loop | 4 | not counted (no rusage in the deck) | | |
-| powerdown | 4 | 184,087 | 29.2 | 9.2 |
-| settle | 4 | 233,990 | 26.4 | 6.8 |
-| startup | 14 | 71,542 | 0.7 | 0.1 |
-| wakeup | 4 | 596,894 | 42.4 | 10.9 |
+| comparator | 10 | 498,079 | 22.1 | 2.5 |
+| converter | 24 | 5,084,734 | 465.1 | 28.5 |
+| flow | 1 | not counted (a command) | 1.4 | 1.4 |
+| logic | 1 | not counted (a command) | 0.1 | 0.1 |
+| model_ramp | 4 | not counted (a command) | 26.0 | 6.6 |
+| noise | 4 | none (AC and noise only) | 0.2 | 0.1 |
+| ota1_loop | 4 | 16,057 | 1.5 | 0.4 |
+| ota2_loop | 4 | 16,056 | 0.9 | 0.2 |
+| powerdown | 4 | 187,361 | 32.4 | 8.7 |
+| settle | 4 | 233,990 | 25.3 | 6.8 |
+| startup | 14 | 71,542 | 1.2 | 0.1 |
+| wakeup | 4 | 596,894 | 43.7 | 11.4 |
 <!-- results: end -->
 
-- pd_current and pd_nodes_driven have no value at ss_cold in this run. ngspice stops the
-  power-down bench inside its own CLK buffer, and signoff leaves a row with a stopped run out of
-  its values (signoff/pending, a 'tool:' row). Every numerical setting tried moves the stop to
-  another corner and gives the same current where it runs (doc/failures.md, entries 27, 35 and
-  37). The other corners' runs printed 0.168, 0.149 and 0.619 uA and 0.0037, 0.0079 and
-  0.0040 mV at tt, ss_hot and ff_hot, read from their logs.
+- The converter rows (function, function_tt, active_power, model_agreement, code_matches_dac)
+  come from two conversions back to back in each corner run, both frames judged; the mismatch
+  samples (function_mismatch) convert once, as the lock's row passes frames = 1.
+- pd_current and pd_nodes_driven have values at all four corners: the power-down bench's CLK
+  edges are drawn in straight pieces, and the run at ss_cold goes through (doc/failures.md,
+  entry 39).
 - The ramp rows come from the real-number model with its parameters from block runs at the
   same corner on the extracted integ1 (E), model_agreement from the model against each
   converter run; the logic rows are RTL in Icarus and the flow rows the sequencer through the
@@ -151,15 +153,20 @@ signoff run (converter at tt, u = 0.013 V; settle at ss_cold); the datasheet has
 
 Every part of the specification is built except its later item, element rotation in the first
 DAC (doc/design_review.rst, R19). The whole converter runs on transistors at the four sign-off
-corners and in four fixed-seed mismatch samples, three DC inputs each. Its core, the first
+corners, two conversions back to back at each of three DC inputs, and in four fixed-seed
+mismatch samples, one conversion at each input. Its core, the first
 integrator integ1, is drawn in Magic and is DRC- and LVS-clean, and every bench that holds integ1
 simulates its extraction. The real-number SystemVerilog model takes its parameters from block
 runs at each corner and carries the ramp rows. The sequencer has a self-checking logic bench, a
 reset test and a run through the kit's stock OpenROAD flow. The datasheet is doc/datasheet.md.
 
 `signoff` is the project's sign-off, and only its last line SIGNOFF PASS means signed off.
-integ1's own configuration passes. The macro's is open, and every open item is listed in
-signoff/pending, which CI prints.
+In the CI of e00a90b both configurations end in SIGNOFF PASS: every row of the macro's is met
+at every corner and sample, and every planted fault is caught. What is still open is the
+project's own: the CI time against its aims, the margins of settling and comparator offset
+under the 10 % a designer signs off with, and element rotation, not built yet. signoff/pending
+lists each with its reason (CI prints it), and a release run, which admits nothing open, fails
+on them.
 
 The release run, `signoff run signoff/column.toml --release -j 6` on a clone of 64a0048 beside
 the shared lock (08:12 to 09:57 UTC on 2026-12-24), ended in **SIGNOFF FAIL**, as a release
@@ -231,28 +238,27 @@ PDK_ROOT.
 
 ## Run time
 
-The landing CI of 64a0048 passed in 5615 s (94 minutes), against the plan's budget of 90
-and the specification's aim of 30 (signoff/pending, ci_runtime).
+CI (`.ci/run` on a clean clone of e00a90b, empty HOME, eight cores) ran from 00:28 to 02:01 UTC
+on 2026-12-25 and exited 0 in 5590 s (93 minutes): column.toml SIGNOFF PASS (26 of 26 spec
+items, faults 3 of 3), integ1.toml SIGNOFF PASS, pytest 277 passed. The machine was not CI's
+alone: from about 00:27 to 01:36 scratch runs of clkgen's rotation gate (one ngspice at a time,
+two at most) shared it, and its spec phase took 4890 s against 4550 s in the CI of 32a85cd the
+same night, whose faults phase stopped early on a patch that no longer applied (90.6 minutes,
+exit 2; the patch is made again in e00a90b). The budget of 90 minutes is therefore not shown
+met on a machine of CI's own; the release run below, the same two sign-off runs on an idle
+machine, gives the figure without pip, netlists and pytest (about two minutes). The
+specification's aim of 30 minutes stays open (signoff/pending, ci_runtime).
 
-CI (`.ci/run` on a clean clone of 46feff6, empty HOME, eight cores) ran from 03:56 to 05:55
-UTC and exited 2: column.toml SIGNOFF FAIL, its only misses pd_current and pd_nodes_driven at
-ss_cold (no value: the power-down bench stopped), which were not then in signoff/pending and
-are now (so this tree's verdict is OPEN); faults 3 of 3 caught; integ1.toml SIGNOFF PASS. It
-took two hours, on a machine that for most of its first hour also ran the crossings (two
-runs at a time), two converter runs and a low-priority sign-off run, so that time is not CI's
-own; the landing CI of 1df21b9, on a machine of its own, took 61 minutes before the model's
-block runs joined the converter's post (about 3.5 CPU minutes a corner run) and the model,
-logic and flow benches came in. The specification's aim of 30 minutes stays open (signoff/pending,
-ci_runtime). The per-bench table in the results above is that run's: the converter's 24 runs
-took 531 of its counted analysis minutes. Its cost is the kit's PSP model: the macro has some
-475 analog MOS and, in the converter bench, the sequencer co-simulated in Icarus, and gear
-integration with reltol 1e-4 takes about 3,000 Newton iterations a clock cycle. That table
-leaves out the AC and noise benches and the commands. Every deck now prints ngspice's `rusage`
-and the logic, flow and model_ramp commands print their CPU time (cpu_seconds), so the next
-sign-off run's table counts them too. ngspice's analysis time is wall-clock time, and reads
-above the CPU time while parallel runs share the machine.
-
-The clean-clone CI of d55ea69 ran the converter bench with two frames (153.5 cycles) and took
-122 minutes; the bench now ends after the first frame (87.25 cycles, the same sources, so the
-same time points up to there: doc/failures.md, entry 28). The one-frame bench at tt,
-u = 0.013 V, on a machine with no other run: 273,216 iterations, 16.6 minutes.
+The per-bench table in the results above is that CI's and counts every bench: each deck's
+analysis time from ngspice's `rusage all` (wall-clock time, which reads above the CPU time
+while parallel runs share the machine) and each command's CPU time (cpu_seconds). The
+converter's 24 runs, twelve corner runs of two conversions (154.25 cycles) and twelve mismatch
+runs of one (87.25 cycles), take 465 of its 621 counted minutes. Its cost is the kit's PSP
+model: some 475 analog MOS on transistors and the sequencer co-simulated in Icarus. Against
+the one-conversion bench of 38d4d99 (276,014 iterations over 87.25 cycles at tt, u = 0.013 V,
+3,163 a cycle), the bench now takes 280,167 iterations over 154.25 cycles, 1,816 a cycle, 1.74
+times fewer: its sources are drawn in straight pieces and the truncation tolerance is 40 in
+place of 7 (doc/failures.md, entry 38, with the three recorded attempts and their counts).
+Each corner run's post script also runs the model's block steps at its corner (settle most of
+it), and model_ramp's planted fault runs model_ramp at the four corners again at the run's end
+(673 s of faults phase).

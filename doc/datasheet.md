@@ -83,7 +83,7 @@ block at the kit's slow (1.08 V, 125 C) and fast (1.32 V, -40 C) corners with a 
 ## Performance
 
 Every row of the specification and of the project's own reviews, from one `signoff run
-signoff/column.toml`: that of the clean-clone CI of 46feff6 (E: a figure from runs that hold
+signoff/column.toml`: that of the clean-clone CI of e00a90b (E: a figure from runs that hold
 the extracted integ1, the rest of the macro schematic; S: no extracted cell in the run, which
 for the logic and flow rows means RTL in Icarus and the sequencer through the stock OpenROAD
 flow).
@@ -99,6 +99,7 @@ flow).
 | settling | <= 30 ns | 22.02 E | 29.81 E | 26.72 E | 16.1 E |
 | function | <= 1 %FS | 0.0661 E | 0.012 E | 0.03 E | 0.0661 E |
 | bias_at_ready | <= 1 % | 0.008319 E | 0.003155 E | 0.0001767 E | 0.07537 E |
+| pd_current | <= 1 uA | 0.1683 E | 0.1432 E | 0.1467 E | 0.6194 E |
 | active_power | <= 5.3 mW | 2.758 E |  |  |  |
 | ramp_rms_stretch (stretch) | <= 0.18 mV | 0.1423 E | 0.1425 E | 0.144 E | 0.1432 E |
 | noise_stretch (stretch) | <= 20 uV | 17.69 E | 17.04 E | 17.04 E | 18.54 E |
@@ -118,6 +119,7 @@ flow).
 | flow_setup_slack | >= 0 ns | 31.59 S |  |  |  |
 | flow_hold_slack | >= 0 ns | 0.1509 S |  |  |  |
 | code_matches_dac | <= 0 count | 0 E | 0 E | 0 E | 0 E |
+| pd_nodes_driven | <= 5 mV | 0.003661 E | 0.003187 E | 0.007849 E | 0.004044 E |
 
 S: schematic; E: the extracted integ1 in the run (the rest of the macro schematic).
 
@@ -129,10 +131,10 @@ S: schematic; E: the extracted integ1 in the run (the rest of the macro schemati
 | settling | pass | 29.814 ns (at most 30) at ss_cold; 4 values from 16.096 to 29.814 |
 | function | pass | 0.0661 %FS (at most 1) at tt u=-0.79; 12 values from 0.0012 to 0.0661 |
 | bias_at_ready | pass | 0.0753699 % (at most 1) at ff_hot; 4 values from 0.00017669 to 0.07537 |
-| pd_current | error | 1 of 4 runs gave no value: at ss_cold, ngspice: doAnalyses: TRAN:  Timestep too small; time = 2.43156e-06, timestep = 2.5e-21: trouble with node "xbclk.net1", run simulation(s) aborted; see build/signoff/column/spec/powerdown/ss_cold/run.log |
-| active_power | pass | 2.7576 mW (at most 5.3) at tt u=0.013; 3 values from 2.7472 to 2.7576 |
+| pd_current | pass | 0.619381 uA (at most 1) at ff_hot; 4 values from 0.14319 to 0.61938 |
+| active_power | pass | 2.7582 mW (at most 5.3) at tt u=0.013; 3 values from 2.748 to 2.7582 |
 | function_tt | pass | 0.0661 %FS (at most 1) at tt u=-0.79; 3 values from 0.0012 to 0.0661 |
-| function_mismatch | pass | 0.2825 %FS (at most 1) at tt u=0.61 sample 4; 12 values from 0.012 to 0.2825 |
+| function_mismatch | pass | 0.2825 %FS (at most 1) at tt frames=1 u=0.61 sample 4; 12 values from 0.012 to 0.2825 |
 | ready_delay | pass | 16 cycles (at least 16, at most 16) at tt; 4 values from 16 to 16 |
 | bias_startup | pass | 2.48076e-14 % (at most 1) at ff_hot; 4 values from 0 to 2.4808e-14 |
 | bias_startup_mismatch | pass | 1.81135e-10 % (at most 1) at tt sample 8; 10 values from 0 to 1.8113e-10 |
@@ -147,7 +149,7 @@ S: schematic; E: the extracted integ1 in the run (the rest of the macro schemati
 | flow_setup_slack | pass | 31.589 ns (at least 0) at tt |
 | flow_hold_slack | pass | 0.1509 ns (at least 0) at tt |
 | code_matches_dac | pass | 0 count (at most 0) at tt u=-0.79; 12 values from 0 to 0 |
-| pd_nodes_driven | error | 1 of 4 runs gave no value: at ss_cold, ngspice: doAnalyses: TRAN:  Timestep too small; time = 2.43156e-06, timestep = 2.5e-21: trouble with node "xbclk.net1", run simulation(s) aborted; see build/signoff/column/spec/powerdown/ss_cold/run.log |
+| pd_nodes_driven | pass | 0.0078491 mV (at most 5) at ss_hot; 4 values from 0.0031869 to 0.0078491 |
 | comparator_offset | pass | 14.69556 mV (at most 15) at tt, sigma of 10 samples |
 <!-- results: end -->
 
@@ -204,19 +206,11 @@ who integrates the macro should know:
 - **The model** takes OTA gain, time constant, slew (ota1 only), settling window and noise
   from block runs at the same corner; the integrators' clipping level (1.0 V differential) is
   an estimate, and ota2's slew is not modelled. It agrees with the transistors within 0.3 %FS
-  at the converter's three inputs at every corner (model_agreement).
+  at the converter's three inputs at every corner, in both conversions of each run
+  (model_agreement).
 - **Sequencer power** in the converter's active power: the converter bench co-simulates the
   sequencer, so its own switching (3.3 to 6.9 uW on transistors, doc/failures.md, entry 27)
   is not in the figure.
-- **Power-down current at ss_cold and at one crossing.** The power-down bench gives no value
-  at ss_cold in the run of this page (0.168, 0.149 and 0.619 uA at tt, ss_hot and ff_hot in
-  the same run's logs, and the comparator inputs within 0.008 mV of VCM), nor at the crossing
-  corner sf_cold: ngspice stops at a clock edge, in the bench's own clock buffer at ss_cold
-  (doc/failures.md, entries 27, 35 and 37). The same deck measured 0.138 uA at ss_cold on the
-  quantizer before this release; on this one, scratch runs with one numerical setting changed
-  (pivrel 1e-2, abstol 1e-10; schematic, extracted integ1) measured 0.138 and 0.139 uA at
-  ss_cold, while stopping at another corner. An earlier deck measured 0.14 to 0.50 uA at all
-  four crossings (doc/crossings.md).
 - **Not in this release:** element rotation in the first DAC (the specification's later step).
 
 ## Files
