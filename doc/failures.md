@@ -402,3 +402,23 @@ corner named (ngspice, kit models), unless an entry says otherwise.
     ff_hot (0.1683, 0.1432, 0.1467 and 0.6194 uA; 0.0037, 0.0032, 0.0078 and 0.0040 mV) and at
     the sf_cold crossing (0.1440 uA), where it had stopped, in about 46,000 to 50,000 Newton
     iterations a run.
+
+## Element rotation in the first DAC
+
+40. **DAC gate: the pointer moved while the DAC was closed.** The first cut of the rotating gate
+    took R0..R2 straight from the level shifters. In the macro at tt the pointer, registered at
+    the CLK rise, reaches clkgen 0.18 to 0.64 ns before P2D falls, and a rising R 0.13 ns before
+    P2 falls, so the gates would swap units while integ1's virtual-ground switch is still
+    closed: the clkgen bench at tt counted 16 such swaps while P2D was high. Fix: R passes to
+    the gates through pass gates (1u/2u) open only while P1 is high and is held through phi2 on
+    the gates' own capacitance; three 1u devices force 1-0-0 while PD is high. In the macro
+    the held pointer now moves 0.98 to 1.05 ns after P2D falls; the bench counts 0 at every
+    corner (scratch runs, schematic).
+41. **DAC gate: the make edge slower than the NAND2's.** With the R0 group of the pull-up stack
+    at AVDD, a selected gate's two inner nodes hung on its output, and P2D to DP took 0.38 to
+    0.39 ns at ff_hot with ROT low against the old NAND2's 0.303 ns. Fix: the R0 group sits
+    next to the output, and the pull-up stack is 1u (from d 2u, R 4u), which also lightens the
+    driver nodes: 0.296 to 0.298 ns with ROT low, 0.308 to 0.328 ns rotated. The decision's
+    slack to the P2D rise is then least at ff_hot, 0.332 ns against the 0.3 ns row (the old
+    gate gave 0.349 ns there); a 2u decision device gave 0.341 ns but slowed the ROT-low make
+    edge and was not kept.

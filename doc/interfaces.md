@@ -54,7 +54,7 @@ The gains are chosen by column/gains.py and written to column/gains.toml (genera
 | strongarm | INP INN CK D DL AVDD DVDD VSS |
 | bias | IB1 IB2 PD PDB AVDD VSS |
 | levelshift | A Y AVDD DVDD VSS |
-| clkgen | CLK RST PD D0 D1 D2 P1 P1B P1E P1EB P2 P2B P2D P2DB CK RSTI RSTIB DP0 DPB0 DN0 DNB0 DP1 DPB1 DN1 DNB1 DP2 DPB2 DN2 DNB2 PDO PDOB AVDD VSS |
+| clkgen | CLK RST PD D0 D1 D2 R0 R1 R2 P1 P1B P1E P1EB P2 P2B P2D P2DB CK RSTI RSTIB DP0 DPB0 DN0 DNB0 DP1 DPB1 DN1 DNB1 DP2 DPB2 DN2 DNB2 PDO PDOB AVDD VSS |
 | column_seq (kit cells) | as written by `make seq` (build/netlist/column_seq.spice) |
 
 - ota: INP/INN are its inputs (the virtual grounds). IB is a bias current input: the bias cell sinks its current
@@ -67,7 +67,13 @@ The gains are chosen by column/gains.py and written to column/gains.toml (genera
   the start-up; each PD fall re-arms it (review R6).
 - levelshift: Y = A, from DVDD to AVDD, no static current.
 - clkgen: CLK, RST, PD are the 3.3 V level-shifted gated clock, reset request and power-down;
-  D0..D2 the comparator driver nodes; PDO/PDOB the buffered power-down for the OTAs and bias.
+  D0..D2 the comparator driver nodes; R0..R2 the rotation pointer p, one-hot (R0: p = 0), from
+  column_seq through three level shifters, passed to the DAC gates only while P1 is high and
+  held through phi2 (1-0-0 while PD is high); unit j of the first DAC takes
+  R0 d_j + R1 d_(j-1) + R2 d_(j-2) (architecture, section 9); PDO/PDOB the buffered power-down
+  for the OTAs and bias.
+- adc_column: INP INN VREFP VREFN VCM CLK PD START ROT CODE0 CODE1 VALID READY AVDD DVDD VSS;
+  ROT (1.2 V) is registered at the START that opens a frame; low: no rotation.
 
 ## Conventions
 
