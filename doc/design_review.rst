@@ -140,7 +140,9 @@ each mismatch sample. Its figures are quoted here in signoff's words.
        with scratch runs for most of its first hour; its spec phase took 4890 s against 4550 s in
        the CI of 32a85cd the same night (90.6 minutes, its faults phase cut short by a stale
        patch). Every bench's minutes are counted, commands by their CPU time: the converter's 24
-       runs take 465 of the 621 counted minutes (README.md, run time; signoff/pending,
+       runs take 465 of the 621 counted minutes. The release run of e00a90b, the same two
+       sign-off runs on an idle machine, took 4846 s from `make all` (spec phase 4180 s): about
+       82 minutes for CI on a machine of its own (README.md, run time; signoff/pending,
        ci_runtime).
    * - R12
      - medium

@@ -168,13 +168,14 @@ under the 10 % a designer signs off with, and element rotation, not built yet. s
 lists each with its reason (CI prints it), and a release run, which admits nothing open, fails
 on them.
 
-The release run, `signoff run signoff/column.toml --release -j 6` on a clone of 64a0048 beside
-the shared lock (08:12 to 09:57 UTC on 2026-12-24), ended in **SIGNOFF FAIL**, as a release
-admits nothing open. The lock passed (the locked rows are equal), the faults were caught 3 of 3,
-and 24 of 26 spec items passed. The two that failed, pd_current and pd_nodes_driven, have no
-value at ss_cold, where the power-down bench stops (signoff/pending). Its figures equal those of
-the clean-clone CI of 46feff6 in the tables above. `signoff run signoff/integ1.toml --release`
-on the same clone ended in **SIGNOFF PASS** (lock, DRC, LVS, extraction, settling and faults).
+The release run, `signoff run signoff/column.toml --release -j 8` beside `signoff run
+signoff/integ1.toml --release -j 2` on a clone of e00a90b next to the shared lock (after `make
+all`; 02:01 to 03:22 UTC on 2026-12-25, the machine otherwise idle), ended in **SIGNOFF PASS**
+for both. column.toml: lock 2 of 2 (the locked rows are equal), spec 26 of 26 in 4180 s, faults
+3 of 3 in 660 s; its figures equal those of the CI of e00a90b in the tables above. integ1.toml:
+lock, DRC, LVS, extraction, settling and its fault. signoff judges the locked and signoff-keyed
+rows; the project's own open items (keys with no colon in signoff/pending: CI time, the two
+margins, element rotation) stand open beside it.
 
 ## Layout
 
@@ -246,8 +247,9 @@ two at most) shared it, and its spec phase took 4890 s against 4550 s in the CI 
 same night, whose faults phase stopped early on a patch that no longer applied (90.6 minutes,
 exit 2; the patch is made again in e00a90b). The budget of 90 minutes is therefore not shown
 met on a machine of CI's own; the release run below, the same two sign-off runs on an idle
-machine, gives the figure without pip, netlists and pytest (about two minutes). The
-specification's aim of 30 minutes stays open (signoff/pending, ci_runtime).
+machine, took 4846 s (81 minutes) from `make all` to its end, which puts CI on a machine of its
+own near 82 minutes with pip and pytest. The specification's aim of 30 minutes stays open
+(signoff/pending, ci_runtime).
 
 The per-bench table in the results above is that CI's and counts every bench: each deck's
 analysis time from ngspice's `rusage all` (wall-clock time, which reads above the CPU time
