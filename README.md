@@ -165,8 +165,8 @@ In the CI of e00a90b both configurations end in SIGNOFF PASS: every row of the m
 at every corner and sample, and every planted fault is caught. What is still open is the
 project's own: the CI time against its aims, the margins of settling and comparator offset
 under the 10 % a designer signs off with, and element rotation, not built yet. signoff/pending
-lists each with its reason (CI prints it), and a release run, which admits nothing open, fails
-on them.
+lists each with its reason (CI prints it); they are the project's own keys, which signoff's
+release run does not judge (below).
 
 The release run, `signoff run signoff/column.toml --release -j 8` beside `signoff run
 signoff/integ1.toml --release -j 2` on a clone of e00a90b next to the shared lock (after `make
