@@ -21,12 +21,17 @@ def test_patch_says_it_is_a_test_bug(patch):
     assert patch.read_text().splitlines()[0].startswith("Deliberate test bug")
 
 
-@pytest.mark.parametrize("patch", PATCHES, ids=lambda p: p.name)
-def test_patch_applies_to_the_tree(patch):
+def dry_run(patch, cwd):
+    """patch -p1 as signoff applies a fault, without writing: the completed process."""
     if shutil.which("patch") is None:
         pytest.fail("GNU patch is not installed: the fault patches cannot be checked")
-    run = subprocess.run(["patch", "--dry-run", "--batch", "-p1", "-i", str(patch)], cwd=ROOT,
-                         capture_output=True, text=True)
+    return subprocess.run(["patch", "--dry-run", "--batch", "-p1", "-i", str(patch)], cwd=cwd,
+                          capture_output=True, text=True)
+
+
+@pytest.mark.parametrize("patch", PATCHES, ids=lambda p: p.name)
+def test_patch_applies_to_the_tree(patch):
+    run = dry_run(patch, ROOT)
     assert run.returncode == 0, run.stdout + run.stderr
 
 
@@ -35,6 +40,4 @@ def test_a_stale_patch_is_caught(tmp_path):
     (tmp_path / "f.sv").write_text("a\nb\nc\n")
     stale = tmp_path / "stale.patch"
     stale.write_text("--- a/f.sv\n+++ b/f.sv\n@@ -1,3 +1,3 @@\n a\n-x\n+y\n c\n")
-    run = subprocess.run(["patch", "--dry-run", "--batch", "-p1", "-i", str(stale)], cwd=tmp_path,
-                         capture_output=True, text=True)
-    assert run.returncode != 0
+    assert dry_run(stale, tmp_path).returncode != 0
