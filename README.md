@@ -242,8 +242,8 @@ PDK_ROOT.
 CI (`.ci/run` on a clean clone of e00a90b, empty HOME, eight cores) ran from 00:28 to 02:01 UTC
 on 2026-12-25 and exited 0 in 5590 s (93 minutes): column.toml SIGNOFF PASS (26 of 26 spec
 items, faults 3 of 3), integ1.toml SIGNOFF PASS, pytest 277 passed. The machine was not CI's
-alone: from about 00:27 to 01:36 scratch runs of clkgen's rotation gate (one ngspice at a time,
-two at most) shared it, and its spec phase took 4890 s against 4550 s in the CI of 32a85cd the
+alone: from about 00:27 to 01:36 scratch runs of the rotation work (clkgen's gate, two
+ngspice runs at most) shared it, and its spec phase took 4890 s against 4550 s in the CI of 32a85cd the
 same night, whose faults phase stopped early on a patch that no longer applied (90.6 minutes,
 exit 2; the patch is made again in e00a90b). The budget of 90 minutes is therefore not shown
 met on a machine of CI's own; the release run below, the same two sign-off runs on an idle
