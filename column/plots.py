@@ -34,7 +34,7 @@ def converter_states(folder, out):
         ax.plot(t * 1e6, v, lw=0.6, label=name)
     ax.set_xlabel("time (us)")
     ax.set_ylabel("differential (V)")
-    ax.set_title("Integrator outputs: wake-up and a conversion at u = 0.013 V, tt (extracted integ1)", fontsize=9)
+    ax.set_title("Integrator outputs: wake-up and two conversions at u = 0.013 V, tt (extracted integ1)", fontsize=9)
     ax.legend(fontsize=8, loc="upper right")
     ax.grid(alpha=0.3)
     fig.tight_layout()

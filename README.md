@@ -142,7 +142,7 @@ Each bench's run time below adds up its runs. A deck's run counts the analysis t
   curves and the limitations. Outside CI: the design review runs (doc/design_review.rst) and
   the crossings, the corners beyond the sign-off four (doc/crossings.md).
 
-![Integrator outputs over the wake-up and a conversion at u = 0.013 V, converter bench at tt, extracted integ1](doc/img/converter_states.png)
+![Integrator outputs over the wake-up and two conversions back to back at u = 0.013 V, converter bench at tt (CI of e00a90b), extracted integ1](doc/img/converter_states.png)
 
 ![The first integrator's 0.4 V step at ss_cold, settle bench, extracted integ1](doc/img/settle_step.png)
 

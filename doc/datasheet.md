@@ -170,7 +170,7 @@ rows have no corner: the logic bench is RTL in Icarus, and the flow times its ow
 
 ![Ramp error of the model at tt in the worst DAC and threshold pattern](img/ramp_error.png)
 
-![Integrator outputs over the wake-up and a conversion at u = 0.013 V, converter bench at tt, extracted integ1](img/converter_states.png)
+![Integrator outputs over the wake-up and two conversions back to back at u = 0.013 V, converter bench at tt (CI of e00a90b), extracted integ1](img/converter_states.png)
 
 ![First-integrator settling at ss_cold, settle bench, extracted integ1](img/settle_step.png)
 
