@@ -142,7 +142,7 @@ Each bench's run time below adds up its runs. A deck's run counts the analysis t
   curves and the limitations. Outside CI: the design review runs (doc/design_review.rst) and
   the crossings, the corners beyond the sign-off four (doc/crossings.md).
 
-![Integrator outputs over the wake-up and a conversion at u = 0.013 V, converter bench at tt, extracted integ1](doc/img/converter_states.png)
+![Integrator outputs over the wake-up and two conversions back to back at u = 0.013 V, converter bench at tt (CI of e00a90b), extracted integ1](doc/img/converter_states.png)
 
 ![The first integrator's 0.4 V step at ss_cold, settle bench, extracted integ1](doc/img/settle_step.png)
 
@@ -165,16 +165,17 @@ In the CI of e00a90b both configurations end in SIGNOFF PASS: every row of the m
 at every corner and sample, and every planted fault is caught. What is still open is the
 project's own: the CI time against its aims, the margins of settling and comparator offset
 under the 10 % a designer signs off with, and element rotation, not built yet. signoff/pending
-lists each with its reason (CI prints it), and a release run, which admits nothing open, fails
-on them.
+lists each with its reason (CI prints it); they are the project's own keys, which signoff's
+release run does not judge (below).
 
-The release run, `signoff run signoff/column.toml --release -j 6` on a clone of 64a0048 beside
-the shared lock (08:12 to 09:57 UTC on 2026-12-24), ended in **SIGNOFF FAIL**, as a release
-admits nothing open. The lock passed (the locked rows are equal), the faults were caught 3 of 3,
-and 24 of 26 spec items passed. The two that failed, pd_current and pd_nodes_driven, have no
-value at ss_cold, where the power-down bench stops (signoff/pending). Its figures equal those of
-the clean-clone CI of 46feff6 in the tables above. `signoff run signoff/integ1.toml --release`
-on the same clone ended in **SIGNOFF PASS** (lock, DRC, LVS, extraction, settling and faults).
+The release run, `signoff run signoff/column.toml --release -j 8` beside `signoff run
+signoff/integ1.toml --release -j 2` on a clone of e00a90b next to the shared lock (after `make
+all`; 02:01 to 03:22 UTC on 2026-12-25, the machine otherwise idle), ended in **SIGNOFF PASS**
+for both. column.toml: lock 2 of 2 (the locked rows are equal), spec 26 of 26 in 4180 s, faults
+3 of 3 in 660 s; its figures equal those of the CI of e00a90b in the tables above. integ1.toml:
+lock, DRC, LVS, extraction, settling and its fault. signoff judges the locked and signoff-keyed
+rows; the project's own open items (keys with no colon in signoff/pending: CI time, the two
+margins, element rotation) stand open beside it.
 
 ## Layout
 
@@ -241,13 +242,14 @@ PDK_ROOT.
 CI (`.ci/run` on a clean clone of e00a90b, empty HOME, eight cores) ran from 00:28 to 02:01 UTC
 on 2026-12-25 and exited 0 in 5590 s (93 minutes): column.toml SIGNOFF PASS (26 of 26 spec
 items, faults 3 of 3), integ1.toml SIGNOFF PASS, pytest 277 passed. The machine was not CI's
-alone: from about 00:27 to 01:36 scratch runs of clkgen's rotation gate (one ngspice at a time,
-two at most) shared it, and its spec phase took 4890 s against 4550 s in the CI of 32a85cd the
+alone: from about 00:27 to 01:36 scratch runs of the rotation work (clkgen's gate, two
+ngspice runs at most) shared it, and its spec phase took 4890 s against 4550 s in the CI of 32a85cd the
 same night, whose faults phase stopped early on a patch that no longer applied (90.6 minutes,
 exit 2; the patch is made again in e00a90b). The budget of 90 minutes is therefore not shown
 met on a machine of CI's own; the release run below, the same two sign-off runs on an idle
-machine, gives the figure without pip, netlists and pytest (about two minutes). The
-specification's aim of 30 minutes stays open (signoff/pending, ci_runtime).
+machine, took 4846 s (81 minutes) from `make all` to its end, which puts CI on a machine of its
+own near 82 minutes with pip and pytest. The specification's aim of 30 minutes stays open
+(signoff/pending, ci_runtime).
 
 The per-bench table in the results above is that CI's and counts every bench: each deck's
 analysis time from ngspice's `rusage all` (wall-clock time, which reads above the CPU time
