@@ -97,6 +97,11 @@ xlr nr ready dvdd 0 sg13g2_inv_1
 * default 7 takes 42 % fewer Newton iterations with the same decimated output at every corner
 * and input (doc/failures.md, entry 38).
 .option xtrtol=40
+* KLU in place of Sparse 1.3 for the matrix: the same time points and Newton iterations (157,290
+* over one conversion at tt, u = 0.013 V) and the same records within 17 uV, with the matrix
+* factored and solved in half the time, about 9 % of the run (README, run time). KLU breaks
+* .noise, which this deck does not run.
+.option klu
 .save v(clk) v(code0) v(code1) v(valid) v(ready) v(inps) v(inns) i(vavdd) i(vdvdd)
 + v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n) v(xdut.d0) v(xdut.d1) v(xdut.d2)
 + v(xdut.xq.s0p) v(xdut.xq.s0n) v(xdut.xq.s1p) v(xdut.xq.s1n) v(xdut.xq.s2p) v(xdut.xq.s2n)

@@ -236,14 +236,16 @@ def summer_division(path=None):
 
 
 CELLS_INCLUDE = re.compile(r"^\.include\s+cells\.spice\s*$", re.I)
-RUN_PARAMETER = re.compile(r"^\.param\s+u\s*=", re.I)
+# the converter bench's own parameters, which a row's `at` sets and the block decks don't take
+RUN_PARAMETER = re.compile(r"^\.param\s+(u|frames|rot)\s*=", re.I)
 
 
 def run_header(run_sp, out):
     """Write the header that signoff put ahead of a deck bench's cells into `out`, and return
     its path. signoff names $SIGNOFF_HEADER for a deck bench's post but writes the header only
     into run.sp: its lines before `.include cells.spice` (models and corner, options,
-    temperature, supplies), less the run's own `.param u`, which the block decks don't take."""
+    temperature, supplies), less the run's own `.param u`, `frames` and `rot`, which the block
+    decks don't take."""
     lines = open(run_sp).read().splitlines()
     ends = [i for i, line in enumerate(lines) if CELLS_INCLUDE.match(line)]
     if not ends:
@@ -263,8 +265,9 @@ def model_agreement(results, folder, environ=os.environ, runner=None):
     own cells, in FOLDER/model, and converts the run's u (SIGNOFF_U, else the measured input).
     model_diff_pct_fs is the largest |model_u_hat - u_hat| over the frames, in %FS. The model
     runs with the run's ROT (SIGNOFF_ROT, expected_rot), so that its units rotate as the
-    transistors' did. runner(folder, u, u_hat, header, netlist, corner, rot=rot) stands in for
-    column.model.agreement in tests."""
+    transistors' did, and shares its block runs within the sign-off run (column.model,
+    share_root). runner(folder, u, u_hat, header, netlist, corner, rot=rot, share=share) stands
+    in for column.model.agreement in tests."""
     seed = environ.get("SIGNOFF_SEED", "")
     if seed:
         print(f"model: not run in a mismatch sample (seed {seed}); model_agreement is a corner row")
@@ -281,8 +284,11 @@ def model_agreement(results, folder, environ=os.environ, runner=None):
         header = environ["SIGNOFF_HEADER"]
         if not os.path.exists(header) and os.path.exists(os.path.join(folder, "run.sp")):
             header = run_header(os.path.join(folder, "run.sp"), os.path.join(folder, "model", "header.spice"))
-        _, model_u_hat, _ = runner(os.path.join(folder, "model"), u, u_hat,
-                                   header, environ["SIGNOFF_NETLIST"], corner, rot=rot)
+        share = model.share_root(folder)
+        _, model_u_hat, blocks = runner(os.path.join(folder, "model"), u, u_hat, header,
+                                        environ["SIGNOFF_NETLIST"], corner, rot=rot, share=share)
+        if blocks.get("folder"):
+            print(f"model: block runs in {blocks['folder']} ({blocks['cpu_s']:.1f} s of CPU here)")
         diff = max(abs(model_u_hat - result["u_hat"]) for result in results) / FS_V * 100
         if not np.isfinite(diff):
             raise ValueError(f"the model's output {model_u_hat!r} is not a number")

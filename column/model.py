@@ -8,9 +8,23 @@ no copies) run at the run's corner on the cells that signoff supplies: each deck
 the way signoff writes a run, with $SIGNOFF_HEADER (models, corner, options, supplies) and
 $SIGNOFF_NETLIST (the cells, integ1 extracted) in place of the deck's own cell includes, and
 with inner nets of an extracted cell renamed as its extraction names them (xi1.xota.vbn ->
-xi1.xota_vbn). Each runs in its own folder under the run's folder; nothing is shared between
-benches or runs and nothing is cached. ngspice exits non-zero, prints an error, or leaves a
-figure out: the step fails.
+xi1.xota_vbn). The four run at once, each one ngspice in its own folder. ngspice exits non-zero,
+prints an error, or leaves a figure out: the step fails.
+
+Shared block runs. Within one sign-off run (the folder <run>/spec/<bench>/<point> that signoff
+gives a run), the converter's corner runs and model_ramp need the same four block runs at the
+same corner. The decks are written once more for sharing: the header without its comment lines,
+and a netlist that holds only the subcircuits the four decks reach (with the netlist's
+top-level lines); each deck composed on those is checked to be the deck composed on the run's
+own netlist, line for line but for the netlist's include. The key is the SHA-256 of the four
+decks with every file they include written out in place (the kit's model files by path: the
+kit is one for the run). The first run that needs a key makes the block runs in
+<run>/model_blocks/<corner>_<key>/ under a file lock; a run with the same key waits for it and
+reads its records, so that the runs print the same block figures from the same records. A key
+differs when any simulated line differs (a corner, a patched cell, an edited deck), and
+signoff empties <run> at every run. Outside such a folder (tests, a run by hand) the block runs
+are made in the run's own folder, unshared. blocks.txt in the run's folder names the folder
+and whether this run made it.
 
 Parameters (the file that column_model reads with +params=FILE; its source beside each line):
   c1, c2, k1, k2, b   ratios of the drawn units in column/gains.toml ([units])
@@ -53,7 +67,7 @@ DAC times 8 for the comparators) is run twice, with ROT low and with ROT high (t
 units rotated, architecture.md section 9), on the same parameter file of the same block runs.
 In each mode the pattern with the largest rms error gives the figures: rms_error_mv and
 peak_error_mv with ROT low, rms_error_rot_mv and peak_error_rot_mv with ROT high. Noise is on
-(fixed seed, so both modes draw the same noise). Records: model/ramp_<tag>.csv (ROT low) and
+(fixed seed, so both modes draw the same noise); the 128 runs go MODEL_JOBS at a time. Records: model/ramp_<tag>.csv (ROT low) and
 model/ramp_rot_<tag>.csv (ROT high); the worst tags in worst_pattern.txt and
 worst_pattern_rot.txt (column/plots.py reads them).
 
@@ -62,13 +76,17 @@ parameters and no mismatch, offsets or noise (the transistor run has none), agai
 ROT as the converter run had it (rot, from SIGNOFF_ROT in the converter's post).
 """
 
+import fcntl
+import hashlib
 import math
 import os
 import re
 import resource
+import shutil
 import subprocess
 import sys
 import tomllib
+from concurrent.futures import ThreadPoolExecutor
 from itertools import product
 from pathlib import Path
 
@@ -85,6 +103,10 @@ RAMP_HALF_V = 0.9 * FS_V / 2                # 90% of FS: +-0.72 V
 N_SIGMA = 3.0
 SPAN = 0.9
 SWING_V = 1.0                               # OTA swing, V differential (architecture.md, est.)
+# model_ramp's 128 runs of the model (64 patterns, two modes) go three at a time: a corner's
+# Icarus time falls about threefold where cores are free (the faults phase runs two corners at
+# once on eight cores); each run is one single-threaded vvp with its own record
+MODEL_JOBS = 3
 SOURCES = ["rtl/column_seq.sv", "rtl/column_decim.sv", "model/column_model.sv",
            "model/column_ramp_tb.sv"]
 
@@ -267,19 +289,193 @@ def max_slope(record, t0, t1, step):
     return float(slope.max())
 
 
-def block_runs(folder, header, netlist, corner):
-    """Run the four block benches in folder/<bench>/; their figures (block_figures) with the
-    CPU seconds they took as "cpu_s".
+BLOCK_BENCHES = ("ota1_loop", "ota2_loop", "settle", "noise")
 
-    corner: {"name", "temp", "cap", "vdd", "vddd"} of the run."""
+
+def share_root(signoff_dir):
+    """Where one sign-off run shares its block runs: <run>/model_blocks for a run's folder
+    <run>/spec/<bench>/<point>; None (no sharing) for any other folder."""
+    path = Path(signoff_dir).resolve()
+    if len(path.parents) >= 3 and path.parents[1].name == "spec":
+        return path.parents[2] / "model_blocks"
+    return None
+
+
+def _netlist_parts(text):
+    """(top-level lines, {cell: its lines, .subckt to .ends}, {cell: cells its instances call})
+    of a netlist, continuation lines kept with their line; ModelError for an unclosed .subckt."""
+    top, cells, calls, name = [], {}, {}, None
+    for line in text.splitlines():
+        words = line.split()
+        key = words[0].lower() if words else ""
+        if name is None:
+            if key == ".subckt" and len(words) > 1:
+                name = words[1].lower()
+                cells[name], calls[name] = [line], set()
+            elif key and not key.startswith("*") and key != ".end":
+                top.append(line)
+            continue
+        cells[name].append(line)
+        if key == ".ends":
+            name = None
+    if name is not None:
+        raise ModelError(f"the netlist's .subckt {name} has no .ends")
+    for cell, lines in cells.items():
+        calls[cell] = _called(lines)
+    return top, cells, calls
+
+
+def _called(lines):
+    """Cells that the instance lines (x...) among lines call: each one's last word without '='."""
+    out = set()
+    for line in _logical_lines("\n".join(lines)):
+        words = line.split()
+        if words and words[0].lower().startswith("x") and len(words) > 2:
+            plain = [w for w in words[1:] if "=" not in w]
+            if plain:
+                out.add(plain[-1].lower())
+    return out
+
+
+def _included(deck_text, skip):
+    """{path: text} of every file that a composed deck includes (.include, .inc), but the paths
+    in skip, followed into the files' own includes; the kit's .lib files are not read."""
+    found, todo = {}, [(None, line) for line in deck_text.splitlines()]
+    while todo:
+        base, line = todo.pop(0)
+        words = line.split()
+        if len(words) < 2 or words[0].lower() not in (".include", ".inc"):
+            continue
+        path = Path(words[1].strip("'\""))
+        if base is not None and not path.is_absolute():
+            path = base / path
+        path = path.resolve()
+        if path in skip or path in found:
+            continue
+        try:
+            found[path] = path.read_text()
+        except OSError as error:
+            raise ModelError(f"cannot read the included {path}: {error.strerror}") from None
+        todo += [(path.parent, inner) for inner in found[path].splitlines()]
+    return found
+
+
+def shared_inputs(header, netlist):
+    """(header text, netlist text) for shared block runs: the header without comment lines;
+    the netlist's top-level lines and the subcircuits that the four block decks reach."""
+    try:
+        header_text = Path(header).read_text()
+        netlist_text = Path(netlist).read_text()
+    except OSError as error:
+        raise ModelError(f"cannot read {error.filename}: {error.strerror}") from None
+    header_text = "\n".join(line for line in header_text.splitlines()
+                            if line.strip() and not line.lstrip().startswith("*")) + "\n"
+    top, cells, calls = _netlist_parts(netlist_text)
+    full = {bench: compose_deck(BENCHES / f"{bench}.sp", header, netlist, bench)
+            for bench in BLOCK_BENCHES}
+    skip = {Path(header).resolve(), Path(netlist).resolve()}
+    todo = set()
+    for text in full.values():
+        todo |= _called(text.splitlines())
+        for inner in _included(text, skip).values():
+            todo |= _called(inner.splitlines())
+    reached = set()
+    while todo:
+        cell = todo.pop()
+        if cell in cells and cell not in reached:
+            reached.add(cell)
+            todo |= calls[cell]
+    lines = list(top)
+    for cell in sorted(reached):                 # one order whatever the netlist's
+        lines += cells[cell]
+    return header_text, "\n".join(lines) + "\n"
+
+
+def _key(decks, header_path, netlist_path):
+    """SHA-256 of the decks (in BLOCK_BENCHES order), every included file written out."""
+    digest = hashlib.sha256()
+    for bench in BLOCK_BENCHES:
+        digest.update(f"deck {bench}\n".encode())
+        text = decks[bench].replace(str(header_path), "HEADER").replace(str(netlist_path), "NETLIST")
+        digest.update(text.encode())
+        files = {("HEADER" if path == header_path else "NETLIST" if path == netlist_path else str(path)): text
+                 for path, text in _included(decks[bench], set()).items()}
+        for name in sorted(files):
+            digest.update(f"file {name}\n".encode())
+            digest.update(files[name].encode())
+    return digest.hexdigest()
+
+
+def _compose_blocks(folder, header, netlist, corner):
+    """{bench: deck text} of the four block runs on header and netlist."""
+    return {bench: compose_deck(BENCHES / f"{bench}.sp", header, netlist,
+                                f"{bench} for the model at {corner['name']} (column/model.py)")
+            for bench in BLOCK_BENCHES}
+
+
+def _run_blocks(folder, decks):
+    """Run the four block decks at once, each one ngspice (one thread) in its own folder: the
+    three short ones finish while settle runs. The first failure in BLOCK_BENCHES order is
+    raised once all have ended."""
+    with ThreadPoolExecutor(max_workers=len(BLOCK_BENCHES)) as pool:
+        futures = [pool.submit(run_ngspice, decks[bench], Path(folder) / bench)
+                   for bench in BLOCK_BENCHES]
+    for future in futures:
+        future.result()
+
+
+def block_runs(folder, header, netlist, corner, share=None):
+    """The four block benches' figures (block_figures), with the CPU seconds this process spent
+    on them as "cpu_s" and the folder of their records as "folder".
+
+    share None: run them in folder/blocks/<bench>/. share a folder (share_root): shared within
+    the sign-off run, as the module's notes say. corner: {"name", "temp", "cap", "vdd", "vddd"}
+    of the run."""
     folder = Path(folder)
     start = _cpu_children()
-    for bench in ("ota1_loop", "ota2_loop", "settle", "noise"):
-        run_ngspice(compose_deck(BENCHES / f"{bench}.sp", header, netlist,
-                                 f"{bench} for the model at {corner['name']} (column/model.py)"),
-                    folder / bench)
-    result = block_figures(folder, corner)
+    if share is None:
+        where = folder / "blocks"
+        _run_blocks(where, _compose_blocks(where, header, netlist, corner))
+        made = True
+    else:
+        header_text, netlist_text = shared_inputs(header, netlist)
+        share = Path(share)
+        share.mkdir(parents=True, exist_ok=True)
+        # the key from the decks as they will run: header and netlist in a scratch folder of
+        # this run, then the same decks with the entry's paths
+        scratch = folder / "blocks_inputs"
+        scratch.mkdir(parents=True, exist_ok=True)
+        (scratch / "header.spice").write_text(header_text)
+        (scratch / "cells.spice").write_text(netlist_text)
+        decks = _compose_blocks(scratch, scratch / "header.spice", scratch / "cells.spice", corner)
+        full = _compose_blocks(scratch, header, netlist, corner)
+        for bench in BLOCK_BENCHES:
+            if decks[bench].splitlines()[3:] != full[bench].splitlines()[3:]:
+                raise ModelError(f"{bench}: the deck composed on the reached subcircuits differs "
+                                 "from the deck on the run's netlist")
+        key = _key(decks, (scratch / "header.spice").resolve(), (scratch / "cells.spice").resolve())
+        where = share / f"{corner['name']}_{key[:16]}"
+        with open(share / f"{where.name}.lock", "w") as lock:
+            fcntl.flock(lock, fcntl.LOCK_EX)
+            made = not (where / "done").exists()
+            if made:
+                if where.exists():
+                    shutil.rmtree(where)             # an earlier attempt that failed
+                where.mkdir()
+                (where / "header.spice").write_text(header_text)
+                (where / "cells.spice").write_text(netlist_text)
+                own = _compose_blocks(where, where / "header.spice", where / "cells.spice", corner)
+                if _key(own, (where / "header.spice").resolve(), (where / "cells.spice").resolve()) != key:
+                    raise ModelError("the shared block decks do not give their key again")
+                _run_blocks(where, own)
+                (where / "done").write_text(f"key {key}\nmade by {folder}\n")
+    result = block_figures(where, corner)
     result["cpu_s"] = _cpu_children() - start
+    result["folder"] = str(where)
+    folder.mkdir(parents=True, exist_ok=True)
+    how = "made by this run" if made else "made by an earlier run of this sign-off run (" + \
+        (where / "done").read_text().splitlines()[-1] + ")"
+    (folder / "blocks.txt").write_text(f"block runs in {where}, {how}\n")
     return result
 
 
@@ -657,18 +853,19 @@ def _env():
     return Path(env["dir"]), env["header"], env["netlist"], corner
 
 
-def corner_parameters(folder, header, netlist, corner):
-    """Block runs at the corner, then the parameter file folder/params.txt; (params, blocks)."""
-    blocks = block_runs(folder / "blocks", header, netlist, corner)
+def corner_parameters(folder, header, netlist, corner, share=None):
+    """Block runs at the corner (shared when share is a folder: block_runs), then the
+    parameter file folder/params.txt; (params, sources, blocks)."""
+    blocks = block_runs(folder, header, netlist, corner, share)
     params, sources = parameters(blocks)
     write_params(folder / "params.txt", params, sources, f"block runs at {corner['name']}")
     return params, sources, blocks
 
 
-def model_ramp(folder, header, netlist, corner, out=print):
+def model_ramp(folder, header, netlist, corner, out=print, share=None):
     """The model_ramp bench; prints its figures through out. Returns (pick, pick_rot): the worst
     pattern's result with ROT low and with ROT high."""
-    params, sources, blocks = corner_parameters(folder, header, netlist, corner)
+    params, sources, blocks = corner_parameters(folder, header, netlist, corner, share)
     for name in ("ota1_loop.a0_db", "ota1_loop.tau_ns", "ota2_loop.a0_db", "ota2_loop.tau_ns",
                  "settle.settle_ns", "settle.window_ns", "noise.total_uv"):
         out(f"{name.replace('.', '_')} = {blocks[name]:.6g}")
@@ -682,7 +879,7 @@ def model_ramp(folder, header, netlist, corner, out=print):
     out(f"comparator_offset_v = {offset:.6g}")
     start = _cpu_children()
     vvp = compile_model(folder / "model")
-    results = {False: [], True: []}          # ROT low, ROT high
+    runs = []
     for dac in patterns():
         for comp in patterns():
             trial = dict(params)
@@ -695,10 +892,16 @@ def model_ramp(folder, header, netlist, corner, out=print):
             # one parameter file, both modes: the same units, thresholds and noise draws
             for rot in (False, True):
                 record = folder / "model" / (f"ramp_rot_{tag}.csv" if rot else f"ramp_{tag}.csv")
-                u, o, swing = run_model(vvp, path, record, -RAMP_HALF_V, RAMP_HALF_V, RAMP_POINTS, rot)
-                rms, peak = ramp.rms_and_peak(u, o)
-                results[rot].append({"rms": rms, "peak": peak, "swing": swing, "dac": dac,
-                                     "comp": comp, "tag": tag, "params": trial})
+                runs.append((rot, dac, comp, tag, trial, path, record))
+    # MODEL_JOBS runs of vvp at once, each its own record; results kept in the runs' order
+    with ThreadPoolExecutor(max_workers=MODEL_JOBS) as pool:
+        done = list(pool.map(lambda run: run_model(vvp, run[5], run[6], -RAMP_HALF_V, RAMP_HALF_V,
+                                                   RAMP_POINTS, run[0]), runs))
+    results = {False: [], True: []}          # ROT low, ROT high
+    for (rot, dac, comp, tag, trial, _, _), (u, o, swing) in zip(runs, done):
+        rms, peak = ramp.rms_and_peak(u, o)
+        results[rot].append({"rms": rms, "peak": peak, "swing": swing, "dac": dac,
+                             "comp": comp, "tag": tag, "params": trial})
     pick, pick_rot = worst(results[False]), worst(results[True])
     every = results[False] + results[True]
     for i in range(3):
@@ -722,14 +925,14 @@ def model_ramp(folder, header, netlist, corner, out=print):
     return pick, pick_rot
 
 
-def agreement(folder, u, u_hat, header, netlist, corner, rot=False):
+def agreement(folder, u, u_hat, header, netlist, corner, rot=False, share=None):
     """(|model u_hat - transistor u_hat| / FS * 100 in %FS, model u_hat, block figures).
 
     rot: the converter run's ROT (its post reads SIGNOFF_ROT); the model runs with +rot=1 when
     it is high, so that its units rotate as the transistors' did."""
     rot = rot_flag(rot)                      # a bad mode fails before any block run
     folder = Path(folder)
-    params, sources, blocks = corner_parameters(folder, header, netlist, corner)
+    params, sources, blocks = corner_parameters(folder, header, netlist, corner, share)
     vvp = compile_model(folder / "model")
     _, outputs, _ = run_model(vvp, folder / "params.txt", folder / "model" / "at_u.csv", u,
                               rot=rot)
@@ -743,7 +946,7 @@ def main(argv):
                          "SIGNOFF_DIR, _HEADER, _NETLIST, _CORNER, _TEMP, _CAP, _VDD, _VDDD)")
     try:
         folder, header, netlist, corner = _env()
-        model_ramp(folder, header, netlist, corner)
+        model_ramp(folder, header, netlist, corner, share=share_root(folder))
     except (ModelError, ValueError, OSError) as error:
         raise SystemExit(f"model: {error}")
     cpu.report()

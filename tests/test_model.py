@@ -491,7 +491,7 @@ def test_rotated_units_of_the_model_match_decimate():
 def stand_in_blocks(monkeypatch, params_extra=None):
     """model_ramp and agreement without ngspice: the ideal parameters, units of area 1 um2 and
     a card A of 1%/3, so that 3 sigma is 1%; no comparator offset, no noise."""
-    def corner_parameters(folder, header, netlist, corner):
+    def corner_parameters(folder, header, netlist, corner, share=None):
         params = dict(model.IDEAL, **(params_extra or {}))
         folder.mkdir(parents=True, exist_ok=True)
         model.write_params(folder / "params.txt", params)

@@ -21,7 +21,7 @@ def figures(out):
 
 def runner_giving(value, calls=None, modes=None):
     """A stand-in for column.model.agreement; calls gets its arguments, modes its rot."""
-    def run(folder, u, u_hat, header, netlist, corner, rot):
+    def run(folder, u, u_hat, header, netlist, corner, rot, share=None):
         if calls is not None:
             calls.append((folder, u, u_hat, header, netlist, corner))
         if modes is not None:
@@ -128,6 +128,17 @@ def test_run_header_is_signoffs_lines_ahead_of_the_cells_less_u(tmp_path):
     assert lines[1] == ".lib /kit/cornerMOShv.lib mos_ss" and ".temp -40" in lines
     assert ".param vddd=1.08" in lines and ".param u=-0.79" not in lines
     assert not any("cells.spice" in line or "tck" in line for line in lines)
+
+
+def test_run_header_drops_every_parameter_of_the_bench_and_keeps_the_corners(tmp_path):
+    """A rotation run's header (frames and rot from its row) gives the corner run's header, so
+    that both share their block runs; the corner's vdd and vddd stay."""
+    (tmp_path / "run.sp").write_text(RUN_SP)
+    plain = open(converter.run_header(tmp_path / "run.sp", str(tmp_path / "a.spice"))).read()
+    (tmp_path / "run.sp").write_text(RUN_SP.replace(".param u=-0.79\n",
+                                                    ".param frames=1.0\n.param rot=1.0\n.param u=-0.41\n"))
+    rotated = open(converter.run_header(tmp_path / "run.sp", str(tmp_path / "b.spice"))).read()
+    assert rotated == plain and ".param vdd=3.0" in plain
 
 
 @pytest.mark.parametrize("text, why", [

@@ -422,3 +422,22 @@ corner named (ngspice, kit models), unless an entry says otherwise.
     slack to the P2D rise is then least at ff_hot, 0.332 ns against the 0.3 ns row (the old
     gate gave 0.349 ns there); a 2u decision device gave 0.341 ns but slowed the ROT-low make
     edge and was not kept.
+42. **Rotation: every converter run 21 % longer, CI past its 90 minutes.** The rotating DAC gate
+    (six complex gates of 14 MOS, the pointer's pass gates and PD forcing in clkgen, 110 to 179
+    MOS) and three more level shifters add 93 PSP devices to the macro. The kit's PSP costs the
+    same in every Newton iteration whether a device switches or not, so one conversion at tt,
+    u = 0.013 V with ROT low took 155,977 iterations in 574 s against main's 157,290 in 473 s
+    (scratch runs side by side, 2.92 against 2.39 ms of matrix load an iteration). With the two
+    function_rot runs and the clkgen bench queued after the comparator's samples, a schedule of
+    the release run's measured run times put the spec phase near 95 minutes. Fixes, none of which
+    changes a simulated circuit or a tolerance: (1) each converter corner run's post had run
+    the four block benches again at its corner (settle about 3.5 minutes), twelve times over
+    what model_ramp runs; they are now made once a corner in a sign-off run and shared, keyed by
+    the text that is simulated (column/model.py; the shared runs print the same ramp figures,
+    0.14318 mV rms and 0.662021 mV peak at ff_hot, as the unshared runs of the CI of e00a90b);
+    (2) the converter deck solves its matrix with KLU in place of Sparse 1.3: the same 157,290
+    iterations and time points, records within 17 uV, 428 s against 473 s; (3) the rotation's
+    rows stand first among the project's own in signoff/column.toml, so that their runs start
+    before the short comparator samples; (4) model_ramp runs its 128 model runs three at a time
+    and its four block runs at once, which shortens the faults phase, where signoff runs two
+    corners at a time. CI time: README.md, run time.
