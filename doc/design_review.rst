@@ -8,8 +8,11 @@ the design does about each, the test or run that shows it, and what that run sho
 outside CI are make targets. Every figure names its run and says whether it comes from the
 schematic or the extracted integ1 (the rest of the macro is schematic everywhere). CI means
 `signoff run signoff/column.toml` on a clean clone. The latest whole CI run is the clean-clone
-CI of e00a90b (README.md, results): two conversions back to back in each corner run, one in
-each mismatch sample. Its figures are quoted here in signoff's words.
+CI of 56f0a89 (README.md, results), the element rotation's: two conversions back to back in
+each corner run, one in each mismatch sample, and the rotation's runs. Rows quote it where a
+figure moved from the CI of e00a90b before it, or where the row is the rotation's; the other
+rows quote the CI of e00a90b, whose figures the CI of 56f0a89 repeats (README.md, results).
+Figures are quoted in signoff's words.
 
 .. list-table::
    :header-rows: 1
@@ -73,8 +76,9 @@ each mismatch sample. Its figures are quoted here in signoff's words.
        the level shifters; the powerdown bench runs the sequencer as kit cells on transistors,
        so that its leakage counts.
      - powerdown (CI, every corner): current from both supplies with CLK running.
-     - CI of e00a90b (clean clone). pd_current: 0.619381 uA (at most 1) at ff_hot; 4 values from
-       0.14319 to 0.61938 [pass]. The bench's CLK edges are drawn in straight pieces, and the run
+     - CI of 56f0a89 (clean clone). pd_current: 0.769368 uA (at most 1) at ff_hot; 4 values from
+       0.14347 to 0.76937 [pass] (0.619381 uA at ff_hot in the CI of e00a90b: the rotation's
+       level shifters and DAC gates leak at 85 C). The bench's CLK edges are drawn in straight pieces, and the run
        at ss_cold goes through (0.1432 uA; doc/failures.md, entry 39), where earlier CI runs
        stopped inside the bench's CLK buffer (entries 27, 35 and 37).
    * - R6
@@ -136,14 +140,15 @@ each mismatch sample. Its figures are quoted here in signoff's words.
      - Each bench budgeted in CPU minutes; wakeup ends at the second READY; integ1.toml runs
        beside column.toml.
      - CI on a clean clone, total and per bench, in README.md.
-     - The clean-clone CI of e00a90b took 5590 s (93 minutes) and exited 0, on a machine shared
-       with scratch runs for most of its first hour; its spec phase took 4890 s against 4550 s in
-       the CI of 32a85cd the same night (90.6 minutes, its faults phase cut short by a stale
-       patch). Every bench's minutes are counted, commands by their CPU time: the converter's 24
-       runs take 465 of the 621 counted minutes. The release run of e00a90b, the same two
-       sign-off runs on an idle machine, took 4846 s from `make all` (spec phase 4180 s): about
-       82 minutes for CI on a machine of its own (README.md, run time; signoff/pending,
-       ci_runtime).
+     - The clean-clone CI of 56f0a89, the machine otherwise idle, took 4026 s (67 minutes): spec
+       phase 3500 s, faults phase 492 s, with the rotation's two converter runs, the clkgen bench
+       and model_ramp in both modes. Every bench's minutes are counted, commands by their CPU
+       time: the converter's 26 runs take 319 of the 458 counted minutes. It ended in SIGNOFF
+       FAIL on comparator_offset alone (R16), which signoff/pending now lists. The block runs
+       shared within a run, KLU in the converter deck and the rotation's rows queued first
+       among the project's own took back what the rotation's 93 PSP devices cost (doc/failures.md,
+       entry 42). Before it, the CI of e00a90b took 5590 s on a machine shared with scratch runs
+       (README.md, run time; signoff/pending, ci_runtime).
    * - R12
      - medium
      - integ1 exposes its virtual grounds (VGP, VGN) and the OTA's input pins (VGPA, VGNA) as
@@ -194,9 +199,13 @@ each mismatch sample. Its figures are quoted here in signoff's words.
      - A comparator bench with 10 fixed-seed samples and the project's own row
        comparator_offset (sigma referred to y at most 15 mV).
      - comparator (CI, 10 samples at tt, and the corners without mismatch).
-     - CI of e00a90b (clean clone, schematic). comparator_offset: 14.69556 mV (at most 15) at tt,
-       sigma of 10 samples [pass]. It is met with 2 % to spare, and ten samples give a sigma only
-       to about +-24 % (doc/failures.md, entry 22). The margin is R20's.
+     - CI of 56f0a89 (clean clone, schematic). comparator_offset: 22.64947 mV (at most 15) at
+       tt, sigma of 10 samples [fail], listed in signoff/pending. The CI of e00a90b read 14.69556
+       mV [pass]; the comparator is unchanged (nominal trip 33.1543 mV above its threshold in
+       both trees, scratch runs) and the samples drew other values after clkgen grew by 69 MOS
+       ahead of the quantizer in the bench's netlist (doc/failures.md, entry 43): two sets of ten
+       put the sigma near 19 mV. Ten samples give a sigma only to about +-24 % (entry 22). The
+       offset is R20's.
    * - case 1
      - high
      - Bias currents are measured in the real mirror loads, with a band around the design
@@ -248,13 +257,30 @@ each mismatch sample. Its figures are quoted here in signoff's words.
        went through with both shifts. CI time: R11.
    * - R19
      - high
-     - Element rotation, the specification's later item (architecture, section 9), is not built
-       yet, and signoff/pending lists it. The plan merges the rotation into clkgen's P2D gate, one
-       complex gate a unit and rail, so that the decision-to-DAC path keeps one gate level. ROT
-       low is the same gate with R = 1-0-0.
-     - A clkgen bench printing the D-to-DP/DN delay at ss_cold for a 1 mV decision, ROT high and
-       low, against the P2D rise.
-     - Not built yet (signoff/pending).
+     - Element rotation is the mode ROT (architecture, section 9). The rotation is merged into
+       clkgen's P2D gate, one complex gate a unit and rail, DPb_j = NOT(P2D AND (R0 d_j + R1
+       d_(j-1) + R2 d_(j-2))) and DNb_j alike on the d_b (xschem/clkgen.sch), so that the
+       decision-to-DAC path keeps one gate level. R reaches the gates through pass gates open in
+       phi1 and is held through phi2 (doc/failures.md, entry 40); the R0 group of the pull-up
+       sits next to the output (entry 41). ROT low is the same gate with R = 1-0-0, measured
+       again.
+     - The clkgen bench (benches/clkgen.sp, column/clkgen.py; CI, every corner): a 1 mV decision
+       on the middle comparator, the pointer stepped through its three states, ROT high and low;
+       the time from the driver node d crossing mid-rail to the P2D rise (dac_gate_slack, at
+       least 0.3 ns, the worse mode; stretch 0.33 ns), wrong selections and glitches
+       (dac_gate_selection, dac_gate_glitches). The converter with ROT high at tt and ss_cold
+       (function_rot, code_matches_dac_rot against the rotated selection, model_agreement_rot),
+       model_ramp with ROT high at every corner, the logic bench's ROT cases and the fault
+       seq_pointer_no_frame_reset.
+     - CI of 56f0a89 (clean clone). dac_gate_slack: 0.3319 ns (at least 0.3) at ff_hot; 4 values
+       from 0.3319 to 1.2127 [pass] (ROT low 0.6537, 0.8899, 1.216 and 0.3352 ns at tt,
+       ss_cold, ss_hot and ff_hot; ROT high 0.6498, 0.8866, 1.213 and 0.3319 ns; schematic);
+       dac_gate_selection and dac_gate_glitches 0 at every corner [pass]; the stretch row met at
+       ff_hot with 0.0019 ns to spare. function_rot: 0.024 %FS at tt, 0.012 %FS at ss_cold
+       [pass]; code_matches_dac_rot 0 [pass]; model_agreement_rot 0.018 %FS [pass];
+       ramp_rms_rot 0.0930148 mV at ff_hot, 4 values from 0.092296 [pass], ramp_peak_rot
+       0.334628 mV [pass]; the fault fails the logic bench [pass]. ROT low keeps every locked
+       row (README.md, results).
    * - R20
      - medium
      - ota1 is the settling lever (its 60 uA output branch slews), with integ1 redrawn by its
@@ -264,9 +290,10 @@ each mismatch sample. Its figures are quoted here in signoff's words.
        at every corner on the extracted integ1 and an offset sigma within 13.5 mV.
      - settle at 4 corners on the extracted integ1; the comparator bench (sigma and decision
        time).
-     - CI of e00a90b (clean clone): settling 29.81 ns at ss_cold against 30 (extracted integ1),
-       comparator offset sigma 14.70 mV against 15 (schematic). The margins are pending
-       (signoff/pending, settling_margin).
+     - CI of 56f0a89 (clean clone): settling 29.823 ns at ss_cold against 30 (extracted integ1),
+       comparator offset sigma 22.65 mV against 15 (schematic; 14.70 mV in the CI of e00a90b, from
+       other draws: R16). Both are pending (signoff/pending: settling_margin,
+       column:spec:comparator_offset, comparator_margin).
    * - R21
      - medium
      - No swing target. The gains' 0.8 V budget already leaves 0.2 V to the OTA's +-1 V. ota1's

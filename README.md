@@ -13,13 +13,15 @@ at 1.2 V (1.08 to 1.32 V), over -40 to 85 C.
  INP,INN -1k-+-----------------------------------------------+  input feedforward (b)
              v                                               v
         +---------+ x1 +---------+ x2                 +--------------+  D0..D2 (3.3 V driver nodes)
-  u --->| integ1  |--->| integ2  |------------------->|  quantizer   |--+--> DAC unit i (clkgen: P2D and D_i)
+  u --->| integ1  |--->| integ2  |------------------->|  quantizer   |--+--> DAC units (clkgen: P2D, D, R)
         | Cs1 = 3 |    | c2=3/7  |    x1 --(k1)------>| summer + 3 x |  |
         | DAC     |<-- DAC(D) ---+                    | StrongARM+SR |  +-- down-shift DL0..2 (DVDD) --> seq
         +---------+                                   +--------------+
   CLK -> sg13g2_lgcp_1 (enable = not PD) -> column_seq (kit cells, 1.2 V) -> CODE[1:0] VALID READY
-                    |                            | RST_INT
-                    +-> levelshift x3 (CLK, PD, RST) -> clkgen: P1 P1E P2 P2D CK RSTI, DAC drivers
+  START, ROT ------------------------------------^   | RST_INT, R0..R2 (the rotation pointer)
+                    |                                |
+                    +-> levelshift x6 (CLK, PD, RST, R0..R2) -> clkgen: P1 P1E P2 P2D CK RSTI,
+                                                       DAC gates (P2D, D_i and the pointer)
   bias (constant gm, rppd, PD-gated start-up) -> IB1 (ota1), IB2 (ota2)
 ```
 
@@ -33,7 +35,7 @@ levels: doc/interfaces.md.
 
 ## Results
 
-From one `signoff run signoff/column.toml`, that of the clean-clone CI of e00a90b (eight
+From one `signoff run signoff/column.toml`, that of the clean-clone CI of 56f0a89 (eight
 cores, empty HOME; the run folders under build/signoff/column/spec): each cell is the worst value at that corner over the three inputs
 and, at tt, the mismatch samples; E marks a figure from runs that hold the extracted integ1,
 S a figure from schematics alone. Corners: tt 3.3 V 27 C; ss_cold 3.0 V -40 C; ss_hot 3.0 V
@@ -47,18 +49,18 @@ specification says so. The table and the run-time table are written by
 
 | row | limit | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|
-| ramp_rms | <= 0.25 mV | 0.1423 E | 0.1425 E | 0.144 E | 0.1432 E |
-| ramp_peak | <= 1.2 mV | 0.6602 E | 0.4518 E | 0.6578 E | 0.662 E |
+| ramp_rms | <= 0.25 mV | 0.1423 E | 0.1431 E | 0.144 E | 0.1432 E |
+| ramp_peak | <= 1.2 mV | 0.6602 E | 0.4509 E | 0.6578 E | 0.662 E |
 | noise | <= 30 uV | 17.69 E | 17.04 E | 17.04 E | 18.54 E |
-| settling | <= 30 ns | 22.02 E | 29.81 E | 26.72 E | 16.1 E |
+| settling | <= 30 ns | 22.02 E | 29.82 E | 26.72 E | 16.1 E |
 | function | <= 1 %FS | 0.0661 E | 0.012 E | 0.03 E | 0.0661 E |
-| bias_at_ready | <= 1 % | 0.008319 E | 0.003155 E | 0.0001767 E | 0.07537 E |
-| pd_current | <= 1 uA | 0.1683 E | 0.1432 E | 0.1467 E | 0.6194 E |
-| active_power | <= 5.3 mW | 2.758 E |  |  |  |
-| ramp_rms_stretch (stretch) | <= 0.18 mV | 0.1423 E | 0.1425 E | 0.144 E | 0.1432 E |
+| bias_at_ready | <= 1 % | 0.001539 E | 0.000918 E | 0.0005776 E | 0.07139 E |
+| pd_current | <= 1 uA | 0.1717 E | 0.1435 E | 0.1494 E | 0.7694 E |
+| active_power | <= 5.3 mW | 2.764 E |  |  |  |
+| ramp_rms_stretch (stretch) | <= 0.18 mV | 0.1423 E | 0.1431 E | 0.144 E | 0.1432 E |
 | noise_stretch (stretch) | <= 20 uV | 17.69 E | 17.04 E | 17.04 E | 18.54 E |
 | function_tt | <= 1 %FS | 0.0661 E |  |  |  |
-| function_mismatch | <= 1 %FS | 0.2825 E |  |  |  |
+| function_mismatch | <= 1 %FS | 0.2284 E |  |  |  |
 | ready_delay | >= 16 and <= 16 cycles | 16 E | 16 E | 16 E | 16 E |
 | bias_startup | <= 1 % | 1.737e-14 S | 1.193e-14 S | 0 S | 2.481e-14 S |
 | bias_startup_mismatch | <= 1 % | 1.811e-10 S |  |  |  |
@@ -66,29 +68,39 @@ specification says so. The table and the run-time table are written by
 | ota1_cm_pm | >= 45 deg | 95.26 E | 94.85 E | 95.86 E | 96.03 E |
 | ota2_dm_pm | >= 60 deg | 86.79 S | 89.58 S | 93.51 S | 85.08 S |
 | ota2_cm_pm | >= 45 deg | 89.43 S | 89.63 S | 90.44 S | 89.55 S |
-| model_agreement | <= 0.3 %FS | 0.0541 E | 0 E | 0.018 E | 0.0541 E |
+| model_agreement | <= 0.3 %FS | 0.0541 E | 0 E | 0.0361 E | 0.0541 E |
 | logic_bench | <= 0 count | 0 S |  |  |  |
 | logic_reset | <= 0 count | 0 S |  |  |  |
 | flow_violations | <= 0 count | 0 S |  |  |  |
-| flow_setup_slack | >= 0 ns | 31.59 S |  |  |  |
-| flow_hold_slack | >= 0 ns | 0.1509 S |  |  |  |
+| flow_setup_slack | >= 0 ns | 31.13 S |  |  |  |
+| flow_hold_slack | >= 0 ns | 0.1596 S |  |  |  |
+| ramp_rms_rot | <= 0.25 mV | 0.09251 E | 0.0923 E | 0.09263 E | 0.09301 E |
+| ramp_peak_rot | <= 1.2 mV | 0.3336 E | 0.321 E | 0.3237 E | 0.3346 E |
+| ramp_rms_rot_stretch (stretch) | <= 0.18 mV | 0.09251 E | 0.0923 E | 0.09263 E | 0.09301 E |
+| function_rot | <= 1 %FS | 0.024 E | 0.012 E |  |  |
+| code_matches_dac_rot | <= 0 count | 0 E | 0 E |  |  |
+| model_agreement_rot | <= 0.3 %FS | 0.018 E | 0.018 E |  |  |
+| dac_gate_slack | >= 0.3 ns | 0.6498 S | 0.8866 S | 1.213 S | 0.3319 S |
+| dac_gate_slack_stretch (stretch) | >= 0.33 ns | 0.6498 S | 0.8866 S | 1.213 S | 0.3319 S |
+| dac_gate_selection | <= 0 count | 0 S | 0 S | 0 S | 0 S |
+| dac_gate_glitches | <= 0 count | 0 S | 0 S | 0 S | 0 S |
 | code_matches_dac | <= 0 count | 0 E | 0 E | 0 E | 0 E |
-| pd_nodes_driven | <= 5 mV | 0.003661 E | 0.003187 E | 0.007849 E | 0.004044 E |
+| pd_nodes_driven | <= 5 mV | 0.003648 E | 0.003183 E | 0.007841 E | 0.004042 E |
 
 S: schematic; E: the extracted integ1 in the run (the rest of the macro schematic).
 
 | item | status | signoff's words |
 |---|---|---|
 | ramp_rms | pass | 0.143975 mV (at most 0.25) at ss_hot; 4 values from 0.14233 to 0.14397 |
-| ramp_peak | pass | 0.662021 mV (at most 1.2) at ff_hot; 4 values from 0.45178 to 0.66202 |
+| ramp_peak | pass | 0.662021 mV (at most 1.2) at ff_hot; 4 values from 0.45091 to 0.66202 |
 | noise | pass | 18.535 uV (at most 30) at ff_hot temp=85; 4 values from 17.043 to 18.535 |
-| settling | pass | 29.814 ns (at most 30) at ss_cold; 4 values from 16.096 to 29.814 |
+| settling | pass | 29.823 ns (at most 30) at ss_cold; 4 values from 16.097 to 29.823 |
 | function | pass | 0.0661 %FS (at most 1) at tt u=-0.79; 12 values from 0.0012 to 0.0661 |
-| bias_at_ready | pass | 0.0753699 % (at most 1) at ff_hot; 4 values from 0.00017669 to 0.07537 |
-| pd_current | pass | 0.619381 uA (at most 1) at ff_hot; 4 values from 0.14319 to 0.61938 |
-| active_power | pass | 2.7582 mW (at most 5.3) at tt u=0.013; 3 values from 2.748 to 2.7582 |
+| bias_at_ready | pass | 0.0713937 % (at most 1) at ff_hot; 4 values from 0.00057757 to 0.071394 |
+| pd_current | pass | 0.769368 uA (at most 1) at ff_hot; 4 values from 0.14347 to 0.76937 |
+| active_power | pass | 2.7639 mW (at most 5.3) at tt u=0.013; 3 values from 2.7518 to 2.7639 |
 | function_tt | pass | 0.0661 %FS (at most 1) at tt u=-0.79; 3 values from 0.0012 to 0.0661 |
-| function_mismatch | pass | 0.2825 %FS (at most 1) at tt frames=1 u=0.61 sample 4; 12 values from 0.012 to 0.2825 |
+| function_mismatch | pass | 0.2284 %FS (at most 1) at tt frames=1 u=-0.79 sample 1; 12 values from 0.0192 to 0.2284 |
 | ready_delay | pass | 16 cycles (at least 16, at most 16) at tt; 4 values from 16 to 16 |
 | bias_startup | pass | 2.48076e-14 % (at most 1) at ff_hot; 4 values from 0 to 2.4808e-14 |
 | bias_startup_mismatch | pass | 1.81135e-10 % (at most 1) at tt sample 8; 10 values from 0 to 1.8113e-10 |
@@ -100,28 +112,37 @@ S: schematic; E: the extracted integ1 in the run (the rest of the macro schemati
 | logic_bench | pass | 0 count (at most 0) at tt |
 | logic_reset | pass | 0 count (at most 0) at tt |
 | flow_violations | pass | 0 count (at most 0) at tt |
-| flow_setup_slack | pass | 31.589 ns (at least 0) at tt |
-| flow_hold_slack | pass | 0.1509 ns (at least 0) at tt |
+| flow_setup_slack | pass | 31.1332 ns (at least 0) at tt |
+| flow_hold_slack | pass | 0.1596 ns (at least 0) at tt |
+| ramp_rms_rot | pass | 0.0930148 mV (at most 0.25) at ff_hot; 4 values from 0.092296 to 0.093015 |
+| ramp_peak_rot | pass | 0.334628 mV (at most 1.2) at ff_hot; 4 values from 0.32097 to 0.33463 |
+| function_rot | pass | 0.024 %FS (at most 1) at tt frames=1 rot=1 u=-0.41; 2 values from 0.012 to 0.024 |
+| code_matches_dac_rot | pass | 0 count (at most 0) at tt frames=1 rot=1 u=-0.41; 2 values from 0 to 0 |
+| model_agreement_rot | pass | 0.018 %FS (at most 0.3) at tt frames=1 rot=1 u=-0.41; 2 values from 0.018 to 0.018 |
+| dac_gate_slack | pass | 0.3319 ns (at least 0.3) at ff_hot; 4 values from 0.3319 to 1.2127 |
+| dac_gate_selection | pass | 0 count (at most 0) at tt; 4 values from 0 to 0 |
+| dac_gate_glitches | pass | 0 count (at most 0) at tt; 4 values from 0 to 0 |
 | code_matches_dac | pass | 0 count (at most 0) at tt u=-0.79; 12 values from 0 to 0 |
-| pd_nodes_driven | pass | 0.0078491 mV (at most 5) at ss_hot; 4 values from 0.0031869 to 0.0078491 |
-| comparator_offset | pass | 14.69556 mV (at most 15) at tt, sigma of 10 samples |
+| pd_nodes_driven | pass | 0.00784149 mV (at most 5) at ss_hot; 4 values from 0.0031834 to 0.0078415 |
+| comparator_offset | fail | 22.64947 mV (at most 15) at tt, sigma of 10 samples |
 
 Each bench's run time below adds up its runs. A deck's run counts the analysis time that ngspice's `rusage all` prints, which is wall-clock time and reads above the CPU time on a machine shared by parallel runs. A command bench or a post script counts the CPU time that it prints as cpu_seconds (user plus system, its child processes included). Newton iterations are ngspice's transient iterations.
 
 | bench | runs | Newton iterations | minutes, all runs | longest run (min) |
 |---|---|---|---|---|
-| comparator | 10 | 498,079 | 22.1 | 2.5 |
-| converter | 24 | 5,084,734 | 465.1 | 28.5 |
-| flow | 1 | not counted (a command) | 1.4 | 1.4 |
+| clkgen | 4 | 152,918 | 5.8 | 1.5 |
+| comparator | 10 | 499,192 | 18.2 | 1.9 |
+| converter | 26 | 5,385,136 | 318.7 | 20.6 |
+| flow | 1 | not counted (a command) | 0.9 | 0.9 |
 | logic | 1 | not counted (a command) | 0.1 | 0.1 |
-| model_ramp | 4 | not counted (a command) | 26.0 | 6.6 |
+| model_ramp | 4 | not counted (a command) | 32.0 | 8.3 |
 | noise | 4 | none (AC and noise only) | 0.2 | 0.1 |
-| ota1_loop | 4 | 16,057 | 1.5 | 0.4 |
-| ota2_loop | 4 | 16,056 | 0.9 | 0.2 |
-| powerdown | 4 | 187,361 | 32.4 | 8.7 |
-| settle | 4 | 233,990 | 25.3 | 6.8 |
-| startup | 14 | 71,542 | 1.2 | 0.1 |
-| wakeup | 4 | 596,894 | 43.7 | 11.4 |
+| ota1_loop | 4 | 16,057 | 0.8 | 0.2 |
+| ota2_loop | 4 | 16,056 | 0.5 | 0.1 |
+| powerdown | 4 | 187,445 | 26.1 | 6.7 |
+| settle | 4 | 233,782 | 20.7 | 5.6 |
+| startup | 14 | 71,542 | 0.6 | 0.1 |
+| wakeup | 4 | 598,690 | 33.9 | 8.8 |
 <!-- results: end -->
 
 - The converter rows (function, function_tt, active_power, model_agreement, code_matches_dac)
@@ -142,7 +163,7 @@ Each bench's run time below adds up its runs. A deck's run counts the analysis t
   curves and the limitations. Outside CI: the design review runs (doc/design_review.rst) and
   the crossings, the corners beyond the sign-off four (doc/crossings.md).
 
-![Integrator outputs over the wake-up and two conversions back to back at u = 0.013 V, converter bench at tt (CI of e00a90b), extracted integ1](doc/img/converter_states.png)
+![Integrator outputs over the wake-up and two conversions back to back at u = 0.013 V, converter bench at tt (CI of 56f0a89), extracted integ1](doc/img/converter_states.png)
 
 ![The first integrator's 0.4 V step at ss_cold, settle bench, extracted integ1](doc/img/settle_step.png)
 
@@ -151,31 +172,34 @@ signoff run (converter at tt, u = 0.013 V; settle at ss_cold); the datasheet has
 
 ## Status
 
-Every part of the specification is built except its later item, element rotation in the first
-DAC (doc/design_review.rst, R19). The whole converter runs on transistors at the four sign-off
-corners, two conversions back to back at each of three DC inputs, and in four fixed-seed
-mismatch samples, one conversion at each input. Its core, the first
-integrator integ1, is drawn in Magic and is DRC- and LVS-clean, and every bench that holds integ1
-simulates its extraction. The real-number SystemVerilog model takes its parameters from block
-runs at each corner and carries the ramp rows. The sequencer has a self-checking logic bench, a
-reset test and a run through the kit's stock OpenROAD flow. The datasheet is doc/datasheet.md.
+Every part of the specification is built, element rotation in the first DAC included: the mode
+ROT (doc/design_review.rst, R19; the datasheet's section "Element rotation"). The whole
+converter runs on transistors at the four sign-off corners, two conversions back to back at
+each of three DC inputs, in four fixed-seed mismatch samples, one conversion at each input,
+and with ROT high at tt and ss_cold. Its core, the first integrator integ1, is drawn in Magic
+and is DRC- and LVS-clean, and every bench that holds integ1 simulates its extraction. The
+real-number SystemVerilog model takes its parameters from block runs at each corner and carries
+the ramp rows in both modes. The sequencer has a self-checking logic bench, a reset test and a
+run through the kit's stock OpenROAD flow. The datasheet is doc/datasheet.md.
 
 `signoff` is the project's sign-off, and only its last line SIGNOFF PASS means signed off.
-In the CI of e00a90b both configurations end in SIGNOFF PASS: every row of the macro's is met
-at every corner and sample, and every planted fault is caught. What is still open is the
-project's own: the CI time against its aims, the margins of settling and comparator offset
-under the 10 % a designer signs off with, and element rotation, not built yet. signoff/pending
-lists each with its reason (CI prints it); they are the project's own keys, which signoff's
-release run does not judge (below).
+In the CI of 56f0a89 integ1.toml ends in SIGNOFF PASS, and column.toml meets every locked row
+at every corner and sample, every rotation row, and catches all four planted faults, but ends
+in **SIGNOFF FAIL** on one of the project's own rows: the comparator's offset sigma reads
+22.65 mV against 15 over ten samples that draw other values than the CI of e00a90b's (14.70 mV),
+with the comparator itself unchanged (doc/failures.md, entry 43). That row now stands in
+signoff/pending, so the same run reads SIGNOFF OPEN; the comparator's offset is the next
+issue's. Also open, the project's own: the CI time against its 30-minute aim and the settling
+margin under the 10 % a designer signs off with. signoff/pending lists each with its reason (CI
+prints it).
 
-The release run, `signoff run signoff/column.toml --release -j 8` beside `signoff run
-signoff/integ1.toml --release -j 2` on a clone of e00a90b next to the shared lock (after `make
-all`; 02:01 to 03:22 UTC on 2026-12-25, the machine otherwise idle), ended in **SIGNOFF PASS**
-for both. column.toml: lock 2 of 2 (the locked rows are equal), spec 26 of 26 in 4180 s, faults
-3 of 3 in 660 s; its figures equal those of the CI of e00a90b in the tables above. integ1.toml:
-lock, DRC, LVS, extraction, settling and its fault. signoff judges the locked and signoff-keyed
-rows; the project's own open items (keys with no colon in signoff/pending: CI time, the two
-margins, element rotation) stand open beside it.
+The last release run, `signoff run signoff/column.toml --release -j 8` beside `signoff run
+signoff/integ1.toml --release -j 2` on a clone of e00a90b (before the rotation) next to the
+shared lock (after `make all`; 02:01 to 03:22 UTC on 2026-12-25, the machine otherwise idle),
+ended in **SIGNOFF PASS** for both. column.toml: lock 2 of 2 (the locked rows are equal), spec
+26 of 26 in 4180 s, faults 3 of 3 in 660 s. integ1.toml: lock, DRC, LVS, extraction, settling
+and its fault. With comparator_offset unmet, a release run of the present tree would not pass:
+`--release` allows no open item.
 
 ## Layout
 
@@ -239,28 +263,29 @@ PDK_ROOT.
 
 ## Run time
 
-CI (`.ci/run` on a clean clone of e00a90b, empty HOME, eight cores) ran from 00:28 to 02:01 UTC
-on 2026-12-25 and exited 0 in 5590 s (93 minutes): column.toml SIGNOFF PASS (26 of 26 spec
-items, faults 3 of 3), integ1.toml SIGNOFF PASS, pytest 277 passed. The machine was not CI's
-alone: from about 00:27 to 01:36 scratch runs of the rotation work (clkgen's gate, two
-ngspice runs at most) shared it, and its spec phase took 4890 s against 4550 s in the CI of 32a85cd the
-same night, whose faults phase stopped early on a patch that no longer applied (90.6 minutes,
-exit 2; the patch is made again in e00a90b). The budget of 90 minutes is therefore not shown
-met on a machine of CI's own; the release run below, the same two sign-off runs on an idle
-machine, took 4846 s (81 minutes) from `make all` to its end, which puts CI on a machine of its
-own near 82 minutes with pip and pytest. The specification's aim of 30 minutes stays open
-(signoff/pending, ci_runtime).
+CI (`.ci/run` on a clean clone of 56f0a89, empty HOME, eight cores, the machine otherwise idle)
+ran from 05:23 to 06:31 UTC on 2026-12-25: 4026 s (67 minutes), of which the spec phase of
+column.toml took 3500 s and its faults phase 492 s; pytest 393 passed; integ1.toml SIGNOFF PASS
+beside it. It exited 2 on comparator_offset alone (above), which signoff/pending lists since.
+The rotation added two converter runs of one conversion, the clkgen bench (four runs) and
+model_ramp's second mode, and 93 PSP devices to every converter run (about 21 % more matrix
+load an iteration); four changes took that back without changing a circuit or a tolerance
+(doc/failures.md, entry 42): the model's block runs made once a corner in a sign-off run and
+shared by the converter's corner runs (each post had run settle again, about 3.5 minutes), KLU
+for the converter's matrix, the rotation's rows queued ahead of the comparator's samples, and
+model_ramp's model runs three at a time. Before the rotation, the CI of e00a90b took 5590 s on
+a machine shared with scratch runs, and its release run 4846 s from `make all`. The
+specification's aim of 30 minutes stays open (signoff/pending, ci_runtime).
 
 The per-bench table in the results above is that CI's and counts every bench: each deck's
 analysis time from ngspice's `rusage all` (wall-clock time, which reads above the CPU time
 while parallel runs share the machine) and each command's CPU time (cpu_seconds). The
-converter's 24 runs, twelve corner runs of two conversions (154.25 cycles) and twelve mismatch
-runs of one (87.25 cycles), take 465 of its 621 counted minutes. Its cost is the kit's PSP
-model: some 475 analog MOS on transistors and the sequencer co-simulated in Icarus. Against
-the one-conversion bench of 38d4d99 (276,014 iterations over 87.25 cycles at tt, u = 0.013 V,
-3,163 a cycle), the bench now takes 280,167 iterations over 154.25 cycles, 1,816 a cycle, 1.74
-times fewer: its sources are drawn in straight pieces and the truncation tolerance is 40 in
-place of 7 (doc/failures.md, entry 38, with the three recorded attempts and their counts).
-Each corner run's post script also runs the model's block steps at its corner (settle most of
-it), and model_ramp's planted fault runs model_ramp at the four corners again at the run's end
-(673 s of faults phase).
+converter's 26 runs, twelve corner runs of two conversions (154.25 cycles), twelve mismatch
+runs of one (87.25 cycles) and the two rotation runs of one, take 319 of its 458 counted
+minutes. Its cost is the kit's PSP model: some 570 analog MOS on transistors and the sequencer
+co-simulated in Icarus. At tt, u = 0.013 V the bench takes 277,980 iterations over 154.25
+cycles, 1,802 a cycle (3,163 a cycle in the one-conversion bench of 38d4d99, before its sources
+were drawn in straight pieces and its truncation tolerance was raised to 40: doc/failures.md,
+entry 38). The converter's corner-run posts read the block runs that model_ramp made at their
+corner (1.3 to 1.6 s of CPU a post), and model_ramp's planted fault runs model_ramp at the four
+corners again at the run's end, two at a time (most of the faults phase).

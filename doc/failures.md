@@ -441,3 +441,20 @@ corner named (ngspice, kit models), unless an entry says otherwise.
     before the short comparator samples; (4) model_ramp runs its 128 model runs three at a time
     and its four block runs at once, which shortens the faults phase, where signoff runs two
     corners at a time. CI time: README.md, run time.
+43. **Comparator offset: another draw of the ten samples reads 22.65 mV.** In the CI of 56f0a89
+    the comparator bench's ten fixed-seed samples at tt gave a sigma of 22.65 mV referred to y
+    (mean 20.1 mV; samples from -23.0 to 65.1 mV) against 14.70 mV (mean 36.3 mV) in the CI of
+    e00a90b, and the row (at most 15 mV) failed. The comparator did not change: its nominal
+    trip lies 33.1543 mV above the threshold in both trees, and its 1 mV decision takes
+    3.52 ns against 3.46 ns (the heavier DAC gates on the driver nodes) (scratch runs, signoff
+    sim --samples 0, schematic). ngspice draws each device's mismatch in netlist order, and the
+    bench's clkgen, instanced ahead of the quantizer, now holds 69 more MOS, so every sample
+    draws other values for the comparator's devices: the two sets are ten samples each of one
+    distribution, and together put its sigma near 19 mV (the square root of the mean of the two
+    variances). The earlier figure met the row by the draw, not by a margin. Not fixed here:
+    the row stands in signoff/pending as not met, with both figures, and the comparator's own
+    offset is the next issue's (architecture, section 10). The ramp rows assume thresholds at
+    +-3 times the row's bound (+-45 mV), not the measured sigma; the model with +-68 mV (three
+    times 22.65 mV) in all 64 sign patterns at tt, on the CI's block runs, gives 0.155 mV rms
+    and 0.620 mV peak with ROT low, 0.101 and 0.560 mV with ROT high, swings at most 0.77 V on
+    x1 (a scratch run of the model).
