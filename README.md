@@ -267,6 +267,10 @@ CI (`.ci/run` on a clean clone of 56f0a89, empty HOME, eight cores, the machine 
 ran from 05:23 to 06:31 UTC on 2026-12-25: 4026 s (67 minutes), of which the spec phase of
 column.toml took 3500 s and its faults phase 492 s; pytest 393 passed; integ1.toml SIGNOFF PASS
 beside it. It exited 2 on comparator_offset alone (above), which signoff/pending lists since.
+The CI of 1daa091, the same circuits and benches with that pending line and these documents,
+exited 0 in 5231 s (87 minutes) on a machine shared with two scratch ngspice runs of the next
+issue's work for the whole run (spec phase 4723 s, faults 484 s): column.toml SIGNOFF OPEN with
+the same 33 of 34 spec items and 4 of 4 faults, integ1.toml SIGNOFF PASS, pytest 396 passed.
 The rotation added two converter runs of one conversion, the clkgen bench (four runs) and
 model_ramp's second mode, and 93 PSP devices to every converter run (about 21 % more matrix
 load an iteration); four changes took that back without changing a circuit or a tolerance
