@@ -49,8 +49,13 @@ xi1 inp inn vgp vgn vgpa vgna outp outn vcm vrefp vrefn ib1 p1 p1b p1e p1eb p2 p
 
 * ---- differential break at the OTA pins: V(pin) - V(network) = vt
 * Loop gains by Tian's method (voltage and current injection), exact for bilateral loops.
-vbp vgpa vgp dc 0 ac 0
-vbn vgna vgn dc 0 ac 0
+vbp vgpa vgpx dc 0 ac 0
+vbn vgna vgnx dc 0 ac 0
+* the swing sweep's drive (R21), a short at 0: esp and esn add +vsw/2 and -vsw/2 in series with
+* the breaks, so that the DC loop held by the 1 GOhm paths moves the output differentially
+vsw nsw 0 0
+esp vgpx vgp nsw 0 0.5
+esn vgnx vgn nsw 0 -0.5
 ibp 0 vgpa dc 0 ac 0
 ibn 0 vgna dc 0 ac 0
 
@@ -199,6 +204,17 @@ let noise_gamma_nf = $sw/2*$gm/(4*kb*tk)
 let gm_ms = $gm*1e3
 set gng = $&noise_gamma_nf
 set gmms = $&gm_ms
+* --- linear swing (R21): the DC loop held by the 1 GOhm paths, each output level set by vsw
+*     (through esp and esn), swept from zero outwards each way in 20 mV steps; the OTA's input
+*     vid = v(vgpa) - v(vgna) read at each step. column/swing.py takes the gain as the slope
+*     -d(vod)/d(vid) over five steps and finds where it has fallen by 10 %. Under the sign-off
+*     tolerances: at ss_cold the slope at zero output (5,079) lies within 3 % of the AC gain at
+*     100 Hz (5,233), and both put the 10 % point at 0.98 to 0.99 V (scratch runs); tighter
+*     tolerances stopped the sweep's operating point in the bias cell's start-up.
+dc vsw 0 2.4 0.02
+wrdata swing_pos.txt v(outp)-v(outn) v(vgpa)-v(vgna)
+dc vsw 0 -2.4 -0.02
+wrdata swing_neg.txt v(outp)-v(outn) v(vgpa)-v(vgna)
 * run time of every analysis above
 rusage all
 echo "dm_pm_deg = $dmpm"

@@ -247,6 +247,8 @@ proc check {} {
 # left, the P half (FP, SP, OUTP) right; NMOS at the bottom, PMOS in one well at the top.
 proc ota {ox oy low} {
     global chan
+    # Half width of the rows (taps, well, risers): the mirror row's 62 fingers and M2 set it
+    set hw 49
 
     # Small NMOS: CMFB switches, power-down pull-downs, the VCN stack's triode device
     set y [expr {$oy + [channel g0 $oy {P1 P2 PD VCN}] - $oy + 0.9}]
@@ -263,49 +265,49 @@ proc ota {ox oy low} {
         mos nmos 1 0.45 1 [expr {$ox + $x}] [expr {$y + 0.5}] [list $a $b] $gate c0 g0
     }
     mos nmos 1 4 1 $ox [expr {$y + 0.5}] {VCS VSS} VCN c0 g0
-    tap p VSS [expr {$ox - 45}] [expr {$ox + 45}] [expr {$top + 0.9}] c0 [expr {$ox - 44.5}]
+    tap p VSS [expr {$ox - $hw}] [expr {$ox + $hw}] [expr {$top + 0.9}] c0 [expr {$ox - $hw + 0.5}]
 
-    # Sinks M12 (A, FN) and M13 (B, FP) in two rows, crossed for a common centroid; the VBN
-    # diode M3 and M7 close the first row, shorted dummies the second
+    # Sinks M12 (A, FN) and M13 (B, FP) in two rows of 18 fingers, crossed for a common
+    # centroid; the VBN diode M3 and M7 close the first row, shorted dummies the second
     set y [expr {$end + 1.7}]
-    lassign [fingers ABBAABBA {A {FN VBN} B {FP VBN}} VSS] stripes gates
+    lassign [fingers ABBAABBAA {A {FN VBN} B {FP VBN}} VSS] stripes gates
     set top [expr {$y + 2}]
     set end [channel c1 [expr {$top + 1.6}] {VBN VCP FN FP VSS VBN.g}]
-    mos nmos 2 4 18 $ox [expr {$y + 1}] [concat VBN $stripes VCP] [concat VBN $gates VBN] c1 c0
-    tap p VSS [expr {$ox - 45}] [expr {$ox + 45}] [expr {$top + 0.9}] c1 [expr {$ox - 44.5}]
+    mos nmos 2 4 20 $ox [expr {$y + 1}] [concat VBN $stripes VCP] [concat VBN $gates VBN] c1 c0
+    tap p VSS [expr {$ox - $hw}] [expr {$ox + $hw}] [expr {$top + 0.9}] c1 [expr {$ox - $hw + 0.5}]
 
     set y [expr {$end + 0.9}]
-    lassign [fingers BAABBAAB {A {FN VBN} B {FP VBN}} VSS VSS] stripes gates
+    lassign [fingers BAABBAABB {A {FN VBN} B {FP VBN}} VSS VSS] stripes gates
     set top [expr {$y + 2}]
     set end [channel c2 [expr {$top + 1.6}] {FN FP VSS CMC}]
-    mos nmos 2 4 18 $ox [expr {$y + 1}] $stripes $gates c2 c1
-    tap p VSS [expr {$ox - 45}] [expr {$ox + 45}] [expr {$top + 0.9}] c2 [expr {$ox - 44.5}]
+    mos nmos 2 4 20 $ox [expr {$y + 1}] $stripes $gates c2 c1
+    tap p VSS [expr {$ox - $hw}] [expr {$ox + $hw}] [expr {$top + 0.9}] c2 [expr {$ox - $hw + 0.5}]
 
     # CMFB sinks M14 (A, FN) and M15 (B, FP)
     set y [expr {$end + 0.9}]
-    lassign [fingers ABBAABBABA {A {FN CMC} B {FP CMC}} VSS VSS] stripes gates
+    lassign [fingers ABBAABBAABBA {A {FN CMC} B {FP CMC}} VSS VSS] stripes gates
     set top [expr {$y + 1}]
     set end [channel c3 [expr {$top + 1.6}] {FN FP VSS VCN}]
-    mos nmos 1 2 22 $ox [expr {$y + 0.5}] $stripes $gates c3 c2
-    tap p VSS [expr {$ox - 45}] [expr {$ox + 45}] [expr {$top + 0.9}] c3 [expr {$ox - 44.5}]
+    mos nmos 1 2 26 $ox [expr {$y + 0.5}] $stripes $gates c3 c2
+    tap p VSS [expr {$ox - $hw}] [expr {$ox + $hw}] [expr {$top + 0.9}] c3 [expr {$ox - $hw + 0.5}]
 
     # NMOS cascodes M16, M17 mirrored, VCN diode M5 on the axis
     set y [expr {$end + 0.9}]
     set top [expr {$y + 6}]
     set end [channel c4 [expr {$top + 1.6}] {{FN FP} {OUTN OUTP} VCS VCN VSS VCP}]
-    mos nmos 6 0.7 3 [expr {$ox - 6}] [expr {$y + 3}] {FN OUTN FN OUTN} VCN c4 c3
-    mos nmos 6 0.7 3 [expr {$ox + 6}] [expr {$y + 3}] {OUTP FP OUTP FP} VCN c4 c3
+    mos nmos 6 0.7 6 [expr {$ox - 7}] [expr {$y + 3}] {FN OUTN FN OUTN FN OUTN FN} VCN c4 c3
+    mos nmos 6 0.7 6 [expr {$ox + 7}] [expr {$y + 3}] {FP OUTP FP OUTP FP OUTP FP} VCN c4 c3
     mos nmos 3 0.7 1 $ox [expr {$y + 1.5}] {VCS VCN} VCN c4 c3
-    tap p VSS [expr {$ox - 45}] [expr {$ox + 45}] [expr {$top + 0.9}] c4 [expr {$ox - 44.5}]
+    tap p VSS [expr {$ox - $hw}] [expr {$ox + $hw}] [expr {$top + 0.9}] c4 [expr {$ox - $hw + 0.5}]
     set well [expr {$end + 0.2}]
 
     # PMOS cascodes M18, M19 mirrored
     set y [expr {$end + 0.9}]
     set top [expr {$y + 10}]
     set end [channel c5 [expr {$top + 1.6}] {{SN SP} {OUTN OUTP} AVDD VGNA TAIL VGPA}]
-    mos pmos 10 0.5 4 [expr {$ox - 6}] [expr {$y + 5}] {SN OUTN SN OUTN SN} VCP c5 c4
-    mos pmos 10 0.5 4 [expr {$ox + 6}] [expr {$y + 5}] {SP OUTP SP OUTP SP} VCP c5 c4
-    tap n AVDD [expr {$ox - 45}] [expr {$ox + 45}] [expr {$top + 0.9}] c5 [expr {$ox - 44.5}]
+    mos pmos 10 0.5 8 [expr {$ox - 7}] [expr {$y + 5}] {SN OUTN SN OUTN SN OUTN SN OUTN SN} VCP c5 c4
+    mos pmos 10 0.5 8 [expr {$ox + 7}] [expr {$y + 5}] {SP OUTP SP OUTP SP OUTP SP OUTP SP} VCP c5 c4
+    tap n AVDD [expr {$ox - $hw}] [expr {$ox + $hw}] [expr {$top + 0.9}] c5 [expr {$ox - $hw + 0.5}]
 
     # Input pair M10 (A, INP = VGNA) and M11 (B, INN = VGPA): ABBA units, one centroid
     set y [expr {$end + 0.9}]
@@ -313,18 +315,18 @@ proc ota {ox oy low} {
     set top [expr {$y + 10}]
     set end [channel c6 [expr {$top + 1.6}] {FN FP TAIL AVDD IB}]
     mos pmos 10 0.5 98 $ox [expr {$y + 5}] $stripes $gates c6 c5
-    tap n AVDD [expr {$ox - 45}] [expr {$ox + 45}] [expr {$top + 0.9}] c6 [expr {$ox - 44.5}]
+    tap n AVDD [expr {$ox - $hw}] [expr {$ox + $hw}] [expr {$top + 0.9}] c6 [expr {$ox - $hw + 0.5}]
 
     # Mirror row on IB: diode M1 and M4 at the ends, top sources M20 (SN) and M21 (SP)
     # either side of the tail M9; M2 apart
     set y [expr {$end + 0.9}]
-    lassign [fingers [string repeat N 3][string repeat T 20][string repeat P 3] \
+    lassign [fingers [string repeat N 5][string repeat T 20][string repeat P 5] \
                  {N {SN IB} T {TAIL IB} P {SP IB}} AVDD] stripes gates
     set top [expr {$y + 10}]
     set end [channel c7 [expr {$top + 1.6}] {VBN VCN IB {SN SP} TAIL AVDD VCP P1B P2B PDB}]
-    mos pmos 10 1 54 $ox [expr {$y + 5}] [concat IB $stripes VCN] [concat IB $gates IB] c7 c6
-    mos pmos 10 1 1 [expr {$ox - 40.5}] [expr {$y + 5}] {VBN AVDD} IB c7 c6
-    tap n AVDD [expr {$ox - 45}] [expr {$ox + 45}] [expr {$top + 0.9}] c7 [expr {$ox - 44.5}]
+    mos pmos 10 1 62 $ox [expr {$y + 5}] [concat IB $stripes VCN] [concat IB $gates IB] c7 c6
+    mos pmos 10 1 1 [expr {$ox - 46}] [expr {$y + 5}] {VBN AVDD} IB c7 c6
+    tap n AVDD [expr {$ox - $hw}] [expr {$ox + $hw}] [expr {$top + 0.9}] c7 [expr {$ox - $hw + 0.5}]
 
     # Small PMOS: CMFB switches, power-down pull-ups, the VCP diode M8
     set y [expr {$end + 0.9}]
@@ -339,8 +341,8 @@ proc ota {ox oy low} {
         mos pmos $w 0.45 1 [expr {$ox + $x}] [expr {$y + $w / 2.0}] [list $a $b] $gate c8 c7
     }
     mos pmos 1.4 1 1 $ox [expr {$y + 0.7}] {AVDD VCP} VCP c8 c7
-    tap n AVDD [expr {$ox - 45}] [expr {$ox + 45}] [expr {$top + 0.9}] c8 [expr {$ox - 44.5}]
-    rect nwell AVDD [expr {$ox - 46}] $well [expr {$ox + 46}] [expr {$top + 2.0}]
+    tap n AVDD [expr {$ox - $hw}] [expr {$ox + $hw}] [expr {$top + 0.9}] c8 [expr {$ox - $hw + 0.5}]
+    rect nwell AVDD [expr {$ox - $hw - 1}] $well [expr {$ox + $hw + 1}] [expr {$top + 2.0}]
 
     # CMFB capacitors C1..C4 above the well: sense caps on CMC inside, refresh caps outside
     set y [expr {$end + 9.5}]
@@ -353,12 +355,12 @@ proc ota {ox oy low} {
 
     # Risers: the N half's nets left, the P half's mirrored right, shared nets by their use;
     # they reach down to low, where the switches' channels meet them
-    set x [expr {$ox - 46}]
+    set x [expr {$ox - $hw - 1}]
     foreach net {FN OUTN SN CTN CBN CMC VCM VSS AVDD IB P1 P2 PD P1B P2B PDB VGNA VGPA} {
         riser $net $x $low $capstop
         set x [expr {$x - 1.2}]
     }
-    set x [expr {$ox + 46}]
+    set x [expr {$ox + $hw + 1}]
     foreach net {FP OUTP SP CTP CBP TAIL VBN VCN VCS VCP} {
         riser $net $x $low $capstop
         set x [expr {$x + 1.2}]
@@ -587,7 +589,7 @@ proc integ1 {} {
     set ay [expr {$sb + 4}]
     lassign [capacitors 0 $ay $risers] ttop atop
     dict for {net x} $risers {riser $net $x $sa [expr {$ttop + 1}] 1}
-    ota 268 $ay -0.4
+    ota 272 $ay -0.4
     tracks
 
     # Ports, then the inner nets that benches probe, by their names in the schematic

@@ -5,12 +5,12 @@ V {}
 S {}
 E {}
 T {ota1: fully differential folded-cascode OTA of integ1, PMOS input, SC CMFB, power-down} -600 -1400 0 0 0.4 0.4 {}
-T {Currents (IB = 10 uA): tail 400 uA, output branches 2 x 60 uA, sinks 2 x 260 uA, bias 40 uA: 560 uA, 1.85 mW at 3.3 V.} -600 -1330 0 0 0.25 0.25 {}
+T {Currents (IB = 10 uA): tail 400 uA, output branches 2 x 100 uA, sinks 2 x 300 uA, bias 40 uA: 640 uA, 2.11 mW at 3.3 V.} -600 -1330 0 0 0.25 0.25 {}
 T {Bias: IB enters the PMOS diode M1; VBN (sink diode), VCN (cascode replica on a triode device) and VCP (PMOS diode) are derived inside.} -600 -1300 0 0 0.25 0.25 {}
-T {Folding: INP lowers the current into FN, so OUTN falls: Ci from INP to OUTN closes the loop. Output 1.0 to 2.0 V a side (+-1 V differential).} -600 -1270 0 0 0.25 0.25 {}
+T {Folding: INP lowers the current into FN, so OUTN falls: Ci from INP to OUTN closes the loop. Output 1.0 to 2.0 V a side (+-1 V differential). Slew: a rising output gets at most its output branch (100 uA), a falling one 200 uA.} -600 -1270 0 0 0.25 0.25 {}
 T {SC CMFB: Cc senses the outputs on CMC; each P2 charges Cs to VCM - VBN, each P1 puts Cs across Cc, so OUT CM = VCM + (CMC - VBN).} -600 -1240 0 0 0.25 0.25 {}
 T {PD = 1 (PDB = 0): PMOS gates and SN/SP to AVDD, NMOS gates, CMC, FN/FP and the outputs to VSS; P2 = 1 keeps Cs at VCM and VBN = 0.} -600 -1210 0 0 0.25 0.25 {}
-T {Loop and budgets: benches/ota1_loop.sp (Ci1 2 to 6 units, Cs1 2.5 pF): gm >= 1.6 mS, A0 >= 66 dB, tau <= 3 ns at ss_hot, gamma*n_f <= 1.5, <= 2.2 mW.} -600 -1180 0 0 0.25 0.25 {}
+T {Loop and budgets: benches/ota1_loop.sp (Ci1 2 to 6 units, Cs1 2.5 pF): gm >= 1.6 mS, A0 >= 66 dB, tau <= 3 ns at ss_hot, gamma*n_f <= 1.5 (1.53 to 1.58 measured: the 100 uA output branch), <= 2.2 mW (2.11 mW).} -600 -1180 0 0 0.25 0.25 {}
 C {ipin.sym} -600 -900 0 0 {name=p1 lab=INP}
 C {ipin.sym} -600 -860 0 0 {name=p2 lab=INN}
 C {opin.sym} -600 -820 0 0 {name=p3 lab=OUTP}
@@ -91,61 +91,61 @@ C {lab_pin.sym} 2380 -700 0 0 {name=l142 sig_type=std_logic lab=INN}
 C {lab_pin.sym} 2420 -670 0 1 {name=l143 sig_type=std_logic lab=FP}
 C {lab_pin.sym} 2420 -700 0 1 {name=l144 sig_type=std_logic lab=AVDD}
 T {input, pair of the one at left (interdigitated)} 2490 -720 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1300 -500 0 0 {name=M12 l=4u w=32u ng=16 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1300 -500 0 0 {name=M12 l=4u w=36u ng=18 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1320 -530 0 1 {name=l145 sig_type=std_logic lab=FN}
 C {lab_pin.sym} 1280 -500 0 0 {name=l146 sig_type=std_logic lab=VBN}
 C {lab_pin.sym} 1320 -470 0 1 {name=l147 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1320 -500 0 1 {name=l148 sig_type=std_logic lab=VSS}
-T {fixed sink: 16 fingers of 2u/4u at 160 uA, gm/Id about 3: low noise; long L: gain} 1390 -520 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2400 -500 0 0 {name=M13 l=4u w=32u ng=16 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {fixed sink: 18 fingers of 2u/4u at 180 uA, gm/Id about 3: low noise; long L: gain} 1390 -520 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2400 -500 0 0 {name=M13 l=4u w=36u ng=18 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 2420 -530 0 1 {name=l149 sig_type=std_logic lab=FP}
 C {lab_pin.sym} 2380 -500 0 0 {name=l150 sig_type=std_logic lab=VBN}
 C {lab_pin.sym} 2420 -470 0 1 {name=l151 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2420 -500 0 1 {name=l152 sig_type=std_logic lab=VSS}
 T {fixed sink, pair} 2490 -520 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1300 -300 0 0 {name=M14 l=2u w=10u ng=10 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1300 -300 0 0 {name=M14 l=2u w=12u ng=12 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1320 -330 0 1 {name=l153 sig_type=std_logic lab=FN}
 C {lab_pin.sym} 1280 -300 0 0 {name=l154 sig_type=std_logic lab=CMC}
 C {lab_pin.sym} 1320 -270 0 1 {name=l155 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1320 -300 0 1 {name=l156 sig_type=std_logic lab=VSS}
-T {CMFB sink: 10 fingers of 1u/2u on CMC, 38% of the sink current; short L: a small load on CMC, so Cc/(Cc + CMC load) stays near 0.5} 1390 -320 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2400 -300 0 0 {name=M15 l=2u w=10u ng=10 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {CMFB sink: 12 fingers of 1u/2u on CMC, 120 uA, 40% of the sink current; short L: a small load on CMC, so Cc/(Cc + CMC load) stays near 0.5} 1390 -320 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2400 -300 0 0 {name=M15 l=2u w=12u ng=12 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 2420 -330 0 1 {name=l157 sig_type=std_logic lab=FP}
 C {lab_pin.sym} 2380 -300 0 0 {name=l158 sig_type=std_logic lab=CMC}
 C {lab_pin.sym} 2420 -270 0 1 {name=l159 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2420 -300 0 1 {name=l160 sig_type=std_logic lab=VSS}
 T {CMFB sink, pair} 2490 -320 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1300 -100 0 0 {name=M16 l=0.7u w=18u ng=3 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1300 -100 0 0 {name=M16 l=0.7u w=36u ng=6 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1320 -130 0 1 {name=l161 sig_type=std_logic lab=OUTN}
 C {lab_pin.sym} 1280 -100 0 0 {name=l162 sig_type=std_logic lab=VCN}
 C {lab_pin.sym} 1320 -70 0 1 {name=l163 sig_type=std_logic lab=FN}
 C {lab_pin.sym} 1320 -100 0 1 {name=l164 sig_type=std_logic lab=VSS}
-T {NMOS cascode: 60 uA, gm/Id about 9: folding-node pole; L for gain at the low output (1.0 V)} 1390 -120 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2400 -100 0 0 {name=M17 l=0.7u w=18u ng=3 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {NMOS cascode: 100 uA, 6 fingers of 6u/0.7u, below the VCN replica's density (FN a little above VCS): folding-node pole; L for gain at the low output (1.0 V)} 1390 -120 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2400 -100 0 0 {name=M17 l=0.7u w=36u ng=6 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 2420 -130 0 1 {name=l165 sig_type=std_logic lab=OUTP}
 C {lab_pin.sym} 2380 -100 0 0 {name=l166 sig_type=std_logic lab=VCN}
 C {lab_pin.sym} 2420 -70 0 1 {name=l167 sig_type=std_logic lab=FP}
 C {lab_pin.sym} 2420 -100 0 1 {name=l168 sig_type=std_logic lab=VSS}
 T {NMOS cascode, pair} 2490 -120 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1300 100 0 0 {name=M18 l=0.5u w=40u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1300 100 0 0 {name=M18 l=0.5u w=80u ng=8 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1320 70 0 1 {name=l169 sig_type=std_logic lab=SN}
 C {lab_pin.sym} 1280 100 0 0 {name=l170 sig_type=std_logic lab=VCP}
 C {lab_pin.sym} 1320 130 0 1 {name=l171 sig_type=std_logic lab=OUTN}
 C {lab_pin.sym} 1320 100 0 1 {name=l172 sig_type=std_logic lab=AVDD}
-T {PMOS cascode: 60 uA, short L, VSD,sat about 0.2 V} 1390 80 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2400 100 0 0 {name=M19 l=0.5u w=40u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {PMOS cascode: 100 uA, 8 fingers of 10u/0.5u, short L, VSD,sat about 0.2 V} 1390 80 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2400 100 0 0 {name=M19 l=0.5u w=80u ng=8 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 2420 70 0 1 {name=l173 sig_type=std_logic lab=SP}
 C {lab_pin.sym} 2380 100 0 0 {name=l174 sig_type=std_logic lab=VCP}
 C {lab_pin.sym} 2420 130 0 1 {name=l175 sig_type=std_logic lab=OUTP}
 C {lab_pin.sym} 2420 100 0 1 {name=l176 sig_type=std_logic lab=AVDD}
 T {PMOS cascode, pair} 2490 80 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1300 300 0 0 {name=M20 l=1u w=60u ng=6 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1300 300 0 0 {name=M20 l=1u w=100u ng=10 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1320 270 0 1 {name=l177 sig_type=std_logic lab=AVDD}
 C {lab_pin.sym} 1280 300 0 0 {name=l178 sig_type=std_logic lab=IB}
 C {lab_pin.sym} 1320 330 0 1 {name=l179 sig_type=std_logic lab=SN}
 C {lab_pin.sym} 1320 300 0 1 {name=l180 sig_type=std_logic lab=AVDD}
-T {top source: 6 units, 60 uA: output branch; 12% of the input noise power (kept at 60 uA for slew)} 1390 280 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2400 300 0 0 {name=M21 l=1u w=60u ng=6 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {top source: 10 units, 100 uA: output branch, the rising output's slew current (6 units: the 0.4 V step at ss_cold overshot 11 %, 29.8 ns; 10: 20.7 ns); gamma*n_f at ss_cold 1.38 with 6, 1.58 with 10} 1390 280 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2400 300 0 0 {name=M21 l=1u w=100u ng=10 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 2420 270 0 1 {name=l181 sig_type=std_logic lab=AVDD}
 C {lab_pin.sym} 2380 300 0 0 {name=l182 sig_type=std_logic lab=IB}
 C {lab_pin.sym} 2420 330 0 1 {name=l183 sig_type=std_logic lab=SP}

@@ -458,3 +458,22 @@ corner named (ngspice, kit models), unless an entry says otherwise.
     times 22.65 mV) in all 64 sign patterns at tt, on the CI's block runs, gives 0.155 mV rms
     and 0.620 mV peak with ROT low, 0.101 and 0.560 mV with ROT high, swings at most 0.77 V on
     x1 (a scratch run of the model).
+
+## Margins (issue 14, first cut)
+
+44. **integ1 settling: the 60 uA output branch (entry 23), fixed.** ota1's output branch slewed:
+    the 0.4 V step at ss_cold overshot 11 % and settled in 29.82 ns against 30. Fix: the top
+    sources M20/M21 from 6 to 10 units (100 uA a side), the PMOS cascodes 80u/0.5u and NMOS
+    cascodes 36u/0.7u in twice the fingers, the fixed sinks 18 units (180 uA) and the CMFB
+    sinks 12 (120 uA, the CMFB's share kept near 40 %); the input pair, tail, compensation and
+    IB1 unchanged; integ1 redrawn by layout/integ1.tcl (333.1 x 222.3 um, DRC and LVS clean,
+    integ1.toml SIGNOFF PASS). Attempts on the old extraction with the devices rescaled: 120 uA
+    20.51 ns (ota1 2.24 mW, over its 2.2 mW budget), 100 uA 20.57 ns; redrawn and extracted,
+    100 uA: 11.91, 20.69, 23.35 and 12.82 ns at tt, ss_cold, ss_hot and ff_hot; ss_hot is now
+    limited by gm (a linear tail of about 2.6 ns). ota1 draws 640 uA, 2.11 mW; the converter
+    at tt, u = 0.013 V: 3.019 mW (scratch runs, schematic with the extracted integ1).
+45. **ota1's noise excess over its plan budget.** With the larger top sources and sinks, ota1's
+    gamma*n_f reads 1.529 to 1.579 against the plan's 1.5 (1.336 to 1.384 before). The noise row
+    holds (19.30 uV at ff_hot against 30; its stretch 20). Not fixed: top-source units of lower
+    gm/Id in a row of their own would cost headroom and another redraw (signoff/pending,
+    ota1_noise_excess).
