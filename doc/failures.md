@@ -477,3 +477,37 @@ corner named (ngspice, kit models), unless an entry says otherwise.
     holds (19.30 uV at ff_hot against 30; its stretch 20). Not fixed: top-source units of lower
     gm/Id in a row of their own would cost headroom and another redraw (signoff/pending,
     ota1_noise_excess).
+46. **Comparator offset: no resize cuts the bench's sigma (attempts 12 to 16 after entry 22).**
+    Against the ten samples of the CI of 56f0a89 (22.65 mV), scratch runs at tt on the CI's own
+    comparator decks with only the StrongARM swapped, and on a scratch bench of 10 to 20 copies
+    of the outer comparator and its summer devices on ideal copies of clkgen's phases (for
+    comparing variants; its nominal trip differs): (12) a charge-cancelling PMOS (4/3.5 um) on
+    each input, on a locally buffered CK: the sum node's dip at the strobe fell from -236 to
+    about -60 mV, but the sigma rose to 29.9 mV (30.4 mV with an 8/1 um NMOS latch), and to
+    21.0 mV against 18.7 mV even with the added devices' own mismatch off; (13) pair 24/2 um,
+    NMOS latch 6/1 um: 0.877 times the sigma on paired draws; (14) pair 32/2 um, latches 8/1
+    and 6/1 um: 0.763 times, but at ff_hot the 1 mV decision took 4.237 ns, the DAC-gate slack
+    -0.277 ns and 4 glitches; (15) pair 32/2 um, NMOS latch 6/1 um: 0.831 times on paired draws
+    and 0.454 ns of slack at ff_hot, but 21.89 mV (mean 21.55 mV) on the bench's ten samples;
+    (16) pair 32/2 um, latches 8/1 and 4/1 um: slack 0.186 ns at ff_hot. With one group's
+    mismatch silenced at a time (each silenced device followed by a dummy that takes its draws,
+    checked by silencing clkgen, which left both samples as they were): samples 3 (65.09 mV)
+    and 6 (-23.00 mV) owe most of their offset to the outer StrongARM's input pair, about
+    -46 mV in sample 6, yet doubling the pair's area by width or by length moves sample 6 only
+    to -17.0 or -25.0 mV; the area law of entry 22's shares does not hold for that term.
+    Likely cause, not proven: at the strobe the pair draws its channel charge from the sum
+    nodes (a kick of about 180 mV that the far plates follow, recovering in about 0.6 ns), so the
+    decision is taken on a nearly floating node, and a mismatch of that charge, which grows with
+    the pair's area, moves it far more than the charge over the far-plate capacitance. Levers
+    it points to: a stiff sum node at the strobe (larger far-plate switches, which cost integ1's
+    settling) or an input stage whose channel charge does not change at the strobe (a
+    continuously biased preamplifier). Not fixed; the committed comparator is unchanged. Also
+    seen: sample 4 reads 0.83 mV (0.24 mV with attempt 15), the near-zero pattern of entry 22,
+    not traced; if the bisection hides a negative offset there, the sigma is higher still.
+47. **The gains' swing check with the measured comparator sigma.** column/gains.py's patterns
+    with the committed gains, comparators at +-3 sigma about a mean of 33.15 mV: with sigma
+    16.35 mV (the figure tests/test_gains.py takes) the largest swings are 0.703/0.477 V
+    (outward) and 0.800/0.734 V (inward) on x1/x2; with 22.65 mV they are 0.727/0.567 V and
+    0.840/1.091 V: inward, both pass the gains' 0.8 V budget, and x2 reaches 1.09 V (a scratch
+    run of column/gains.py; the test is not changed). The model's ramp rows use +-45 mV and do
+    not see it; the transistor runs, with no comparator mismatch, do not either.
