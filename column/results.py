@@ -316,12 +316,7 @@ def main(argv=None):
             text = rotation_table(found, rows, args.values.parent, source=str(args.values))
         except ValueError as error:
             parser.error(str(error))
-        if args.into:
-            args.into.write_text(splice(args.into.read_text(), text, ROT_BEGIN, ROT_END))
-        elif args.output:
-            args.output.write_text(text)
-        else:
-            sys.stdout.write(text)
+        _write(args, text, ROT_BEGIN, ROT_END)
         return 0
     text = table(found, rows, source=str(args.values), spec=args.values.parent)
     if args.report:
@@ -338,13 +333,18 @@ def main(argv=None):
             text += costs(args.values.parent)
         except ValueError as error:
             parser.error(str(error))
+    _write(args, text, BEGIN, END)
+    return 0
+
+
+def _write(args, text, begin, end):
+    """text spliced between the markers begin and end of --into, else to -o, else to stdout."""
     if args.into:
-        args.into.write_text(splice(args.into.read_text(), text))
+        args.into.write_text(splice(args.into.read_text(), text, begin, end))
     elif args.output:
         args.output.write_text(text)
     else:
         sys.stdout.write(text)
-    return 0
 
 
 if __name__ == "__main__":
