@@ -4,7 +4,7 @@
 PDK_ROOT ?= /opt/pdk
 PYTHON ?= python3
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
-CELLS := ota1 ota2 sc_int1 sc_int2 summer strongarm bias levelshift clkgen
+CELLS := ota1 ota2 sc_int1 sc_int2 summer preamp strongarm bias levelshift clkgen
 NETLISTS := $(patsubst %,build/netlist/%.spice,$(CELLS))
 CONFIG := signoff/column.toml
 

@@ -137,7 +137,9 @@ cx2n x2n 0 0.3p
 
 * quantizer, driver nodes loaded by clkgen's DAC gates and the down-shift
 xq inp inn x1p x1n x2p x2n vcm vrefp vrefn p1 p1b p2d p2db ck d0 d1 d2 dl0 dl1 dl2
-+ avdd dvdd 0 quantizer
++ vbn pdo pdob avdd dvdd 0 quantizer
+* the bias cell for the preamplifiers' VBN; its OTA sinks IB1 and IB2 draw from AVDD
+xbias avdd avdd vbn pdo pdob avdd 0 bias
 * down-shifted bits loaded by a kit input each (the sequencer)
 xld0 nl0 dl0 dvdd 0 sg13g2_buf_1
 xld1 nl1 dl1 dvdd 0 sg13g2_buf_1

@@ -18,7 +18,7 @@ rinn inns inn 1k noisy=0
 * bias: PD low
 vpd pd 0 0
 vpdb pdb 0 {vdd}
-xbias ib1 ib2 pd pdb avdd 0 bias
+xbias ib1 ib2 vbn pd pdb avdd 0 bias
 rib2 avdd ib2 100k noisy=0
 * phases: DC levels of phase 1 (ph = 1) or phase 2 (ph = 0)
 * ngspice has no periodic noise analysis, so each phase is held and analysed by .noise.

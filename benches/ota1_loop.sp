@@ -39,7 +39,7 @@ vdnb dnb 0 {vdd}
 btk ntk 0 v=temper
 
 * ---- bias (own supply, so that idd_ua is integ1's current); IB2 into a resistor
-xbias ib1 ib2 pd pdb avddb 0 bias
+xbias ib1 ib2 vbn pd pdb avddb 0 bias
 xwib1 ib1 0 cparasitic c=20f
 rib2 avddb ib2 100k noisy=0
 

@@ -29,7 +29,7 @@ vpdb pdb 0 {vdd}
 btk ntk 0 v=temper
 
 * ---- bias (own supply, so that idd_ua is integ2's current); IB1 into a resistor
-xbias ib1 ib2 pd pdb avddb 0 bias
+xbias ib1 ib2 vbn pd pdb avddb 0 bias
 xwib2 ib2 0 cparasitic c=20f
 rib1 avddb ib1 100k noisy=0
 

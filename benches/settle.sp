@@ -35,7 +35,7 @@ vd d 0 0
 * ROT low: the pointer at 1-0-0 (R0 high)
 xclk clk33 rst33 pd33 d d d avdd 0 0 p1 p1b p1e p1eb p2 p2b p2d p2db ck rsti rstib
 + dp0 dpb0 dn0 dnb0 dp1 dpb1 dn1 dnb1 dp2 dpb2 dn2 dnb2 pdo pdob avdd 0 clkgen
-xbias ib1 ib2 pdo pdob avdd 0 bias
+xbias ib1 ib2 vbn pdo pdob avdd 0 bias
 vcms vcms 0 pwl(0 0 100n {vcm})
 rcm vcms vcm 25
 vrps vrps 0 pwl(0 0 100n {vcm+vref})
@@ -50,7 +50,7 @@ rinn inns inn 1k
 xi1 inp inn x1vp x1vn x1vp x1vn x1p x1n vcm vrefp vrefn ib1 p1 p1b p1e p1eb p2 p2b rsti rstib
 + dp0 dpb0 dn0 dnb0 dp1 dpb1 dn1 dnb1 dp2 dpb2 dn2 dnb2 pdo pdob avdd 0 integ1
 xi2 x1p x1n x2p x2n vcm ib2 p1 p1b p1e p1eb p2 p2b rsti rstib pdo pdob avdd 0 integ2
-xq inp inn x1p x1n x2p x2n vcm vrefp vrefn p1 p1b p2d p2db ck q0 q1 q2 ql0 ql1 ql2 avdd dvdd 0 quantizer
+xq inp inn x1p x1n x2p x2n vcm vrefp vrefn p1 p1b p2d p2db ck q0 q1 q2 ql0 ql1 ql2 vbn pdo pdob avdd dvdd 0 quantizer
 .save v(clk) v(p2) v(rsti) v(x1p) v(x1n)
 .tran 0.2n {t0+17*tck} uic
 .control

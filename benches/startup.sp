@@ -5,7 +5,7 @@ vavdd avdd 0 pwl(0 0 1u {vdd})
 * PD held low; PDB follows the supply, as clkgen's buffer would
 * The start-up must work without a PD fall.
 vpd pd 0 0
-xbias ib1 ib2 pd avdd avdd 0 bias
+xbias ib1 ib2 vbn pd avdd avdd 0 bias
 * the loads: ota1 and ota2 with their phases held (P1 low, P2 at the supply)
 vcms vcms 0 {vcm}
 rcm vcms vcm 25

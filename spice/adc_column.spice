@@ -29,13 +29,13 @@ xlsr2 RL2 R233 AVDD DVDD VSS levelshift
 xclk CLK33 RST33 PD33 D0 D1 D2 R033 R133 R233 P1 P1B P1E P1EB P2 P2B P2D P2DB CK RSTI RSTIB
 + DP0 DPB0 DN0 DNB0 DP1 DPB1 DN1 DNB1 DP2 DPB2 DN2 DNB2 PDO PDOB AVDD VSS clkgen
 * bias
-xbias IB1 IB2 PDO PDOB AVDD VSS bias
+xbias IB1 IB2 VBN PDO PDOB AVDD VSS bias
 * loop: integ1, integ2, quantizer (input feedforward: the summer takes u from the pins)
 xi1 INP INN X1VP X1VN X1VP X1VN X1P X1N VCM VREFP VREFN IB1 P1 P1B P1E P1EB P2 P2B RSTI RSTIB
 + DP0 DPB0 DN0 DNB0 DP1 DPB1 DN1 DNB1 DP2 DPB2 DN2 DNB2 PDO PDOB AVDD VSS integ1
 xi2 X1P X1N X2P X2N VCM IB2 P1 P1B P1E P1EB P2 P2B RSTI RSTIB PDO PDOB AVDD VSS integ2
 xq INP INN X1P X1N X2P X2N VCM VREFP VREFN P1 P1B P2D P2DB CK D0 D1 D2 DL0 DL1 DL2
-+ AVDD DVDD VSS quantizer
++ VBN PDO PDOB AVDD DVDD VSS quantizer
 * estimated wire loads (kit cparasitic): phase lines run across the macro (about 300 um of
 * Metal2 each), bias lines, the gated clock.
 xwp1 P1 VSS cparasitic c=50f
@@ -49,5 +49,6 @@ xwp2db P2DB VSS cparasitic c=50f
 xwck CK VSS cparasitic c=30f
 xwib1 IB1 VSS cparasitic c=20f
 xwib2 IB2 VSS cparasitic c=20f
+xwvbn VBN VSS cparasitic c=20f
 xwgc GCLK VSS cparasitic c=10f
 .ends adc_column

@@ -150,10 +150,11 @@ def test_swings_match_the_loop_trajectories_on_both_sides():
 
 
 def test_committed_gains_hold_the_measured_comparator():
-    # The comparator bench (schematic, tt): the outer thresholds sit 32.7 mV outward referred
-    # to y with no mismatch, and the offset sigma of 10 samples is 16.35 mV, above the 15 mV that
-    # the gains were chosen for. The committed gains still hold the swings with the outward
-    # shift and +-3 sigma on every threshold.
+    # The comparator of doc/failures.md, entry 22, attempt 3 (a StrongARM on the sum node, no
+    # preamplifier; comparator bench, schematic, tt): the outer thresholds sat 32.7 mV outward
+    # referred to y with no mismatch, and the offset sigma of 10 samples was 16.35 mV, above the
+    # 15 mV that the gains were chosen for. The committed gains still hold the swings with the
+    # outward shift and +-3 sigma on every threshold.
     data = tomllib.loads(TOML.read_text())["gains"]
     gains = Gains(**{name: data[name] for name in ("c1", "c2", "k1", "k2", "b")})
     mean = np.array([-0.0327, 0.0, 0.0327])
@@ -165,3 +166,26 @@ def test_committed_gains_hold_the_measured_comparator():
     m1_in, m2_in, _, _ = G.swings(gains, shifts - 2 * mean, errors, n_inputs=401)
     assert m1_in <= G.SWING_LIMIT and m2_in <= G.SWING_LIMIT
     assert max(m1_in, m2_in) > max(m1, m2)
+
+
+def test_committed_gains_hold_the_preamplified_comparator():
+    # The committed comparator, a preamplifier with auto-zero ahead of the StrongARM
+    # (doc/failures.md, entry 48; comparator bench, schematic, tt, a scratch run of this tree):
+    # the ten samples' mean lies 24.2 mV outward referred to y, their sigma is 6.12 mV. Outward
+    # and inward, with +-3 sigma on every threshold, x1 and x2 stay inside the 0.8 V budget,
+    # where the sigma of the StrongARM alone (22.65 mV) swung x2 to 1.09 V inward (entry 47).
+    data = tomllib.loads(TOML.read_text())["gains"]
+    gains = Gains(**{name: data[name] for name in ("c1", "c2", "k1", "k2", "b")})
+    mean = np.array([-0.0242, 0.0, 0.0242])
+    shifts, errors = G.error_patterns(sigma=0.00612)
+    out1, out2, _, _ = G.swings(gains, shifts + mean, errors, n_inputs=401)
+    in1, in2, _, _ = G.swings(gains, shifts - mean, errors, n_inputs=401)
+    assert max(out1, out2, in1, in2) <= G.SWING_LIMIT
+    # the figures of entry 48: outward 0.650/0.423 V, inward 0.751/0.476 V
+    assert (out1, out2) == pytest.approx((0.6504, 0.4232), abs=2e-3)
+    assert (in1, in2) == pytest.approx((0.7514, 0.4757), abs=2e-3)
+    # and with the StrongARM alone (entry 47) the inward x2 breaks the budget
+    old = np.array([-0.03315, 0.0, 0.03315])
+    shifts, errors = G.error_patterns(sigma=0.02265)
+    _, in2_old, _, _ = G.swings(gains, shifts - old, errors, n_inputs=401)
+    assert in2_old > G.SWING_LIMIT

@@ -7,11 +7,12 @@ E {}
 T {bias} -400 -420 0 0 0.3 0.3 {}
 C {opin.sym} -300 -300 0 0 {name=p1 lab=IB1}
 C {opin.sym} -300 -270 0 0 {name=p2 lab=IB2}
+C {opin.sym} -300 -255 0 0 {name=p7 lab=VBN}
 C {ipin.sym} -300 -240 0 0 {name=p3 lab=PD}
 C {ipin.sym} -300 -210 0 0 {name=p4 lab=PDB}
 C {iopin.sym} -300 -180 0 0 {name=p5 lab=AVDD}
 C {iopin.sym} -300 -150 0 0 {name=p6 lab=VSS}
-T {bias: constant-gm (beta-multiplier) generator, K = 4, rppd resistor; gm(M1) = 1/R. IB1, IB2 sink 10 uA each from the OTAs own PMOS diodes. Start-up: a weak PD-gated pull-up senses VBN; while VBN is low it pulls VBP down. PD high: the pull-up is off, SU, VBN at VSS, VBP at AVDD: no branch conducts. Each PD fall re-arms the start-up (review R6).} 50 -40 0 0 0.2 0.2 {}
+T {bias: constant-gm (beta-multiplier) generator, K = 4, rppd resistor; gm(M1) = 1/R. IB1, IB2 sink 10 uA each from the OTAs own PMOS diodes. VBN, the reference diode's gate, goes to the three comparator preamplifiers' tails (2 times M1 each, 20 uA); it is low in PD. Start-up: a weak PD-gated pull-up senses VBN; while VBN is low it pulls VBP down. PD high: the pull-up is off, SU, VBN at VSS, VBP at AVDD: no branch conducts. Each PD fall re-arms the start-up (review R6).} 50 -40 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 620 0 0 0 {name=M1 l=4u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 640 -30 0 0 {name=l1 sig_type=std_logic lab=VBN}
 C {lab_pin.sym} 600 0 2 0 {name=l2 sig_type=std_logic lab=VBN}

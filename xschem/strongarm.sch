@@ -19,13 +19,13 @@ C {lab_pin.sym} 640 -30 0 0 {name=l1 sig_type=std_logic lab=T}
 C {lab_pin.sym} 600 0 2 0 {name=l2 sig_type=std_logic lab=CK}
 C {lab_pin.sym} 640 30 0 0 {name=l3 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 640 0 0 0 {name=l4 sig_type=std_logic lab=VSS}
-T {clocked tail: fast first discharge; at 1 mV the decision takes 3.5 ns after the CLK fall at tt and 3.6 ns at ss_cold, before P2D (4.5 ns at ss_cold) resets the comparator} 660 -50 0 0 0.18 0.18 {}
+T {clocked tail: fast first discharge; behind the preamplifier a 1 mV decision (referred to y) takes 3.5 ns after the CLK fall at tt and 3.9 ns at ss_cold, before P2D (4.5 ns at ss_cold) resets the comparator (comparator bench, nominal)} 660 -50 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1040 0 0 0 {name=M2 l=2u w=16u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1060 -30 0 0 {name=l5 sig_type=std_logic lab=DIP}
 C {lab_pin.sym} 1020 0 2 0 {name=l6 sig_type=std_logic lab=INP}
 C {lab_pin.sym} 1060 30 0 0 {name=l7 sig_type=std_logic lab=T}
 C {lab_pin.sym} 1060 0 0 0 {name=l8 sig_type=std_logic lab=VSS}
-T {input pair 32 um2 each: sigma(dVth) 1.75 mV for the pair; its gate adds to the sum node, so y sees it 6.5 times (a 10 mV gate step moved the trip point 65 mV, tt): 11.4 mV referred to y. 8 um2 gave 23 mV sigma in 10 samples; 64 um2 with an 8/1 um NMOS latch gave 18.7 mV in 10 samples, against 10.7 mV from the dVth sensitivities (the rest not traced)} 1080 -50 0 0 0.18 0.18 {}
+T {input pair 32 um2 each: sigma(dVth) 1.75 mV for the pair, on the preamplifier's outputs (gain about 4.9), so y sees it divided by that gain. When this pair sat on the sum node itself, y saw its dVth 6.5 times (11.4 mV referred to y), and its strobe charge on the floating sum node gave samples far beyond that which did not shrink with its area (doc/failures.md, entries 22 and 46). Its size is the one of that design, not tuned again behind the preamplifier} 1080 -50 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1460 0 0 0 {name=M3 l=2u w=16u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1480 -30 0 0 {name=l9 sig_type=std_logic lab=DIN}
 C {lab_pin.sym} 1440 0 2 0 {name=l10 sig_type=std_logic lab=INN}
@@ -36,7 +36,7 @@ C {lab_pin.sym} 1900 -30 0 0 {name=l13 sig_type=std_logic lab=OA}
 C {lab_pin.sym} 1860 0 2 0 {name=l14 sig_type=std_logic lab=OB}
 C {lab_pin.sym} 1900 30 0 0 {name=l15 sig_type=std_logic lab=DIP}
 C {lab_pin.sym} 1900 0 0 0 {name=l16 sig_type=std_logic lab=VSS}
-T {NMOS latch pair, 4 um2 each: y sees its dVth 1.05 times (tt), 5.2 mV referred to y for the pair; at 2/0.45 um 0.82 times and 8.6 mV, nearly the input pair's share} 1920 -50 0 0 0.18 0.18 {}
+T {NMOS latch pair, 4 um2 each: with the StrongARM on the sum node y saw its dVth 1.05 times (tt), 5.2 mV referred to y for the pair (8.6 mV at 2/0.45 um); behind the preamplifier that share is divided by its gain} 1920 -50 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2300 0 0 0 {name=M5 l=1u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 2320 -30 0 0 {name=l17 sig_type=std_logic lab=OB}
 C {lab_pin.sym} 2280 0 2 0 {name=l18 sig_type=std_logic lab=OA}
@@ -47,7 +47,7 @@ C {lab_pin.sym} 220 230 0 0 {name=l21 sig_type=std_logic lab=OA}
 C {lab_pin.sym} 180 200 2 0 {name=l22 sig_type=std_logic lab=OB}
 C {lab_pin.sym} 220 170 0 0 {name=l23 sig_type=std_logic lab=AVDD}
 C {lab_pin.sym} 220 200 0 0 {name=l24 sig_type=std_logic lab=AVDD}
-T {PMOS latch pair: full swing, no static current once decided; 4 um2 each (4.5 mV um): 1.7 mV referred to y (3.1 mV at 2/0.45 um)} 240 150 0 0 0.18 0.18 {}
+T {PMOS latch pair: full swing, no static current once decided; 4 um2 each (4.5 mV um): 1.7 mV referred to y with the StrongARM on the sum node (3.1 mV at 2/0.45 um), divided by the preamplifier's gain behind it} 240 150 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 620 200 0 0 {name=M7 l=1u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 640 230 0 0 {name=l25 sig_type=std_logic lab=OB}
 C {lab_pin.sym} 600 200 2 0 {name=l26 sig_type=std_logic lab=OA}

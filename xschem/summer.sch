@@ -26,7 +26,7 @@ C {ipin.sym} -300 210 0 0 {name=p18 lab=P2D}
 C {ipin.sym} -300 240 0 0 {name=p19 lab=P2DB}
 C {iopin.sym} -300 270 0 0 {name=p20 lab=AVDD}
 C {iopin.sym} -300 300 0 0 {name=p21 lab=VSS}
-T {summer: passive switched-capacitor summer, one sum node pair per comparator (S0: threshold -0.6 V, S1: 0, S2: +0.6 V, referred to y). Per comparator and side: Cb = 3, Ck1 = 6, Ck2 = 6 units of 14 fF (3 x 3 um) from u, x1, x2, and Cr = 1 unit whose plate swaps between VREFP and VREFN (1.8 V differential) for the outer thresholds: y = b*u + k1*x1 + k2*x2 against th = 1.8*Cr/Cb. Each comparator has far plates of its own. phi1 (P1): far plates to the signals, sum nodes float. P2D (after the comparators decide, and in PD): far plates and sum nodes to VCM.} 50 -40 0 0 0.2 0.2 {}
+T {summer: passive switched-capacitor summer, one sum node pair per comparator (S0: threshold -0.6 V, S1: 0, S2: +0.6 V, referred to y). Per comparator and side: Cb = 3, Ck1 = 6, Ck2 = 6 units of 14 fF (3 x 3 um) from u, x1, x2, and Cr = 1 unit whose plate swaps between VREFP and VREFN (1.8 V differential) for the outer thresholds: y = b*u + k1*x1 + k2*x2 against th = 1.8*Cr/Cb. Each comparator has far plates of its own. phi1 (P1): far plates to the signals, sum nodes float. P2D (after the comparators decide, and in PD): far plates to VCM. The sum nodes are reset by each comparator's preamplifier (xschem/preamp.sch): in every P2D to the level that stores the preamplifier's offset, in PD to VCM.} 50 -40 0 0 0.2 0.2 {}
 T {Far plates of their own: with the plates shared by the three comparators, the other two comparators' strobe kick reached each sum node through the plates' switches and moved the +0.6 V threshold by 165 mV referred to y (tt)} 50 -10 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 600 200 0 0 {name=MNFB0Ps l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 170 0 0 {name=l1 sig_type=std_logic lab=UP}
@@ -120,17 +120,7 @@ C {lab_pin.sym} 4820 400 0 0 {name=l70 sig_type=std_logic lab=AVDD}
 C {sg13g2_pr/cap_cmim.sym} 5220 300 0 0 {name=CR0P model=cap_cmim w=3u l=3u m=1 spiceprefix=X}
 C {lab_pin.sym} 5220 270 0 0 {name=l71 sig_type=std_logic lab=S0P}
 C {lab_pin.sym} 5220 330 0 0 {name=l72 sig_type=std_logic lab=FR0P}
-C {sg13g2_pr/sg13_hv_nmos.sym} 5640 200 0 0 {name=MNZ0P l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 5660 170 0 0 {name=l73 sig_type=std_logic lab=S0P}
-C {lab_pin.sym} 5620 200 2 0 {name=l74 sig_type=std_logic lab=P2D}
-C {lab_pin.sym} 5660 230 0 0 {name=l75 sig_type=std_logic lab=VCM}
-C {lab_pin.sym} 5660 200 0 0 {name=l76 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_hv_pmos.sym} 6060 200 0 0 {name=MPZ0P l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 6080 170 0 0 {name=l77 sig_type=std_logic lab=S0P}
-C {lab_pin.sym} 6040 200 2 0 {name=l78 sig_type=std_logic lab=P2DB}
-C {lab_pin.sym} 6080 230 0 0 {name=l79 sig_type=std_logic lab=VCM}
-C {lab_pin.sym} 6080 200 0 0 {name=l80 sig_type=std_logic lab=AVDD}
-T {comparator 0, P side: far plates of Cb (u), Ck1 (x1), Ck2 (x2), Cr (threshold), sum-node reset} 600 120 0 0 0.18 0.18 {}
+T {comparator 0, P side: far plates of Cb (u), Ck1 (x1), Ck2 (x2), Cr (threshold)} 600 120 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 600 1200 0 0 {name=MNFB0Ns l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 1170 0 0 {name=l81 sig_type=std_logic lab=UN}
 C {lab_pin.sym} 580 1200 2 0 {name=l82 sig_type=std_logic lab=P1}
@@ -223,17 +213,7 @@ C {lab_pin.sym} 4820 1400 0 0 {name=l150 sig_type=std_logic lab=AVDD}
 C {sg13g2_pr/cap_cmim.sym} 5220 1300 0 0 {name=CR0N model=cap_cmim w=3u l=3u m=1 spiceprefix=X}
 C {lab_pin.sym} 5220 1270 0 0 {name=l151 sig_type=std_logic lab=S0N}
 C {lab_pin.sym} 5220 1330 0 0 {name=l152 sig_type=std_logic lab=FR0N}
-C {sg13g2_pr/sg13_hv_nmos.sym} 5640 1200 0 0 {name=MNZ0N l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 5660 1170 0 0 {name=l153 sig_type=std_logic lab=S0N}
-C {lab_pin.sym} 5620 1200 2 0 {name=l154 sig_type=std_logic lab=P2D}
-C {lab_pin.sym} 5660 1230 0 0 {name=l155 sig_type=std_logic lab=VCM}
-C {lab_pin.sym} 5660 1200 0 0 {name=l156 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_hv_pmos.sym} 6060 1200 0 0 {name=MPZ0N l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 6080 1170 0 0 {name=l157 sig_type=std_logic lab=S0N}
-C {lab_pin.sym} 6040 1200 2 0 {name=l158 sig_type=std_logic lab=P2DB}
-C {lab_pin.sym} 6080 1230 0 0 {name=l159 sig_type=std_logic lab=VCM}
-C {lab_pin.sym} 6080 1200 0 0 {name=l160 sig_type=std_logic lab=AVDD}
-T {comparator 0, N side: far plates of Cb (u), Ck1 (x1), Ck2 (x2), Cr (threshold), sum-node reset} 600 1120 0 0 0.18 0.18 {}
+T {comparator 0, N side: far plates of Cb (u), Ck1 (x1), Ck2 (x2), Cr (threshold)} 600 1120 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 600 2200 0 0 {name=MNFB1Ps l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 2170 0 0 {name=l161 sig_type=std_logic lab=UP}
 C {lab_pin.sym} 580 2200 2 0 {name=l162 sig_type=std_logic lab=P1}
@@ -303,17 +283,7 @@ C {lab_pin.sym} 3560 2400 0 0 {name=l212 sig_type=std_logic lab=AVDD}
 C {sg13g2_pr/cap_cmim.sym} 3960 2300 0 0 {name=CL1P model=cap_cmim w=3u l=18u m=1 spiceprefix=X}
 C {lab_pin.sym} 3960 2270 0 0 {name=l213 sig_type=std_logic lab=S1P}
 C {lab_pin.sym} 3960 2330 0 0 {name=l214 sig_type=std_logic lab=FL1P}
-C {sg13g2_pr/sg13_hv_nmos.sym} 4380 2200 0 0 {name=MNZ1P l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 4400 2170 0 0 {name=l215 sig_type=std_logic lab=S1P}
-C {lab_pin.sym} 4360 2200 2 0 {name=l216 sig_type=std_logic lab=P2D}
-C {lab_pin.sym} 4400 2230 0 0 {name=l217 sig_type=std_logic lab=VCM}
-C {lab_pin.sym} 4400 2200 0 0 {name=l218 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_hv_pmos.sym} 4800 2200 0 0 {name=MPZ1P l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 4820 2170 0 0 {name=l219 sig_type=std_logic lab=S1P}
-C {lab_pin.sym} 4780 2200 2 0 {name=l220 sig_type=std_logic lab=P2DB}
-C {lab_pin.sym} 4820 2230 0 0 {name=l221 sig_type=std_logic lab=VCM}
-C {lab_pin.sym} 4820 2200 0 0 {name=l222 sig_type=std_logic lab=AVDD}
-T {comparator 1, P side: far plates of Cb (u), Ck1 (x1), Ck2 (x2), sum-node reset} 600 2120 0 0 0.18 0.18 {}
+T {comparator 1, P side: far plates of Cb (u), Ck1 (x1), Ck2 (x2)} 600 2120 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 600 3200 0 0 {name=MNFB1Ns l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 3170 0 0 {name=l223 sig_type=std_logic lab=UN}
 C {lab_pin.sym} 580 3200 2 0 {name=l224 sig_type=std_logic lab=P1}
@@ -383,17 +353,7 @@ C {lab_pin.sym} 3560 3400 0 0 {name=l274 sig_type=std_logic lab=AVDD}
 C {sg13g2_pr/cap_cmim.sym} 3960 3300 0 0 {name=CL1N model=cap_cmim w=3u l=18u m=1 spiceprefix=X}
 C {lab_pin.sym} 3960 3270 0 0 {name=l275 sig_type=std_logic lab=S1N}
 C {lab_pin.sym} 3960 3330 0 0 {name=l276 sig_type=std_logic lab=FL1N}
-C {sg13g2_pr/sg13_hv_nmos.sym} 4380 3200 0 0 {name=MNZ1N l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 4400 3170 0 0 {name=l277 sig_type=std_logic lab=S1N}
-C {lab_pin.sym} 4360 3200 2 0 {name=l278 sig_type=std_logic lab=P2D}
-C {lab_pin.sym} 4400 3230 0 0 {name=l279 sig_type=std_logic lab=VCM}
-C {lab_pin.sym} 4400 3200 0 0 {name=l280 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_hv_pmos.sym} 4800 3200 0 0 {name=MPZ1N l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 4820 3170 0 0 {name=l281 sig_type=std_logic lab=S1N}
-C {lab_pin.sym} 4780 3200 2 0 {name=l282 sig_type=std_logic lab=P2DB}
-C {lab_pin.sym} 4820 3230 0 0 {name=l283 sig_type=std_logic lab=VCM}
-C {lab_pin.sym} 4820 3200 0 0 {name=l284 sig_type=std_logic lab=AVDD}
-T {comparator 1, N side: far plates of Cb (u), Ck1 (x1), Ck2 (x2), sum-node reset} 600 3120 0 0 0.18 0.18 {}
+T {comparator 1, N side: far plates of Cb (u), Ck1 (x1), Ck2 (x2)} 600 3120 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 600 4200 0 0 {name=MNFB2Ps l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 4170 0 0 {name=l285 sig_type=std_logic lab=UP}
 C {lab_pin.sym} 580 4200 2 0 {name=l286 sig_type=std_logic lab=P1}
@@ -486,17 +446,7 @@ C {lab_pin.sym} 4820 4400 0 0 {name=l354 sig_type=std_logic lab=AVDD}
 C {sg13g2_pr/cap_cmim.sym} 5220 4300 0 0 {name=CR2P model=cap_cmim w=3u l=3u m=1 spiceprefix=X}
 C {lab_pin.sym} 5220 4270 0 0 {name=l355 sig_type=std_logic lab=S2P}
 C {lab_pin.sym} 5220 4330 0 0 {name=l356 sig_type=std_logic lab=FR2P}
-C {sg13g2_pr/sg13_hv_nmos.sym} 5640 4200 0 0 {name=MNZ2P l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 5660 4170 0 0 {name=l357 sig_type=std_logic lab=S2P}
-C {lab_pin.sym} 5620 4200 2 0 {name=l358 sig_type=std_logic lab=P2D}
-C {lab_pin.sym} 5660 4230 0 0 {name=l359 sig_type=std_logic lab=VCM}
-C {lab_pin.sym} 5660 4200 0 0 {name=l360 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_hv_pmos.sym} 6060 4200 0 0 {name=MPZ2P l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 6080 4170 0 0 {name=l361 sig_type=std_logic lab=S2P}
-C {lab_pin.sym} 6040 4200 2 0 {name=l362 sig_type=std_logic lab=P2DB}
-C {lab_pin.sym} 6080 4230 0 0 {name=l363 sig_type=std_logic lab=VCM}
-C {lab_pin.sym} 6080 4200 0 0 {name=l364 sig_type=std_logic lab=AVDD}
-T {comparator 2, P side: far plates of Cb (u), Ck1 (x1), Ck2 (x2), Cr (threshold), sum-node reset} 600 4120 0 0 0.18 0.18 {}
+T {comparator 2, P side: far plates of Cb (u), Ck1 (x1), Ck2 (x2), Cr (threshold)} 600 4120 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 600 5200 0 0 {name=MNFB2Ns l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 5170 0 0 {name=l365 sig_type=std_logic lab=UN}
 C {lab_pin.sym} 580 5200 2 0 {name=l366 sig_type=std_logic lab=P1}
@@ -589,16 +539,6 @@ C {lab_pin.sym} 4820 5400 0 0 {name=l434 sig_type=std_logic lab=AVDD}
 C {sg13g2_pr/cap_cmim.sym} 5220 5300 0 0 {name=CR2N model=cap_cmim w=3u l=3u m=1 spiceprefix=X}
 C {lab_pin.sym} 5220 5270 0 0 {name=l435 sig_type=std_logic lab=S2N}
 C {lab_pin.sym} 5220 5330 0 0 {name=l436 sig_type=std_logic lab=FR2N}
-C {sg13g2_pr/sg13_hv_nmos.sym} 5640 5200 0 0 {name=MNZ2N l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 5660 5170 0 0 {name=l437 sig_type=std_logic lab=S2N}
-C {lab_pin.sym} 5620 5200 2 0 {name=l438 sig_type=std_logic lab=P2D}
-C {lab_pin.sym} 5660 5230 0 0 {name=l439 sig_type=std_logic lab=VCM}
-C {lab_pin.sym} 5660 5200 0 0 {name=l440 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_hv_pmos.sym} 6060 5200 0 0 {name=MPZ2N l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 6080 5170 0 0 {name=l441 sig_type=std_logic lab=S2N}
-C {lab_pin.sym} 6040 5200 2 0 {name=l442 sig_type=std_logic lab=P2DB}
-C {lab_pin.sym} 6080 5230 0 0 {name=l443 sig_type=std_logic lab=VCM}
-C {lab_pin.sym} 6080 5200 0 0 {name=l444 sig_type=std_logic lab=AVDD}
-T {comparator 2, N side: far plates of Cb (u), Ck1 (x1), Ck2 (x2), Cr (threshold), sum-node reset} 600 5120 0 0 0.18 0.18 {}
-T {sample switches: Cb's 1/4 um (u comes through 1 kOhm). Ck1's (x1): NMOS 0.5 um, one finger; PMOS 1.5 um of two fingers with x1 on the one middle diffusion, a smaller junction on x1 than one finger's (x1 loads integ1 in phi2: 1/3 um of one finger took it past 30 ns at ss_cold, and NMOS 1 um of two fingers took it to 29.97 ns). Ck2's (x2): NMOS 1 um and PMOS 1.5 um, two fingers, x2 on the middle diffusion. Cr's: NMOS 1 um of two fingers, PMOS 2 um. A 0.5 um NMOS moves the comparator's trip point 0.19 mV referred to y per mV of its dVth (sigma 15 mV at 0.225 um2, tt): the strobe's kick left on the plate as P1 opens} 600 130 0 0 0.18 0.18 {}
-T {resets 0.5/1 um: 30 ns of P2D for 0.25 pF; the sum-node reset in every P2D, never by RST_INT (review R1), closed in PD} 600 160 0 0 0.18 0.18 {}
+T {comparator 2, N side: far plates of Cb (u), Ck1 (x1), Ck2 (x2), Cr (threshold)} 600 5120 0 0 0.18 0.18 {}
+T {sample switches: Cb's 1/4 um (u comes through 1 kOhm). Ck1's (x1): NMOS 0.5 um, one finger; PMOS 1.5 um of two fingers with x1 on the one middle diffusion, a smaller junction on x1 than one finger's (x1 loads integ1 in phi2: 1/3 um of one finger took it past 30 ns at ss_cold, and NMOS 1 um of two fingers took it to 29.97 ns). Ck2's (x2): NMOS 1 um and PMOS 1.5 um, two fingers, x2 on the middle diffusion. Cr's: NMOS 1 um of two fingers, PMOS 2 um. A 0.5 um NMOS moves the comparator's trip point 0.19 mV referred to y per mV of its dVth (sigma 15 mV at 0.225 um2, tt): the strobe's kick left on the plate as P1 opens (measured with the StrongARM on the sum node, before the preamplifier took its place)} 600 130 0 0 0.18 0.18 {}
+T {far-plate resets 0.5/1 um, closed in every P2D and in PD, never by RST_INT (review R1). The sum-node resets that were here (0.5/1 um to VCM in P2D) moved into the preamplifier as its auto-zero and PD switches} 600 160 0 0 0.18 0.18 {}

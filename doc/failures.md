@@ -511,3 +511,27 @@ corner named (ngspice, kit models), unless an entry says otherwise.
     0.840/1.091 V: inward, both pass the gains' 0.8 V budget, and x2 reaches 1.09 V (a scratch
     run of column/gains.py; the test is not changed). The model's ramp rows use +-45 mV and do
     not see it; the transistor runs, with no comparator mismatch, do not either.
+48. **Comparator offset: the StrongARM's input pair on the floating sum node (entries 22, 43, 46),
+    fixed.** Cause: the StrongARM's gates were the sum nodes themselves. At the strobe the pair
+    takes its channel charge from nodes that float in phi1, so a mismatch of that charge, which
+    grows with the pair's area, is left on the sum node and seen by y times the summer's
+    division (6.62); no size of pair or latch got the bench's ten samples under 21.89 mV
+    (entry 46). Fix (attempt 17): a continuously biased preamplifier ahead of each StrongARM
+    (xschem/preamp.sch): an NMOS pair of 10/1 um on PMOS diode loads of 2/2 um (gain 4.80 to
+    4.91 at the four sign-off corners with a 10 uA reference, scratch DC runs), a 20 uA tail from the bias cell's reference gate VBN (a new
+    port of bias and of the quantizer), and input offset storage: while P2D is high each input is
+    tied to its own device's drain, so the sum node resets to the stage's own level (about
+    1.8 V at tt, 1.48 V at ss_cold, in place of VCM) with the stage's offset stored on it, and
+    the StrongARM's offset and strobe kick reach y divided by the gain. The summer's sum-node
+    resets to VCM moved into the preamplifier as its auto-zero switches, opened in PD (a NOR of
+    P2DB and PD), where its own PD switches hold the sum nodes at VCM. The StrongARM is unchanged.
+    Comparator bench, 10 samples at tt (schematic, scratch run of this tree): sigma 6.12 mV,
+    samples 13.4 to 33.3 mV (mean 24.2 mV; 26.1 mV with no mismatch), against 22.65 mV for the
+    StrongARM alone; the prototype with the same devices in another netlist order drew 6.16 mV.
+    Decisions at 1 mV: 3.42 to 3.48 ns at tt; nominal 3.91 ns at ss_cold (3.56 before) and
+    3.35 ns at ff_hot; clkgen bench DAC-gate slack 0.609 ns at ss_cold and 0.620 ns at ff_hot
+    (0.887 and 0.332 before). Power-down 0.775 uA at ff_hot, pd_nodes_driven 0.012 mV; settle
+    19.06 ns at ss_cold (extracted integ1; 20.69 ns before, the cause of the change not
+    traced). The corner and clkgen figures come from the prototype (the same devices, scratch
+    netlists). The gains' swing check with the ten samples: outward 0.650/0.423 V, inward
+    0.751/0.476 V on x1/x2 against 0.8 V (tests/test_gains.py).

@@ -26,14 +26,15 @@ T = 78.125 ns (12.8 MHz). phi1 = CLK high, phi2 = CLK low.
 | P1, P1B | phi1, non-overlapping with P2 (1 ns nominal) | input-side sampling switches |
 | P1E, P1EB | phi1, but falls about 1 ns before P1 | bottom-plate switches (right plates to VCM) |
 | P2, P2B | phi2 | virtual-ground switches of both integrators, integ2 left plates to VCM |
-| P2D, P2DB | phi2 from about 4 ns after CLK fall (after the comparators decide) | DAC enable, summer reset |
-| CK | CLK low and PD low and P2D low: NOR(CLK, PD, P2D): rises at the CLK fall and falls when P2D rises, about 4 ns later; the SR latch behind each StrongARM holds its decision | StrongARM clock: high = evaluate, low = reset; the reset kick lands while the summer reset holds the sum nodes (doc/failures.md, entry 21) |
+| P2D, P2DB | phi2 from about 4 ns after CLK fall (after the comparators decide) | DAC enable, far-plate reset in the summer, the preamplifiers' auto-zero (sum-node reset) |
+| CK | CLK low and PD low and P2D low: NOR(CLK, PD, P2D): rises at the CLK fall and falls when P2D rises, about 4 ns later; the SR latch behind each StrongARM holds its decision | StrongARM clock: high = evaluate, low = reset; the reset kick lands on the preamplifier outputs while the auto-zero holds the sum nodes (doc/failures.md, entries 21 and 48) |
 | RSTI, RSTIB | RST_INT from the sequencer, changed only in phi1 (latched), or PD | shorts Ci1 and Ci2 |
 | DP<i>, DPB<i> | P2D and d_i | DAC unit i: P plate to VREFP, N plate to VREFN |
 | DN<i>, DNB<i> | P2D and not d_i | DAC unit i: P plate to VREFN, N plate to VREFP |
 
 While PD is high, clkgen holds: P1 = P1E = 0, P2 = P2D = 1, CK = 0 (comparators in reset, no
-current), RSTI = 1, whatever CLK does (the summer stays reset, no node floats).
+current), RSTI = 1, whatever CLK does (the summer's far plates stay reset and the preamplifiers
+hold the sum nodes at VCM, no node floats).
 
 ## Loop (per cycle n; both integrators delaying)
 
@@ -51,8 +52,10 @@ The gains are chosen by column/gains.py and written to column/gains.toml (genera
 | sc_int1 | INP INN VGP VGN OUTP OUTN VCM VREFP VREFN P1 P1B P1E P1EB P2 P2B RSTI RSTIB DP0 DPB0 DN0 DNB0 DP1 DPB1 DN1 DNB1 DP2 DPB2 DN2 DNB2 AVDD VSS |
 | sc_int2 | INP INN VGP VGN OUTP OUTN VCM P1 P1B P1E P1EB P2 P2B RSTI RSTIB AVDD VSS |
 | summer | UP UN X1P X1N X2P X2N VCM VREFP VREFN S0P S0N S1P S1N S2P S2N P1 P1B P2D P2DB AVDD VSS |
+| preamp | SP SN OP ON P2D P2DB PD PDB VBN VCM AVDD VSS |
 | strongarm | INP INN CK D DL AVDD DVDD VSS |
-| bias | IB1 IB2 PD PDB AVDD VSS |
+| bias | IB1 IB2 VBN PD PDB AVDD VSS |
+| quantizer (spice/quantizer.spice) | UP UN X1P X1N X2P X2N VCM VREFP VREFN P1 P1B P2D P2DB CK D0 D1 D2 DL0 DL1 DL2 VBN PDO PDOB AVDD DVDD VSS |
 | levelshift | A Y AVDD DVDD VSS |
 | clkgen | CLK RST PD D0 D1 D2 R0 R1 R2 P1 P1B P1E P1EB P2 P2B P2D P2DB CK RSTI RSTIB DP0 DPB0 DN0 DNB0 DP1 DPB1 DN1 DNB1 DP2 DPB2 DN2 DNB2 PDO PDOB AVDD VSS |
 | column_seq (kit cells) | as written by `make seq` (build/netlist/column_seq.spice) |
@@ -60,10 +63,14 @@ The gains are chosen by column/gains.py and written to column/gains.toml (genera
 - ota: INP/INN are its inputs (the virtual grounds). IB is a bias current input: the bias cell sinks its current
   out of IB, and the OTA's own diode-connected PMOS takes it. PD = 1 (PDB = 0): every gate at its
   off rail, OUTP/OUTN pulled to VSS, no current.
+- preamp: OP - ON = about 4.9 (SP - SN) in phi1; while P2D is high and PD low each input is
+  tied to its own device's drain (auto-zero: the sum node stores the stage's offset and sits at
+  its level, about AVDD - 1.5 V); PD = 1: tail off through VBN, switches open, SP and SN at VCM.
 - strongarm: D is the one full-swing 3.3 V driver node of the decision (1 when INP > INN at the
   CK rise), held by an SR latch with no invalid state through the reset phase; DL is D shifted
   down to DVDD. The DAC (through clkgen) and the logic both read this node (review R2).
-- bias: IB1, IB2 sink currents for ota1 and ota2; PD high turns every branch off and disables
+- bias: IB1, IB2 sink currents for ota1 and ota2; VBN is the reference diode's gate for the
+  preamplifiers' tails (20 uA each); PD high turns every branch off and disables
   the start-up; each PD fall re-arms it (review R6).
 - levelshift: Y = A, from DVDD to AVDD, no static current.
 - clkgen: CLK, RST, PD are the 3.3 V level-shifted gated clock, reset request and power-down;
