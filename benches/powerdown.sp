@@ -55,7 +55,8 @@ xdut inp inn vrefp vrefn vcm clk pd start rot code0 code1 valid ready avdd dvdd 
 .meas tran id_b avg i(vdvdd) from='tb1' to='tb2'
 .meas tran ipd_b_ua param='-(ia_b+id_b)*1e6'
 .meas tran ipd_ua param='max(ipd_a_ua, ipd_b_ua)'
-* comparator inputs in part B: held at VCM by the summer reset
+* the sum nodes (the comparators' inputs) in part B: held at VCM by the preamplifiers' PD
+* switches
 * With CLK stopped high, clkgen must still hold the phi2 state. pd_node_dev_mv is the largest
 * distance of the six inputs from VCM, from two cycle-times after PD rose to the end.
 * The distances are bench probes of their own: in a control-block run ngspice saves no vector
