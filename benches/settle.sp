@@ -7,6 +7,7 @@
 .include ../build/netlist/sc_int2.spice
 .include ../build/netlist/ota2.spice
 .include ../build/netlist/summer.spice
+.include ../build/netlist/preamp.spice
 .include ../build/netlist/strongarm.spice
 .include ../build/netlist/clkgen.spice
 .include ../build/netlist/levelshift.spice
