@@ -8,10 +8,11 @@ the design does about each, the test or run that shows it, and what that run sho
 outside CI are make targets. Every figure names its run and says whether it comes from the
 schematic or the extracted integ1 (the rest of the macro is schematic everywhere). CI means
 `signoff run signoff/column.toml` on a clean clone. The latest whole CI run is the clean-clone
-CI of 56f0a89 (README.md, results), the element rotation's: two conversions back to back in
-each corner run, one in each mismatch sample, and the rotation's runs. Rows quote it where a
-figure moved from the CI of e00a90b before it, or where the row is the rotation's; the other
-rows quote the CI of e00a90b, whose figures the CI of 56f0a89 repeats (README.md, results).
+CI of 99ddab1 (README.md, results), the margins': ota1's 100 uA output branch with integ1
+redrawn, and each comparator a preamplifier with auto-zero ahead of its StrongARM. Rows R1, R9,
+R11, R16, R20 and R21 quote it. The rotation's rows (R19) quote the CI of 56f0a89 and the
+others the CI of e00a90b; where the margins moved their figures (settling, noise, function,
+power, the ramp rows), the present ones are in README.md's results, from the CI of 99ddab1.
 Figures are quoted in signoff's words.
 
 .. list-table::
@@ -25,8 +26,9 @@ Figures are quoted in signoff's words.
      - what it showed
    * - R1
      - high
-     - The summer's sum nodes and far plates reset on P2D in every phi2, never on RST_INT
-       (xschem/summer.sch). clkgen passes RST_INT through a latch that is transparent only in
+     - The summer's far plates reset on P2D in every phi2 (xschem/summer.sch), and its sum nodes
+       with them through each comparator preamplifier's auto-zero, closed while P2D is high and
+       PD low (xschem/preamp.sch); never on RST_INT. clkgen passes RST_INT through a latch that is transparent only in
        phi1, so the Ci1 and Ci2 reset releases in phi1, before the frame's first phi2.
      - `make review-r1` (the converter at tt, u = -0.72 and +0.72 V): first_y_v, the middle
        comparator's input at the first strobe referred to y, first_code and max_abs_x2_v. The
@@ -38,6 +40,10 @@ Figures are quoted in signoff's words.
        alike), the outer comparators' inputs -17.5 and -207.9 mV; at +0.72 V the first code is 3
        with the mirror values (+119.1, +17.6, +208.0 mV). Largest \|x2\| 0.267 and 0.251 V. The
        first cycle decides as the ideal loop does in both frames.
+
+       CI of 99ddab1 (the sum nodes reset by the auto-zero; tt, u = -0.79 V, extracted integ1):
+       first code 0 in both frames, the comparators' inputs at the first strobe -24.55, -126.45
+       and -217.68 mV (first_y_v -0.6323 V).
    * - R2
      - high
      - Each StrongARM ends in a NOR SR latch with no invalid state and one full-swing driver
@@ -110,13 +116,15 @@ Figures are quoted in signoff's words.
      - gains.py holds the swings under +-3 sigma threshold shifts referred to y and +-1% gain
        errors; the comparator's offset referred to y has its own row (R16).
      - tests/test_gains.py (CI); the comparator bench (R16).
-     - tests/test_gains.py passes (pytest in the CI of e00a90b, clean clone). It takes the
-       comparator of doc/failures.md entry 22, attempt 3 (outer thresholds 32.7 mV outward, sigma
-       16.35 mV), whose sigma is larger than the committed comparator's 14.70 mV (R16). With +-3
-       sigma on every threshold and +-1 % gain errors over 401 inputs, the largest \|x1\| is 0.703
-       V and \|x2\| 0.477 V. With the same shifts inward they are 0.7999 and 0.734 V against the
-       0.8 V swing limit, so the swings hold with no margin left (the test's figures, computed
-       with column/gains.py).
+     - tests/test_gains.py passes (pytest in the CI of 99ddab1, clean clone). It holds the
+       committed gains against two comparators. The one of doc/failures.md entry 22, attempt 3
+       (outer thresholds 32.7 mV outward, sigma 16.35 mV): with +-3 sigma on every threshold and
+       +-1 % gain errors over 401 inputs, the largest \|x1\| is 0.703 V and \|x2\| 0.477 V, and
+       with the same shifts inward 0.7999 and 0.734 V against the 0.8 V swing limit. The
+       committed one, a preamplifier with auto-zero ahead of the StrongARM (R16; mean 24.2 mV
+       outward, sigma 6.12 mV over the comparator bench's ten samples in the CI of 99ddab1):
+       0.650/0.423 V outward and 0.751/0.476 V inward. With the StrongARM alone (22.65 mV,
+       entry 47) x2 reaches 1.09 V inward, and the test checks that this case breaks the limit.
    * - R10
      - high
      - Gear with reltol 1e-4 in every transient bench; the converter converts one DC input a
@@ -140,15 +148,15 @@ Figures are quoted in signoff's words.
      - Each bench budgeted in CPU minutes; wakeup ends at the second READY; integ1.toml runs
        beside column.toml.
      - CI on a clean clone, total and per bench, in README.md.
-     - The clean-clone CI of 56f0a89, the machine otherwise idle, took 4026 s (67 minutes): spec
-       phase 3500 s, faults phase 492 s, with the rotation's two converter runs, the clkgen bench
-       and model_ramp in both modes. Every bench's minutes are counted, commands by their CPU
-       time: the converter's 26 runs take 319 of the 458 counted minutes. It ended in SIGNOFF
-       FAIL on comparator_offset alone (R16), which signoff/pending now lists. The block runs
-       shared within a run, KLU in the converter deck and the rotation's rows queued first
-       among the project's own took back what the rotation's 93 PSP devices cost (doc/failures.md,
-       entry 42). Before it, the CI of e00a90b took 5590 s on a machine shared with scratch runs
-       (README.md, run time; signoff/pending, ci_runtime).
+     - The clean-clone CI of 99ddab1, the machine otherwise idle, took 4753 s (79 minutes): spec
+       phase 4073 s, faults phase 647 s. Every bench's minutes are counted, commands by their
+       CPU time: the converter's 26 runs take 373 of the 540 counted minutes (319 of 458 in the
+       CI of 56f0a89, 67 minutes; the preamplifiers add 57 PSP devices to each converter run).
+       column.toml ended in SIGNOFF PASS; integ1.toml in SIGNOFF FAIL on its settle deck, which
+       lacked the preamplifier's include (mended in 69eb76e; README.md, results). The block runs
+       shared within a run, KLU in the converter deck and the rotation's rows queued first among
+       the project's own took back what the rotation's 93 PSP devices cost (doc/failures.md,
+       entry 42) (README.md, run time; signoff/pending, ci_runtime).
    * - R12
      - medium
      - integ1 exposes its virtual grounds (VGP, VGN) and the OTA's input pins (VGPA, VGNA) as
@@ -199,13 +207,12 @@ Figures are quoted in signoff's words.
      - A comparator bench with 10 fixed-seed samples and the project's own row
        comparator_offset (sigma referred to y at most 15 mV).
      - comparator (CI, 10 samples at tt, and the corners without mismatch).
-     - CI of 56f0a89 (clean clone, schematic). comparator_offset: 22.64947 mV (at most 15) at
-       tt, sigma of 10 samples [fail], listed in signoff/pending. The CI of e00a90b read 14.69556
-       mV [pass]; the comparator is unchanged (nominal trip 33.1543 mV above its threshold in
-       both trees, scratch runs) and the samples drew other values after clkgen grew by 69 MOS
-       ahead of the quantizer in the bench's netlist (doc/failures.md, entry 43): two sets of ten
-       put the sigma near 19 mV. Ten samples give a sigma only to about +-24 % (entry 22). The
-       offset is R20's.
+     - CI of 99ddab1 (clean clone, schematic). comparator_offset: 6.117095 mV (at most 15) at tt,
+       sigma of 10 samples [pass]; comparator_offset_stretch (13.5 mV) met. The samples trip
+       13.4 to 33.3 mV outward of the threshold referred to y (mean 24.2 mV). Each comparator is
+       now a preamplifier with input offset storage ahead of the StrongARM (R20; doc/failures.md,
+       entry 48). The StrongARM alone on the sum nodes read 14.70 mV (CI of e00a90b) and
+       22.65 mV (CI of 56f0a89) from two draws of the same devices.
    * - case 1
      - high
      - Bias currents are measured in the real mirror loads, with a band around the design
@@ -283,23 +290,37 @@ Figures are quoted in signoff's words.
        row (README.md, results).
    * - R20
      - medium
-     - ota1 is the settling lever (its 60 uA output branch slews), with integ1 redrawn by its
-       script. The comparator itself is the offset lever, under a decision deadline of a 1 mV
-       decision and the DAC gate at least 0.3 ns before P2D at ss_cold. The summer stays as it is,
-       and its division of y is quoted as measured (6.62). The targets are settling within 27 ns
-       at every corner on the extracted integ1 and an offset sigma within 13.5 mV.
+     - ota1 is the settling lever: its output branch from 60 to 100 uA a side (cascodes and sinks
+       scaled, input pair and compensation unchanged), integ1 redrawn by its script (333.1 x
+       222.3 um; doc/failures.md, entry 44). The offset comes from the comparator: no resize of
+       the StrongARM got under 21.89 mV (entry 46), so each comparator gained a continuously
+       biased preamplifier (gain about 4.9) whose auto-zero in P2D stores its offset on the sum
+       node, and the StrongARM's offset and strobe kick reach y divided by its gain (entry 48).
+       The summer's capacitors are as they were; its sum-node resets moved into the
+       preamplifier. Targets: settling within 27 ns at every corner on the extracted integ1, an
+       offset sigma within 13.5 mV, a 1 mV decision with the DAC gate at least 0.3 ns before P2D.
      - settle at 4 corners on the extracted integ1; the comparator bench (sigma and decision
-       time).
-     - CI of 56f0a89 (clean clone): settling 29.823 ns at ss_cold against 30 (extracted integ1),
-       comparator offset sigma 22.65 mV against 15 (schematic; 14.70 mV in the CI of e00a90b, from
-       other draws: R16). Both are pending (signoff/pending: settling_margin,
-       column:spec:comparator_offset, comparator_margin).
+       time); the clkgen bench (DAC-gate slack); the stretch rows settling_stretch and
+       comparator_offset_stretch (CI).
+     - CI of 99ddab1 (clean clone). settling: 23.458 ns (at most 30) at ss_hot; 4 values from
+       13.088 to 23.458 [pass], settling_stretch (27 ns) met (extracted integ1; 29.823 ns at
+       ss_cold in the CI of 56f0a89). comparator_offset: 6.117095 mV (at most 15) [pass],
+       comparator_offset_stretch (13.5 mV) met (schematic); decisions at 1 mV 3.42 to 3.48 ns
+       after the CLK fall at tt. dac_gate_slack: 0.5708 ns (at least 0.3) at ss_hot; 4 values
+       from 0.5708 to 0.737 [pass]. active_power 3.2254 mW at tt (at most 5.3, the issue's cap
+       3.5). The preamplifiers use up the plan's 0.2 mW quantizer estimate (signoff/pending,
+       quantizer_power), and ota1's noise excess passes its 1.5 (ota1_noise_excess).
    * - R21
      - medium
      - No swing target. The gains' 0.8 V budget already leaves 0.2 V to the OTA's +-1 V. ota1's
        linear swing at ss_cold is to be measured against the largest x1 seen on transistors.
-     - ota1_loop or settle printing the swing at which ota1's gain falls by 10 % at ss_cold,
-       against the largest x1 of the transistor runs.
-     - The linear swing is not measured yet; it comes with the margins (R20). The largest x1 seen
-       on transistors is 0.94 V, a transient at ss_cold, u = 0.61 V, cycle 66 (CI of e00a90b,
-       clean clone, extracted integ1).
+     - ota1_loop prints the differential swing at which ota1's gain falls by 10 % (its output
+       swept through its DC loop, column/swing.py, tests/test_swing.py) at every corner;
+       column/results.py --swing puts it beside the largest \|x1\| of the converter runs at
+       that corner in the datasheet.
+     - CI of 99ddab1 (clean clone; ota1_loop on the extracted integ1): ota1's 10 % swing 0.747,
+       0.992, 0.568 and 0.455 V at tt, ss_cold, ss_hot and ff_hot; the largest \|x1\| of the
+       converter runs 0.974, 0.888, 0.962 and 0.622 V. At ss_cold, the corner R21 names, 0.104 V
+       is left; at the other three corners x1 passes the 10 % level in the converter runs,
+       whose function rows are met. The plan's +-1 V for ota1 stays open (signoff/pending,
+       ota1_swing).

@@ -15,27 +15,31 @@ at 1.2 V (1.08 to 1.32 V), over -40 to 85 C.
         +---------+ x1 +---------+ x2                 +--------------+  D0..D2 (3.3 V driver nodes)
   u --->| integ1  |--->| integ2  |------------------->|  quantizer   |--+--> DAC units (clkgen: P2D, D, R)
         | Cs1 = 3 |    | c2=3/7  |    x1 --(k1)------>| summer + 3 x |  |
-        | DAC     |<-- DAC(D) ---+                    | StrongARM+SR |  +-- down-shift DL0..2 (DVDD) --> seq
-        +---------+                                   +--------------+
+        | DAC     |<-- DAC(D) ---+                    | preamp (AZ)  |  +-- down-shift DL0..2 (DVDD) --> seq
+        +---------+                                   | StrongARM+SR |
+                                                      +--------------+
   CLK -> sg13g2_lgcp_1 (enable = not PD) -> column_seq (kit cells, 1.2 V) -> CODE[1:0] VALID READY
   START, ROT ------------------------------------^   | RST_INT, R0..R2 (the rotation pointer)
                     |                                |
                     +-> levelshift x6 (CLK, PD, RST, R0..R2) -> clkgen: P1 P1E P2 P2D CK RSTI,
                                                        DAC gates (P2D, D_i and the pointer)
-  bias (constant gm, rppd, PD-gated start-up) -> IB1 (ota1), IB2 (ota2)
+  bias (constant gm, rppd, PD-gated start-up) -> IB1 (ota1), IB2 (ota2), VBN (the preamps' tails)
 ```
 
 Loop (differential volts, per cycle): y = u + 2*x1 + 2*x2 against -0.6, 0, +0.6 V;
 v = 0.9*(2*popcount(d) - 3)/3; x2 += (3/7)*x1; x1 += u - v. Decimation: u_hat =
 sum((64 - n)*v_n)/2080. The gains are chosen by column/gains.py (generated file
 column/gains.toml) and the residue identity of the design review (R3) is a unit test. Each
-comparator has far plates of its own in the summer, and the comparators reset at P2D, while the
-summer reset holds the sum nodes (doc/failures.md, entries 20 and 21). Ports, phases and
+comparator has far plates of its own in the summer (doc/failures.md, entry 20). Each comparator
+is a continuously biased preamplifier (gain about 4.9) ahead of a StrongARM; in P2D the
+preamplifier's auto-zero ties each of its inputs to its own drain, so the sum nodes reset to its
+level with its offset stored on them, and the StrongARM resets while the auto-zero holds them
+(entries 21 and 48). Ports, phases and
 levels: doc/interfaces.md.
 
 ## Results
 
-From one `signoff run signoff/column.toml`, that of the clean-clone CI of 56f0a89 (eight
+From one `signoff run signoff/column.toml`, that of the clean-clone CI of 99ddab1 (eight
 cores, empty HOME; the run folders under build/signoff/column/spec): each cell is the worst value at that corner over the three inputs
 and, at tt, the mismatch samples; E marks a figure from runs that hold the extracted integ1,
 S a figure from schematics alone. Corners: tt 3.3 V 27 C; ss_cold 3.0 V -40 C; ss_hot 3.0 V
@@ -49,100 +53,101 @@ specification says so. The table and the run-time table are written by
 
 | row | limit | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|
-| ramp_rms | <= 0.25 mV | 0.1423 E | 0.1431 E | 0.144 E | 0.1432 E |
-| ramp_peak | <= 1.2 mV | 0.6602 E | 0.4509 E | 0.6578 E | 0.662 E |
-| noise | <= 30 uV | 17.69 E | 17.04 E | 17.04 E | 18.54 E |
-| settling | <= 30 ns | 22.02 E | 29.82 E | 26.72 E | 16.1 E |
-| function | <= 1 %FS | 0.0661 E | 0.012 E | 0.03 E | 0.0661 E |
-| bias_at_ready | <= 1 % | 0.001539 E | 0.000918 E | 0.0005776 E | 0.07139 E |
-| pd_current | <= 1 uA | 0.1717 E | 0.1435 E | 0.1494 E | 0.7694 E |
-| active_power | <= 5.3 mW | 2.764 E |  |  |  |
-| ramp_rms_stretch (stretch) | <= 0.18 mV | 0.1423 E | 0.1431 E | 0.144 E | 0.1432 E |
-| noise_stretch (stretch) | <= 20 uV | 17.69 E | 17.04 E | 17.04 E | 18.54 E |
-| function_tt | <= 1 %FS | 0.0661 E |  |  |  |
-| function_mismatch | <= 1 %FS | 0.2284 E |  |  |  |
+| ramp_rms | <= 0.25 mV | 0.1429 E | 0.1401 E | 0.1431 E | 0.1446 E |
+| ramp_peak | <= 1.2 mV | 0.6624 E | 0.495 E | 0.6594 E | 0.4848 E |
+| noise | <= 30 uV | 18.38 E | 17.68 E | 17.68 E | 19.3 E |
+| settling | <= 30 ns | 14.14 E | 19.06 E | 23.46 E | 13.09 E |
+| function | <= 1 %FS | 0.012 E | 0.03 E | 0.03 E | 0.012 E |
+| bias_at_ready | <= 1 % | 0.08796 E | 0.09303 E | 0.1719 E | 0.1193 E |
+| pd_current | <= 1 uA | 0.1758 E | 0.1468 E | 0.1547 E | 0.7754 E |
+| active_power | <= 5.3 mW | 3.225 E |  |  |  |
+| ramp_rms_stretch (stretch) | <= 0.18 mV | 0.1429 E | 0.1401 E | 0.1431 E | 0.1446 E |
+| noise_stretch (stretch) | <= 20 uV | 18.38 E | 17.68 E | 17.68 E | 19.3 E |
+| function_tt | <= 1 %FS | 0.012 E |  |  |  |
+| function_mismatch | <= 1 %FS | 0.3005 E |  |  |  |
 | ready_delay | >= 16 and <= 16 cycles | 16 E | 16 E | 16 E | 16 E |
-| bias_startup | <= 1 % | 1.737e-14 S | 1.193e-14 S | 0 S | 2.481e-14 S |
-| bias_startup_mismatch | <= 1 % | 1.811e-10 S |  |  |  |
-| ota1_dm_pm | >= 60 deg | 86.19 E | 89.69 E | 94.74 E | 84.37 E |
-| ota1_cm_pm | >= 45 deg | 95.26 E | 94.85 E | 95.86 E | 96.03 E |
+| bias_startup | <= 1 % | 1.737e-14 S | 5.307e-12 S | 1.672e-14 S | 2.481e-14 S |
+| bias_startup_mismatch | <= 1 % | 2.026e-10 S |  |  |  |
+| ota1_dm_pm | >= 60 deg | 91.23 E | 94.95 E | 100.4 E | 89.47 E |
+| ota1_cm_pm | >= 45 deg | 96.08 E | 95.64 E | 96.7 E | 96.91 E |
 | ota2_dm_pm | >= 60 deg | 86.79 S | 89.58 S | 93.51 S | 85.08 S |
 | ota2_cm_pm | >= 45 deg | 89.43 S | 89.63 S | 90.44 S | 89.55 S |
-| model_agreement | <= 0.3 %FS | 0.0541 E | 0 E | 0.0361 E | 0.0541 E |
+| model_agreement | <= 0.3 %FS | 0 E | 0.018 E | 0.018 E | 0 E |
 | logic_bench | <= 0 count | 0 S |  |  |  |
 | logic_reset | <= 0 count | 0 S |  |  |  |
 | flow_violations | <= 0 count | 0 S |  |  |  |
 | flow_setup_slack | >= 0 ns | 31.13 S |  |  |  |
 | flow_hold_slack | >= 0 ns | 0.1596 S |  |  |  |
-| ramp_rms_rot | <= 0.25 mV | 0.09251 E | 0.0923 E | 0.09263 E | 0.09301 E |
-| ramp_peak_rot | <= 1.2 mV | 0.3336 E | 0.321 E | 0.3237 E | 0.3346 E |
-| ramp_rms_rot_stretch (stretch) | <= 0.18 mV | 0.09251 E | 0.0923 E | 0.09263 E | 0.09301 E |
-| function_rot | <= 1 %FS | 0.024 E | 0.012 E |  |  |
+| ramp_rms_rot | <= 0.25 mV | 0.09281 E | 0.09171 E | 0.09231 E | 0.09282 E |
+| ramp_peak_rot | <= 1.2 mV | 0.3348 E | 0.3279 E | 0.3269 E | 0.335 E |
+| ramp_rms_rot_stretch (stretch) | <= 0.18 mV | 0.09281 E | 0.09171 E | 0.09231 E | 0.09282 E |
+| function_rot | <= 1 %FS | 0.006 E | 0.006 E |  |  |
 | code_matches_dac_rot | <= 0 count | 0 E | 0 E |  |  |
-| model_agreement_rot | <= 0.3 %FS | 0.018 E | 0.018 E |  |  |
-| dac_gate_slack | >= 0.3 ns | 0.6498 S | 0.8866 S | 1.213 S | 0.3319 S |
-| dac_gate_slack_stretch (stretch) | >= 0.33 ns | 0.6498 S | 0.8866 S | 1.213 S | 0.3319 S |
+| model_agreement_rot | <= 0.3 %FS | 0 E | 0 E |  |  |
+| dac_gate_slack | >= 0.3 ns | 0.737 S | 0.6779 S | 0.5708 S | 0.6681 S |
+| dac_gate_slack_stretch (stretch) | >= 0.33 ns | 0.737 S | 0.6779 S | 0.5708 S | 0.6681 S |
 | dac_gate_selection | <= 0 count | 0 S | 0 S | 0 S | 0 S |
 | dac_gate_glitches | <= 0 count | 0 S | 0 S | 0 S | 0 S |
 | code_matches_dac | <= 0 count | 0 E | 0 E | 0 E | 0 E |
-| pd_nodes_driven | <= 5 mV | 0.003648 E | 0.003183 E | 0.007841 E | 0.004042 E |
+| pd_nodes_driven | <= 5 mV | 0.01079 E | 0.01011 E | 0.02564 E | 0.01173 E |
+| settling_stretch (stretch) | <= 27 ns | 14.14 E | 19.06 E | 23.46 E | 13.09 E |
 
 S: schematic; E: the extracted integ1 in the run (the rest of the macro schematic).
 
 | item | status | signoff's words |
 |---|---|---|
-| ramp_rms | pass | 0.143975 mV (at most 0.25) at ss_hot; 4 values from 0.14233 to 0.14397 |
-| ramp_peak | pass | 0.662021 mV (at most 1.2) at ff_hot; 4 values from 0.45091 to 0.66202 |
-| noise | pass | 18.535 uV (at most 30) at ff_hot temp=85; 4 values from 17.043 to 18.535 |
-| settling | pass | 29.823 ns (at most 30) at ss_cold; 4 values from 16.097 to 29.823 |
-| function | pass | 0.0661 %FS (at most 1) at tt u=-0.79; 12 values from 0.0012 to 0.0661 |
-| bias_at_ready | pass | 0.0713937 % (at most 1) at ff_hot; 4 values from 0.00057757 to 0.071394 |
-| pd_current | pass | 0.769368 uA (at most 1) at ff_hot; 4 values from 0.14347 to 0.76937 |
-| active_power | pass | 2.7639 mW (at most 5.3) at tt u=0.013; 3 values from 2.7518 to 2.7639 |
-| function_tt | pass | 0.0661 %FS (at most 1) at tt u=-0.79; 3 values from 0.0012 to 0.0661 |
-| function_mismatch | pass | 0.2284 %FS (at most 1) at tt frames=1 u=-0.79 sample 1; 12 values from 0.0192 to 0.2284 |
+| ramp_rms | pass | 0.144629 mV (at most 0.25) at ff_hot; 4 values from 0.14011 to 0.14463 |
+| ramp_peak | pass | 0.662442 mV (at most 1.2) at tt; 4 values from 0.48477 to 0.66244 |
+| noise | pass | 19.296 uV (at most 30) at ff_hot temp=85; 4 values from 17.679 to 19.296 |
+| settling | pass | 23.458 ns (at most 30) at ss_hot; 4 values from 13.088 to 23.458 |
+| function | pass | 0.03 %FS (at most 1) at ss_cold u=-0.79; 12 values from 0.0012 to 0.03 |
+| bias_at_ready | pass | 0.171872 % (at most 1) at ss_hot; 4 values from 0.087955 to 0.17187 |
+| pd_current | pass | 0.775351 uA (at most 1) at ff_hot; 4 values from 0.14676 to 0.77535 |
+| active_power | pass | 3.2254 mW (at most 5.3) at tt u=0.013; 3 values from 3.2153 to 3.2254 |
+| function_tt | pass | 0.012 %FS (at most 1) at tt u=-0.79; 3 values from 0.0012 to 0.012 |
+| function_mismatch | pass | 0.3005 %FS (at most 1) at tt frames=1 u=-0.79 sample 3; 12 values from 0.0481 to 0.3005 |
 | ready_delay | pass | 16 cycles (at least 16, at most 16) at tt; 4 values from 16 to 16 |
-| bias_startup | pass | 2.48076e-14 % (at most 1) at ff_hot; 4 values from 0 to 2.4808e-14 |
-| bias_startup_mismatch | pass | 1.81135e-10 % (at most 1) at tt sample 8; 10 values from 0 to 1.8113e-10 |
-| ota1_dm_pm | pass | 84.3677 deg (at least 60) at ff_hot; 4 values from 84.368 to 94.744 |
-| ota1_cm_pm | pass | 94.8537 deg (at least 45) at ss_cold; 4 values from 94.854 to 96.026 |
+| bias_startup | pass | 5.30666e-12 % (at most 1) at ss_cold; 4 values from 1.6718e-14 to 5.3067e-12 |
+| bias_startup_mismatch | pass | 2.02578e-10 % (at most 1) at tt sample 8; 10 values from 1.7261e-14 to 2.0258e-10 |
+| ota1_dm_pm | pass | 89.4687 deg (at least 60) at ff_hot; 4 values from 89.469 to 100.43 |
+| ota1_cm_pm | pass | 95.6418 deg (at least 45) at ss_cold; 4 values from 95.642 to 96.914 |
 | ota2_dm_pm | pass | 85.0827 deg (at least 60) at ff_hot; 4 values from 85.083 to 93.511 |
 | ota2_cm_pm | pass | 89.4317 deg (at least 45) at tt; 4 values from 89.432 to 90.439 |
-| model_agreement | pass | 0.0541 %FS (at most 0.3) at tt u=-0.79; 12 values from 0 to 0.0541 |
+| model_agreement | pass | 0.018 %FS (at most 0.3) at ss_cold u=-0.79; 12 values from 0 to 0.018 |
 | logic_bench | pass | 0 count (at most 0) at tt |
 | logic_reset | pass | 0 count (at most 0) at tt |
 | flow_violations | pass | 0 count (at most 0) at tt |
 | flow_setup_slack | pass | 31.1332 ns (at least 0) at tt |
 | flow_hold_slack | pass | 0.1596 ns (at least 0) at tt |
-| ramp_rms_rot | pass | 0.0930148 mV (at most 0.25) at ff_hot; 4 values from 0.092296 to 0.093015 |
-| ramp_peak_rot | pass | 0.334628 mV (at most 1.2) at ff_hot; 4 values from 0.32097 to 0.33463 |
-| function_rot | pass | 0.024 %FS (at most 1) at tt frames=1 rot=1 u=-0.41; 2 values from 0.012 to 0.024 |
+| ramp_rms_rot | pass | 0.0928249 mV (at most 0.25) at ff_hot; 4 values from 0.091705 to 0.092825 |
+| ramp_peak_rot | pass | 0.334986 mV (at most 1.2) at ff_hot; 4 values from 0.32694 to 0.33499 |
+| function_rot | pass | 0.006 %FS (at most 1) at tt frames=1 rot=1 u=-0.41; 2 values from 0.006 to 0.006 |
 | code_matches_dac_rot | pass | 0 count (at most 0) at tt frames=1 rot=1 u=-0.41; 2 values from 0 to 0 |
-| model_agreement_rot | pass | 0.018 %FS (at most 0.3) at tt frames=1 rot=1 u=-0.41; 2 values from 0.018 to 0.018 |
-| dac_gate_slack | pass | 0.3319 ns (at least 0.3) at ff_hot; 4 values from 0.3319 to 1.2127 |
+| model_agreement_rot | pass | 0 %FS (at most 0.3) at tt frames=1 rot=1 u=-0.41; 2 values from 0 to 0 |
+| dac_gate_slack | pass | 0.5708 ns (at least 0.3) at ss_hot; 4 values from 0.5708 to 0.737 |
 | dac_gate_selection | pass | 0 count (at most 0) at tt; 4 values from 0 to 0 |
 | dac_gate_glitches | pass | 0 count (at most 0) at tt; 4 values from 0 to 0 |
 | code_matches_dac | pass | 0 count (at most 0) at tt u=-0.79; 12 values from 0 to 0 |
-| pd_nodes_driven | pass | 0.00784149 mV (at most 5) at ss_hot; 4 values from 0.0031834 to 0.0078415 |
-| comparator_offset | fail | 22.64947 mV (at most 15) at tt, sigma of 10 samples |
+| pd_nodes_driven | pass | 0.0256423 mV (at most 5) at ss_hot; 4 values from 0.010114 to 0.025642 |
+| comparator_offset | pass | 6.117095 mV (at most 15) at tt, sigma of 10 samples |
 
 Each bench's run time below adds up its runs. A deck's run counts the analysis time that ngspice's `rusage all` prints, which is wall-clock time and reads above the CPU time on a machine shared by parallel runs. A command bench or a post script counts the CPU time that it prints as cpu_seconds (user plus system, its child processes included). Newton iterations are ngspice's transient iterations.
 
 | bench | runs | Newton iterations | minutes, all runs | longest run (min) |
 |---|---|---|---|---|
-| clkgen | 4 | 152,918 | 5.8 | 1.5 |
-| comparator | 10 | 499,192 | 18.2 | 1.9 |
-| converter | 26 | 5,385,136 | 318.7 | 20.6 |
-| flow | 1 | not counted (a command) | 0.9 | 0.9 |
+| clkgen | 4 | 153,554 | 7.0 | 1.9 |
+| comparator | 10 | 502,668 | 21.2 | 2.2 |
+| converter | 26 | 5,408,138 | 373.1 | 22.2 |
+| flow | 1 | not counted (a command) | 1.0 | 1.0 |
 | logic | 1 | not counted (a command) | 0.1 | 0.1 |
-| model_ramp | 4 | not counted (a command) | 32.0 | 8.3 |
+| model_ramp | 4 | not counted (a command) | 33.0 | 8.5 |
 | noise | 4 | none (AC and noise only) | 0.2 | 0.1 |
-| ota1_loop | 4 | 16,057 | 0.8 | 0.2 |
-| ota2_loop | 4 | 16,056 | 0.5 | 0.1 |
-| powerdown | 4 | 187,445 | 26.1 | 6.7 |
-| settle | 4 | 233,782 | 20.7 | 5.6 |
-| startup | 14 | 71,542 | 0.6 | 0.1 |
-| wakeup | 4 | 598,690 | 33.9 | 8.8 |
+| ota1_loop | 4 | 16,056 | 1.0 | 0.3 |
+| ota2_loop | 4 | 16,056 | 0.4 | 0.1 |
+| powerdown | 4 | 188,375 | 32.5 | 8.5 |
+| settle | 4 | 233,578 | 18.7 | 5.1 |
+| startup | 14 | 74,874 | 0.6 | < 0.1 |
+| wakeup | 4 | 600,654 | 51.5 | 13.5 |
 <!-- results: end -->
 
 - The converter rows (function, function_tt, active_power, model_agreement, code_matches_dac)
@@ -155,15 +160,27 @@ Each bench's run time below adds up its runs. A deck's run counts the analysis t
   same corner on the extracted integ1 (E), model_agreement from the model against each
   converter run; the logic rows are RTL in Icarus and the flow rows the sequencer through the
   stock OpenROAD flow (their S means only that no extracted cell is in them).
-- comparator_offset: 14.70 mV sigma referred to y against 15 mV (10 samples at tt, schematic),
-  met with a thin margin (doc/failures.md, entry 22).
+- comparator_offset: 6.12 mV sigma referred to y against 15 mV and its 13.5 mV stretch (10
+  samples at tt, schematic): each comparator is now a preamplifier with auto-zero ahead of the
+  StrongARM (doc/failures.md, entry 48; the datasheet's section "Comparators").
+- The stretch rows, printed as notes in the same run: settling_stretch 23.458 ns at ss_hot
+  against 27 ns, comparator_offset_stretch 6.12 mV against 13.5 mV, dac_gate_slack_stretch
+  0.5708 ns against 0.33 ns, noise_stretch 19.296 uV against 20 uV, ramp_rms_stretch and
+  ramp_rms_rot_stretch 0.1446 and 0.0928 mV against 0.18 mV: all met.
 - integ1 alone (`signoff run signoff/integ1.toml`, Magic's extraction with every finger, not
-  merged): SIGNOFF PASS in the same CI run; area 325.1 x 222.3 um.
+  merged; area 333.1 x 222.3 um): SIGNOFF FAIL in the same CI run, on its settling row alone:
+  its four settle runs stopped on the preamplifier's subcircuit, which the settle deck did not
+  include for a configuration that lists integ1 alone (doc/failures.md, entry 49). 69eb76e
+  adds the include: `signoff run signoff/integ1.toml -j 2` on a clean clone of 69eb76e (beside
+  the shared lock, 13:37 to 13:51 UTC, the machine shared with the crossings' runs at low
+  priority) ended in SIGNOFF PASS: lock, DRC, LVS, extraction, settling 14.276, 18.872, 23.457
+  and 13.106 ns at tt, ss_cold, ss_hot and ff_hot (Magic's extraction, fingers not merged)
+  and its fault.
 - The datasheet, doc/datasheet.md, holds the same table with the pins, the timing, the
   curves and the limitations. Outside CI: the design review runs (doc/design_review.rst) and
   the crossings, the corners beyond the sign-off four (doc/crossings.md).
 
-![Integrator outputs over the wake-up and two conversions back to back at u = 0.013 V, converter bench at tt (CI of 56f0a89), extracted integ1](doc/img/converter_states.png)
+![Integrator outputs over the wake-up and two conversions back to back at u = 0.013 V, converter bench at tt (CI of 99ddab1), extracted integ1](doc/img/converter_states.png)
 
 ![The first integrator's 0.4 V step at ss_cold, settle bench, extracted integ1](doc/img/settle_step.png)
 
@@ -183,14 +200,14 @@ the ramp rows in both modes. The sequencer has a self-checking logic bench, a re
 run through the kit's stock OpenROAD flow. The datasheet is doc/datasheet.md.
 
 `signoff` is the project's sign-off, and only its last line SIGNOFF PASS means signed off.
-In the CI of 56f0a89 integ1.toml ends in SIGNOFF PASS, and column.toml meets every locked row
-at every corner and sample, every rotation row, and catches all four planted faults, but ends
-in **SIGNOFF FAIL** on one of the project's own rows: the comparator's offset sigma reads
-22.65 mV against 15 over ten samples that draw other values than the CI of e00a90b's (14.70 mV),
-with the comparator itself unchanged (doc/failures.md, entry 43). That row now stands in
-signoff/pending, so the same run reads SIGNOFF OPEN; the comparator's offset is the next
-issue's. Also open, the project's own: the CI time against its 30-minute aim and the settling
-margin under the 10 % a designer signs off with. signoff/pending lists each with its reason (CI
+In the CI of 99ddab1 column.toml ends in **SIGNOFF PASS**: every locked row at every corner
+and sample, every row of the project's own (the comparator's offset among them since the
+preamplifier, doc/failures.md, entry 48), every rotation row and all four planted faults. Its
+stretch rows are met, settling within 27 ns and the comparator offset within 13.5 mV among
+them. integ1.toml in the same run ended in SIGNOFF FAIL on its settle deck's missing include
+(results, above), mended in 69eb76e. Open, the project's own plan budgets: the CI time against
+its 30-minute aim, ota1's noise excess and linear swing against the plan's figures, and the
+quantizer's power against its 0.2 mW estimate. signoff/pending lists each with its reason (CI
 prints it).
 
 The last release run, `signoff run signoff/column.toml --release -j 8` beside `signoff run
@@ -198,20 +215,19 @@ signoff/integ1.toml --release -j 2` on a clone of e00a90b (before the rotation) 
 shared lock (after `make all`; 02:01 to 03:22 UTC on 2026-12-25, the machine otherwise idle),
 ended in **SIGNOFF PASS** for both. column.toml: lock 2 of 2 (the locked rows are equal), spec
 26 of 26 in 4180 s, faults 3 of 3 in 660 s. integ1.toml: lock, DRC, LVS, extraction, settling
-and its fault. With comparator_offset unmet, a release run of the present tree would not pass:
-`--release` allows no open item.
+and its fault. No release run has been made of the present tree.
 
 ## Layout
 
 ![integ1 as drawn in Magic (layout/integ1.tcl), rendered by layout/png.py](doc/img/integ1_layout.png)
 
-integ1, 325.1 x 222.3 um: a 7 x 5 array of 0.832 pF MIM units whose outer ring is dummies;
+integ1, 333.1 x 222.3 um (redrawn for ota1's 100 uA output branch, doc/failures.md, entry 44): a 7 x 5 array of 0.832 pF MIM units whose outer ring is dummies;
 the 15 inner places hold Cs1 (three units a side, each also a DAC unit) and Ci1 (three units a
 side) of both halves, each group centred on the array so that a linear gradient cancels, and
 three dummies. The switches lie in one PMOS and one NMOS row under the array; ota1 stands to its right, with
 its four compensation and CMFB caps above it. `make layout` draws it,
 `make extract` extracts it (signoff's extraction) and merges each MOS's fingers into one
-device (flow/merge_fingers.py: 343 fingers into 99 devices), the netlist that the benches
+device (flow/merge_fingers.py: 373 fingers into 99 devices), the netlist that the benches
 simulate. doc/failures.md, entries 25 and 26, record what the drawing and the extraction took.
 
 ## Files
@@ -263,11 +279,17 @@ PDK_ROOT.
 
 ## Run time
 
-CI (`.ci/run` on a clean clone of 56f0a89, empty HOME, eight cores, the machine otherwise idle)
-ran from 05:23 to 06:31 UTC on 2026-12-25: 4026 s (67 minutes), of which the spec phase of
-column.toml took 3500 s and its faults phase 492 s; pytest 393 passed; integ1.toml SIGNOFF PASS
-beside it. It exited 2 on comparator_offset alone (above), which signoff/pending lists since.
-The CI of 1daa091, the same circuits and benches with that pending line and these documents,
+CI (`.ci/run` on a clean clone of 99ddab1, empty HOME, eight cores, the machine otherwise
+idle) ran from 12:12 to 13:31 UTC on 2026-12-25: 4753 s (79 minutes), of which the spec phase
+of column.toml took 4073 s and its faults phase 647 s; pytest 410 passed; column.toml SIGNOFF
+PASS. It exited 2 on integ1.toml's settle deck (results, above). The converter's 26 runs
+took 5,408,138 Newton iterations against 5,385,136 in the CI of 56f0a89, but 373 counted
+minutes against 319: the preamplifiers add 57 PSP devices to every converter run (9 % of its 644
+analog MOS), which accounts for part of the rise; the rest is not traced (the counted
+minutes are wall-clock analysis times, and wakeup and powerdown rose as well, 52 and 33 minutes
+against 34 and 26). Before them, the CI of 56f0a89 (idle machine) took
+4026 s (67 minutes), spec phase 3500 s and faults phase 492 s; integ1.toml SIGNOFF PASS; it
+exited 2 on comparator_offset alone. The CI of 1daa091, the same circuits and benches with that pending line and these documents,
 exited 0 in 5231 s (87 minutes) on a machine shared with two scratch ngspice runs of the next
 issue's work for the whole run (spec phase 4723 s, faults 484 s): column.toml SIGNOFF OPEN with
 the same 33 of 34 spec items and 4 of 4 faults, integ1.toml SIGNOFF PASS, pytest 396 passed.
@@ -285,10 +307,10 @@ The per-bench table in the results above is that CI's and counts every bench: ea
 analysis time from ngspice's `rusage all` (wall-clock time, which reads above the CPU time
 while parallel runs share the machine) and each command's CPU time (cpu_seconds). The
 converter's 26 runs, twelve corner runs of two conversions (154.25 cycles), twelve mismatch
-runs of one (87.25 cycles) and the two rotation runs of one, take 319 of its 458 counted
-minutes. Its cost is the kit's PSP model: some 570 analog MOS on transistors and the sequencer
-co-simulated in Icarus. At tt, u = 0.013 V the bench takes 277,980 iterations over 154.25
-cycles, 1,802 a cycle (3,163 a cycle in the one-conversion bench of 38d4d99, before its sources
+runs of one (87.25 cycles) and the two rotation runs of one, take 373 of its 540 counted
+minutes. Its cost is the kit's PSP model: 644 analog MOS in the macro's netlists (integ1's
+extraction with its fingers merged, 57 of them the preamplifiers') and the sequencer co-simulated in Icarus. At tt, u = 0.013 V
+the bench takes 278,202 iterations over 154.25 cycles, 1,804 a cycle (3,163 a cycle in the one-conversion bench of 38d4d99, before its sources
 were drawn in straight pieces and its truncation tolerance was raised to 40: doc/failures.md,
 entry 38). The converter's corner-run posts read the block runs that model_ramp made at their
 corner (1.3 to 1.6 s of CPU a post), and model_ramp's planted fault runs model_ramp at the four

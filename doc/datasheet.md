@@ -67,7 +67,8 @@ level must be held from E0 to E66; the converter samples it in every phi1 (CLK h
 
 PD high gates the clock at the pin, holds every register of the sequencer at reset (CODE,
 VALID, READY low), turns off the bias generator and both OTAs, keeps the comparators in reset and
-drives every analog node (integrators shorted, summer held at VCM). PD is asynchronous. After PD
+drives every analog node (integrators shorted, the summer's plates and the comparators' sum
+nodes held at VCM, the preamplifiers' tails off). PD is asynchronous. After PD
 falls, the bias generator restarts on its own (its start-up re-arms at each PD fall) and READY
 rises at the 16th CLK rise; the bias is then within 1 % of its final value at every corner
 (table below). Apply START only after READY.
@@ -95,10 +96,12 @@ number of comparators above threshold, so your decimation does not change.
   bench (benches/clkgen.sp) gives the time from a 1 mV decision's driver node crossing
   mid-rail to the P2D rise, with ROT low and high, at every corner (dac_gate_slack in the
   table below; the project holds it to at least 0.3 ns).
-- **Power.** Three level shifters, three flops and the larger gates: at tt the active power
-  with ROT low is 2.7639 mW at u = 0.013 V (2.7582 mW before the rotation was built, CI of
-  e00a90b), and with ROT high 2.7788 mW at u = -0.41 V (CI of 56f0a89). The power-down current
-  at ff_hot rose from 0.619 to 0.769 uA (against 1 uA): the added devices' leakage at 85 C.
+- **Power.** Three level shifters, three flops and the larger gates: when the rotation was
+  built, the active power at tt with ROT low was 2.7639 mW at u = 0.013 V (2.7582 mW before it,
+  CI of e00a90b) and with ROT high 2.7788 mW at u = -0.41 V (CI of 56f0a89), and the power-down
+  current at ff_hot rose from 0.619 to 0.769 uA (against 1 uA), the added devices' leakage at
+  85 C. With the margins' ota1 and the comparators' preamplifiers (next sections) the figures
+  are 3.2254 mW with ROT low, 3.2423 mW with ROT high and 0.7754 uA (CI of 99ddab1).
 
 Every rotation row beside its ROT-low twin, from the same sign-off run as the performance
 table below (the ramp rows from the same block runs and the same 3-sigma units in both modes,
@@ -110,18 +113,18 @@ tt and ss_cold, where the ROT-low rows take the three inputs of the function row
 
 | row | ROT | limit | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|---|
-| ramp_rms | low | <= 0.25 mV | 0.1423 E | 0.1431 E | 0.144 E | 0.1432 E |
-| ramp_rms_rot | high | <= 0.25 mV | 0.09251 E | 0.0923 E | 0.09263 E | 0.09301 E |
-| ramp_peak | low | <= 1.2 mV | 0.6602 E | 0.4509 E | 0.6578 E | 0.662 E |
-| ramp_peak_rot | high | <= 1.2 mV | 0.3336 E | 0.321 E | 0.3237 E | 0.3346 E |
-| function | low | <= 1 %FS | 0.0661 E | 0.012 E | 0.03 E | 0.0661 E |
-| function_rot | high | <= 1 %FS | 0.024 E | 0.012 E |  |  |
-| model_agreement | low | <= 0.3 %FS | 0.0541 E | 0 E | 0.0361 E | 0.0541 E |
-| model_agreement_rot | high | <= 0.3 %FS | 0.018 E | 0.018 E |  |  |
+| ramp_rms | low | <= 0.25 mV | 0.1429 E | 0.1401 E | 0.1431 E | 0.1446 E |
+| ramp_rms_rot | high | <= 0.25 mV | 0.09281 E | 0.09171 E | 0.09231 E | 0.09282 E |
+| ramp_peak | low | <= 1.2 mV | 0.6624 E | 0.495 E | 0.6594 E | 0.4848 E |
+| ramp_peak_rot | high | <= 1.2 mV | 0.3348 E | 0.3279 E | 0.3269 E | 0.335 E |
+| function | low | <= 1 %FS | 0.012 E | 0.03 E | 0.03 E | 0.012 E |
+| function_rot | high | <= 1 %FS | 0.006 E | 0.006 E |  |  |
+| model_agreement | low | <= 0.3 %FS | 0 E | 0.018 E | 0.018 E | 0 E |
+| model_agreement_rot | high | <= 0.3 %FS | 0 E | 0 E |  |  |
 | code_matches_dac | low | <= 0 count | 0 E | 0 E | 0 E | 0 E |
 | code_matches_dac_rot | high | <= 0 count | 0 E | 0 E |  |  |
-| dac_gate_slack (slack_norot_ns) | low | >= 0.3 ns | 0.6537 S | 0.8899 S | 1.216 S | 0.3352 S |
-| dac_gate_slack (slack_rot_ns) | high | >= 0.3 ns | 0.6498 S | 0.8866 S | 1.213 S | 0.3319 S |
+| dac_gate_slack (slack_norot_ns) | low | >= 0.3 ns | 0.7404 S | 0.6818 S | 0.5751 S | 0.6711 S |
+| dac_gate_slack (slack_rot_ns) | high | >= 0.3 ns | 0.737 S | 0.6779 S | 0.5708 S | 0.6681 S |
 
 S: schematic; E: the extracted integ1 in the run (the rest of the macro schematic).
 <!-- rotation: end -->
@@ -131,6 +134,56 @@ The rotation table is written by `python3 -m column.results build/signoff/column
 run's clkgen post logs, each mode's slack beside the worse one that dac_gate_slack judges).
 
 ![Ramp error of the model at tt with ROT low and ROT high, same block runs and 3-sigma units](img/ramp_rotation.png)
+
+## Comparators
+
+Each of the three comparators is a continuously biased preamplifier (xschem/preamp.sch, gain
+about 4.9) ahead of a StrongARM latch with an SR latch behind it. In P2D, the summer's reset
+phase, the preamplifier ties each input to its own device's drain (auto-zero): the summer's sum
+nodes reset to the preamplifier's level, about 1.8 V at tt, with its offset stored on them, and
+in phi1 it amplifies the sum nodes into the StrongARM, whose own offset and strobe kick are
+divided by the gain. The StrongARM strobes at the CLK fall; its decision reaches the first DAC
+through clkgen's P2D gates.
+
+- **Offset.** The outer comparator (threshold +0.6 V) in the comparator bench, ten fixed-seed
+  mismatch samples at tt, schematic, CI of 99ddab1: trip points 13.4 to 33.3 mV outward of the
+  threshold referred to y, mean 24.2 mV, sigma 6.12 mV against the project's 15 mV (and its
+  13.5 mV stretch). The StrongARM alone on the sum nodes read 14.70 and 22.65 mV over two sets
+  of ten samples (doc/failures.md, entries 43, 46 and 48). The gains hold the swings with
+  three of these sigmas on every threshold, outward and inward (tests/test_gains.py).
+- **Decision time.** A decision 1 mV past the trip point (referred to y) reaches the driver
+  node 3.42 to 3.48 ns after the CLK fall at tt (the same samples), and the DAC gate it
+  selects settles 0.571 ns (ss_hot) to 0.737 ns (tt) before P2D rises (dac_gate_slack, clkgen
+  bench, schematic, CI of 99ddab1; at least 0.3 ns, stretch 0.33 ns).
+- **Power.** The three preamplifiers draw 20 uA each from AVDD (0.198 mW at 3.3 V), their
+  tails mirrored from the bias cell's reference (port VBN) and off in PD.
+
+## First integrator: settling and swing
+
+ota1's output branch carries 100 uA a side (doc/failures.md, entry 44). The settle bench's
+0.4 V step settles to 0.05 % within 14.14, 19.06, 23.46 and 13.09 ns at tt, ss_cold, ss_hot and
+ff_hot (extracted integ1, CI of 99ddab1) against 30 ns, inside the project's 27 ns stretch.
+
+The level at which ota1's differential gain falls by 10 % (ota1_loop: ota1's output swept
+through its DC loop, column/swing.py) beside the largest |x1| that the converter's transistor
+runs reach at that corner (its corner runs, and at tt its mismatch samples and rotation run),
+from the same sign-off run as the performance table:
+
+<!-- swing: begin -->
+<!-- generated by column/results.py --swing from the ota1_loop and converter runs' post.log; do not edit by hand -->
+
+| corner | ota1's 10 % swing (V, differential) | largest \|x1\| on transistors (V) | room (V) | converter runs |
+|---|---|---|---|---|
+| tt | 0.747 | 0.974 | -0.227 | 16 |
+| ss_cold | 0.992 | 0.888 | +0.104 | 4 |
+| ss_hot | 0.568 | 0.962 | -0.394 | 3 |
+| ff_hot | 0.455 | 0.622 | -0.167 | 3 |
+<!-- swing: end -->
+
+The largest x1 passes ota1's 10 % level at tt, ss_hot and ff_hot in the converter's runs, where
+ota1's gain is lower than at small swing; the function rows are met in those same runs. How
+many cycles lie past the level was not counted. No swing row is set (design review R21); the
+plan's +-1 V for ota1 stands open in signoff/pending (ota1_swing).
 
 ## Sequencer timing
 
@@ -146,7 +199,7 @@ block at the kit's slow (1.08 V, 125 C) and fast (1.32 V, -40 C) corners with a 
 ## Performance
 
 Every row of the specification and of the project's own reviews, from one `signoff run
-signoff/column.toml`: that of the clean-clone CI of 56f0a89 (E: a figure from runs that hold
+signoff/column.toml`: that of the clean-clone CI of 99ddab1 (E: a figure from runs that hold
 the extracted integ1, the rest of the macro schematic; S: no extracted cell in the run, which
 for the logic and flow rows means RTL in Icarus and the sequencer through the stock OpenROAD
 flow).
@@ -156,82 +209,83 @@ flow).
 
 | row | limit | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|
-| ramp_rms | <= 0.25 mV | 0.1423 E | 0.1431 E | 0.144 E | 0.1432 E |
-| ramp_peak | <= 1.2 mV | 0.6602 E | 0.4509 E | 0.6578 E | 0.662 E |
-| noise | <= 30 uV | 17.69 E | 17.04 E | 17.04 E | 18.54 E |
-| settling | <= 30 ns | 22.02 E | 29.82 E | 26.72 E | 16.1 E |
-| function | <= 1 %FS | 0.0661 E | 0.012 E | 0.03 E | 0.0661 E |
-| bias_at_ready | <= 1 % | 0.001539 E | 0.000918 E | 0.0005776 E | 0.07139 E |
-| pd_current | <= 1 uA | 0.1717 E | 0.1435 E | 0.1494 E | 0.7694 E |
-| active_power | <= 5.3 mW | 2.764 E |  |  |  |
-| ramp_rms_stretch (stretch) | <= 0.18 mV | 0.1423 E | 0.1431 E | 0.144 E | 0.1432 E |
-| noise_stretch (stretch) | <= 20 uV | 17.69 E | 17.04 E | 17.04 E | 18.54 E |
-| function_tt | <= 1 %FS | 0.0661 E |  |  |  |
-| function_mismatch | <= 1 %FS | 0.2284 E |  |  |  |
+| ramp_rms | <= 0.25 mV | 0.1429 E | 0.1401 E | 0.1431 E | 0.1446 E |
+| ramp_peak | <= 1.2 mV | 0.6624 E | 0.495 E | 0.6594 E | 0.4848 E |
+| noise | <= 30 uV | 18.38 E | 17.68 E | 17.68 E | 19.3 E |
+| settling | <= 30 ns | 14.14 E | 19.06 E | 23.46 E | 13.09 E |
+| function | <= 1 %FS | 0.012 E | 0.03 E | 0.03 E | 0.012 E |
+| bias_at_ready | <= 1 % | 0.08796 E | 0.09303 E | 0.1719 E | 0.1193 E |
+| pd_current | <= 1 uA | 0.1758 E | 0.1468 E | 0.1547 E | 0.7754 E |
+| active_power | <= 5.3 mW | 3.225 E |  |  |  |
+| ramp_rms_stretch (stretch) | <= 0.18 mV | 0.1429 E | 0.1401 E | 0.1431 E | 0.1446 E |
+| noise_stretch (stretch) | <= 20 uV | 18.38 E | 17.68 E | 17.68 E | 19.3 E |
+| function_tt | <= 1 %FS | 0.012 E |  |  |  |
+| function_mismatch | <= 1 %FS | 0.3005 E |  |  |  |
 | ready_delay | >= 16 and <= 16 cycles | 16 E | 16 E | 16 E | 16 E |
-| bias_startup | <= 1 % | 1.737e-14 S | 1.193e-14 S | 0 S | 2.481e-14 S |
-| bias_startup_mismatch | <= 1 % | 1.811e-10 S |  |  |  |
-| ota1_dm_pm | >= 60 deg | 86.19 E | 89.69 E | 94.74 E | 84.37 E |
-| ota1_cm_pm | >= 45 deg | 95.26 E | 94.85 E | 95.86 E | 96.03 E |
+| bias_startup | <= 1 % | 1.737e-14 S | 5.307e-12 S | 1.672e-14 S | 2.481e-14 S |
+| bias_startup_mismatch | <= 1 % | 2.026e-10 S |  |  |  |
+| ota1_dm_pm | >= 60 deg | 91.23 E | 94.95 E | 100.4 E | 89.47 E |
+| ota1_cm_pm | >= 45 deg | 96.08 E | 95.64 E | 96.7 E | 96.91 E |
 | ota2_dm_pm | >= 60 deg | 86.79 S | 89.58 S | 93.51 S | 85.08 S |
 | ota2_cm_pm | >= 45 deg | 89.43 S | 89.63 S | 90.44 S | 89.55 S |
-| model_agreement | <= 0.3 %FS | 0.0541 E | 0 E | 0.0361 E | 0.0541 E |
+| model_agreement | <= 0.3 %FS | 0 E | 0.018 E | 0.018 E | 0 E |
 | logic_bench | <= 0 count | 0 S |  |  |  |
 | logic_reset | <= 0 count | 0 S |  |  |  |
 | flow_violations | <= 0 count | 0 S |  |  |  |
 | flow_setup_slack | >= 0 ns | 31.13 S |  |  |  |
 | flow_hold_slack | >= 0 ns | 0.1596 S |  |  |  |
-| ramp_rms_rot | <= 0.25 mV | 0.09251 E | 0.0923 E | 0.09263 E | 0.09301 E |
-| ramp_peak_rot | <= 1.2 mV | 0.3336 E | 0.321 E | 0.3237 E | 0.3346 E |
-| ramp_rms_rot_stretch (stretch) | <= 0.18 mV | 0.09251 E | 0.0923 E | 0.09263 E | 0.09301 E |
-| function_rot | <= 1 %FS | 0.024 E | 0.012 E |  |  |
+| ramp_rms_rot | <= 0.25 mV | 0.09281 E | 0.09171 E | 0.09231 E | 0.09282 E |
+| ramp_peak_rot | <= 1.2 mV | 0.3348 E | 0.3279 E | 0.3269 E | 0.335 E |
+| ramp_rms_rot_stretch (stretch) | <= 0.18 mV | 0.09281 E | 0.09171 E | 0.09231 E | 0.09282 E |
+| function_rot | <= 1 %FS | 0.006 E | 0.006 E |  |  |
 | code_matches_dac_rot | <= 0 count | 0 E | 0 E |  |  |
-| model_agreement_rot | <= 0.3 %FS | 0.018 E | 0.018 E |  |  |
-| dac_gate_slack | >= 0.3 ns | 0.6498 S | 0.8866 S | 1.213 S | 0.3319 S |
-| dac_gate_slack_stretch (stretch) | >= 0.33 ns | 0.6498 S | 0.8866 S | 1.213 S | 0.3319 S |
+| model_agreement_rot | <= 0.3 %FS | 0 E | 0 E |  |  |
+| dac_gate_slack | >= 0.3 ns | 0.737 S | 0.6779 S | 0.5708 S | 0.6681 S |
+| dac_gate_slack_stretch (stretch) | >= 0.33 ns | 0.737 S | 0.6779 S | 0.5708 S | 0.6681 S |
 | dac_gate_selection | <= 0 count | 0 S | 0 S | 0 S | 0 S |
 | dac_gate_glitches | <= 0 count | 0 S | 0 S | 0 S | 0 S |
 | code_matches_dac | <= 0 count | 0 E | 0 E | 0 E | 0 E |
-| pd_nodes_driven | <= 5 mV | 0.003648 E | 0.003183 E | 0.007841 E | 0.004042 E |
+| pd_nodes_driven | <= 5 mV | 0.01079 E | 0.01011 E | 0.02564 E | 0.01173 E |
+| settling_stretch (stretch) | <= 27 ns | 14.14 E | 19.06 E | 23.46 E | 13.09 E |
 
 S: schematic; E: the extracted integ1 in the run (the rest of the macro schematic).
 
 | item | status | signoff's words |
 |---|---|---|
-| ramp_rms | pass | 0.143975 mV (at most 0.25) at ss_hot; 4 values from 0.14233 to 0.14397 |
-| ramp_peak | pass | 0.662021 mV (at most 1.2) at ff_hot; 4 values from 0.45091 to 0.66202 |
-| noise | pass | 18.535 uV (at most 30) at ff_hot temp=85; 4 values from 17.043 to 18.535 |
-| settling | pass | 29.823 ns (at most 30) at ss_cold; 4 values from 16.097 to 29.823 |
-| function | pass | 0.0661 %FS (at most 1) at tt u=-0.79; 12 values from 0.0012 to 0.0661 |
-| bias_at_ready | pass | 0.0713937 % (at most 1) at ff_hot; 4 values from 0.00057757 to 0.071394 |
-| pd_current | pass | 0.769368 uA (at most 1) at ff_hot; 4 values from 0.14347 to 0.76937 |
-| active_power | pass | 2.7639 mW (at most 5.3) at tt u=0.013; 3 values from 2.7518 to 2.7639 |
-| function_tt | pass | 0.0661 %FS (at most 1) at tt u=-0.79; 3 values from 0.0012 to 0.0661 |
-| function_mismatch | pass | 0.2284 %FS (at most 1) at tt frames=1 u=-0.79 sample 1; 12 values from 0.0192 to 0.2284 |
+| ramp_rms | pass | 0.144629 mV (at most 0.25) at ff_hot; 4 values from 0.14011 to 0.14463 |
+| ramp_peak | pass | 0.662442 mV (at most 1.2) at tt; 4 values from 0.48477 to 0.66244 |
+| noise | pass | 19.296 uV (at most 30) at ff_hot temp=85; 4 values from 17.679 to 19.296 |
+| settling | pass | 23.458 ns (at most 30) at ss_hot; 4 values from 13.088 to 23.458 |
+| function | pass | 0.03 %FS (at most 1) at ss_cold u=-0.79; 12 values from 0.0012 to 0.03 |
+| bias_at_ready | pass | 0.171872 % (at most 1) at ss_hot; 4 values from 0.087955 to 0.17187 |
+| pd_current | pass | 0.775351 uA (at most 1) at ff_hot; 4 values from 0.14676 to 0.77535 |
+| active_power | pass | 3.2254 mW (at most 5.3) at tt u=0.013; 3 values from 3.2153 to 3.2254 |
+| function_tt | pass | 0.012 %FS (at most 1) at tt u=-0.79; 3 values from 0.0012 to 0.012 |
+| function_mismatch | pass | 0.3005 %FS (at most 1) at tt frames=1 u=-0.79 sample 3; 12 values from 0.0481 to 0.3005 |
 | ready_delay | pass | 16 cycles (at least 16, at most 16) at tt; 4 values from 16 to 16 |
-| bias_startup | pass | 2.48076e-14 % (at most 1) at ff_hot; 4 values from 0 to 2.4808e-14 |
-| bias_startup_mismatch | pass | 1.81135e-10 % (at most 1) at tt sample 8; 10 values from 0 to 1.8113e-10 |
-| ota1_dm_pm | pass | 84.3677 deg (at least 60) at ff_hot; 4 values from 84.368 to 94.744 |
-| ota1_cm_pm | pass | 94.8537 deg (at least 45) at ss_cold; 4 values from 94.854 to 96.026 |
+| bias_startup | pass | 5.30666e-12 % (at most 1) at ss_cold; 4 values from 1.6718e-14 to 5.3067e-12 |
+| bias_startup_mismatch | pass | 2.02578e-10 % (at most 1) at tt sample 8; 10 values from 1.7261e-14 to 2.0258e-10 |
+| ota1_dm_pm | pass | 89.4687 deg (at least 60) at ff_hot; 4 values from 89.469 to 100.43 |
+| ota1_cm_pm | pass | 95.6418 deg (at least 45) at ss_cold; 4 values from 95.642 to 96.914 |
 | ota2_dm_pm | pass | 85.0827 deg (at least 60) at ff_hot; 4 values from 85.083 to 93.511 |
 | ota2_cm_pm | pass | 89.4317 deg (at least 45) at tt; 4 values from 89.432 to 90.439 |
-| model_agreement | pass | 0.0541 %FS (at most 0.3) at tt u=-0.79; 12 values from 0 to 0.0541 |
+| model_agreement | pass | 0.018 %FS (at most 0.3) at ss_cold u=-0.79; 12 values from 0 to 0.018 |
 | logic_bench | pass | 0 count (at most 0) at tt |
 | logic_reset | pass | 0 count (at most 0) at tt |
 | flow_violations | pass | 0 count (at most 0) at tt |
 | flow_setup_slack | pass | 31.1332 ns (at least 0) at tt |
 | flow_hold_slack | pass | 0.1596 ns (at least 0) at tt |
-| ramp_rms_rot | pass | 0.0930148 mV (at most 0.25) at ff_hot; 4 values from 0.092296 to 0.093015 |
-| ramp_peak_rot | pass | 0.334628 mV (at most 1.2) at ff_hot; 4 values from 0.32097 to 0.33463 |
-| function_rot | pass | 0.024 %FS (at most 1) at tt frames=1 rot=1 u=-0.41; 2 values from 0.012 to 0.024 |
+| ramp_rms_rot | pass | 0.0928249 mV (at most 0.25) at ff_hot; 4 values from 0.091705 to 0.092825 |
+| ramp_peak_rot | pass | 0.334986 mV (at most 1.2) at ff_hot; 4 values from 0.32694 to 0.33499 |
+| function_rot | pass | 0.006 %FS (at most 1) at tt frames=1 rot=1 u=-0.41; 2 values from 0.006 to 0.006 |
 | code_matches_dac_rot | pass | 0 count (at most 0) at tt frames=1 rot=1 u=-0.41; 2 values from 0 to 0 |
-| model_agreement_rot | pass | 0.018 %FS (at most 0.3) at tt frames=1 rot=1 u=-0.41; 2 values from 0.018 to 0.018 |
-| dac_gate_slack | pass | 0.3319 ns (at least 0.3) at ff_hot; 4 values from 0.3319 to 1.2127 |
+| model_agreement_rot | pass | 0 %FS (at most 0.3) at tt frames=1 rot=1 u=-0.41; 2 values from 0 to 0 |
+| dac_gate_slack | pass | 0.5708 ns (at least 0.3) at ss_hot; 4 values from 0.5708 to 0.737 |
 | dac_gate_selection | pass | 0 count (at most 0) at tt; 4 values from 0 to 0 |
 | dac_gate_glitches | pass | 0 count (at most 0) at tt; 4 values from 0 to 0 |
 | code_matches_dac | pass | 0 count (at most 0) at tt u=-0.79; 12 values from 0 to 0 |
-| pd_nodes_driven | pass | 0.00784149 mV (at most 5) at ss_hot; 4 values from 0.0031834 to 0.0078415 |
-| comparator_offset | fail | 22.64947 mV (at most 15) at tt, sigma of 10 samples |
+| pd_nodes_driven | pass | 0.0256423 mV (at most 5) at ss_hot; 4 values from 0.010114 to 0.025642 |
+| comparator_offset | pass | 6.117095 mV (at most 15) at tt, sigma of 10 samples |
 <!-- results: end -->
 
 The table above is written by `python3 -m column.results build/signoff/column/spec/values.csv
@@ -251,7 +305,7 @@ rows have no corner: the logic bench is RTL in Icarus, and the flow times its ow
 
 ![Ramp error of the model at tt in the worst DAC and threshold pattern](img/ramp_error.png)
 
-![Integrator outputs over the wake-up and two conversions back to back at u = 0.013 V, converter bench at tt (CI of 56f0a89), extracted integ1](img/converter_states.png)
+![Integrator outputs over the wake-up and two conversions back to back at u = 0.013 V, converter bench at tt (CI of 99ddab1), extracted integ1](img/converter_states.png)
 
 ![First-integrator settling at ss_cold, settle bench, extracted integ1](img/settle_step.png)
 
@@ -268,21 +322,16 @@ model_ramp at tt in both modes, for this plot and the rotation section's); the l
 Open items, each with its reason, stand in signoff/pending (CI prints it). What a designer
 who integrates the macro should know:
 
-- **Comparator offset.** The outer comparators' offset sigma, referred to y, is 22.65 mV
-  against the project's own 15 mV bound (comparator bench, 10 fixed-seed samples at tt,
-  schematic, CI of 56f0a89): not met, and listed in signoff/pending. The same bench read
-  14.70 mV in the CI of e00a90b from other draws of the same devices (doc/failures.md, entry
-  43); together the two sets put the sigma near 19 mV, and ten samples fix a sigma only to
-  about +-24 %. The ramp rows assume thresholds at +-45 mV (three times the bound). The model
-  with +-68 mV (three times 22.65 mV) in every sign pattern at tt, on the block runs of the CI
-  of 56f0a89, gives 0.155 mV rms and 0.620 mV peak with ROT low, 0.101 mV rms and 0.560 mV peak
-  with ROT high, and swings of at most 0.77 V on x1 and 0.60 V on x2 (a scratch run of the
-  model, not a sign-off row): the loop shapes the comparators' offsets as it shapes the
-  quantizer's error. With no mismatch the outer comparator trips 33.2 mV outward of its
-  threshold at tt (scratch run) and 18 to 48 mV at the crossings (doc/crossings.md).
-- **Settling margin.** The first integrator settles in 29.82 ns at ss_cold against 30 ns
-  (settle bench, extracted integ1, CI of 56f0a89): under 0.2 ns to spare. A slower clock than 12.8 MHz adds margin;
-  a faster one is not specified.
+- **Comparator noise and offset.** The comparator bench and the converter's runs are noiseless
+  transients. The auto-zero samples the preamplifier's noise on each 0.25 pF sum node every
+  cycle: about 1 mV rms referred to y by a hand estimate (kT/C on both sum nodes, times the
+  summer's division), against the offsets of tens of mV that the gains already hold; it is not
+  simulated. The comparators' mean offset, 24.2 mV outward at tt (the samples above), is not
+  trimmed; the ramp rows assume thresholds at +-45 mV, three times the comparator row's bound.
+- **Quantizer power.** The preamplifiers alone take 0.198 mW of the plan's 0.2 mW for the
+  whole quantizer, which with the StrongARMs' switching is over it (signoff/pending,
+  quantizer_power); the macro's active power, 3.2254 mW at
+  tt, is inside its 5.3 mW row.
 - **What is drawn.** Only the first integrator (integ1) is drawn and extracted (capacitance
   only); every other block is simulated from its schematic with estimated wire loads.
 - **Noise** is an estimate from .noise on the extracted first integrator, scaled by the

@@ -534,4 +534,11 @@ corner named (ngspice, kit models), unless an entry says otherwise.
     19.06 ns at ss_cold (extracted integ1; 20.69 ns before, the cause of the change not
     traced). The corner and clkgen figures come from the prototype (the same devices, scratch
     netlists). The gains' swing check with the ten samples: outward 0.650/0.423 V, inward
-    0.751/0.476 V on x1/x2 against 0.8 V (tests/test_gains.py).
+    0.751/0.476 V on x1/x2 against 0.8 V (tests/test_gains.py). The clean-clone CI of 99ddab1 drew the same
+    ten samples (6.117095 mV, comparator_offset and its 13.5 mV stretch met) and put the
+    DAC-gate slack at 0.5708 ns (ss_hot) to 0.737 ns (tt).
+49. **integ1.toml's settle runs stopped on the preamplifier.** The settle deck includes the leaf
+    cells around integ1 itself for integ1.toml, which lists integ1 alone; the preamplifier was
+    not among those includes, so in the CI of 99ddab1 its four runs stopped on the unknown
+    subcircuit (SIGNOFF FAIL, exit 2) while column.toml, which lists the cell, passed. The
+    scratch runs before it were all column.toml's. Fix: the include (69eb76e).
