@@ -205,9 +205,12 @@ and sample, every row of the project's own (the comparator's offset among them s
 preamplifier, doc/failures.md, entry 48), every rotation row and all four planted faults. Its
 stretch rows are met, settling within 27 ns and the comparator offset within 13.5 mV among
 them. integ1.toml in the same run ended in SIGNOFF FAIL on its settle deck's missing include
-(results, above), mended in 69eb76e. Open, the project's own plan budgets: the CI time against
-its 30-minute aim, ota1's noise excess and linear swing against the plan's figures, and the
-quantizer's power against its 0.2 mW estimate. signoff/pending lists each with its reason (CI
+(results, above), mended in 69eb76e. The CI of a71cf28 (the include and these documents) ended
+in SIGNOFF PASS for both configurations, with the same figures (run time, below). Open, the
+project's own: the CI time against its 30-minute aim, ota1's noise excess and linear swing
+against the plan's figures, the quantizer's power against its 0.2 mW estimate, and the
+preamplifiers' outputs in PD, held only by leakage, on which the wake-up bench stopped at the
+sf_cold crossing (doc/failures.md, entry 50). signoff/pending lists each with its reason (CI
 prints it).
 
 The last release run, `signoff run signoff/column.toml --release -j 8` beside `signoff run
@@ -282,7 +285,12 @@ PDK_ROOT.
 CI (`.ci/run` on a clean clone of 99ddab1, empty HOME, eight cores, the machine otherwise
 idle) ran from 12:12 to 13:31 UTC on 2026-12-25: 4753 s (79 minutes), of which the spec phase
 of column.toml took 4073 s and its faults phase 647 s; pytest 410 passed; column.toml SIGNOFF
-PASS. It exited 2 on integ1.toml's settle deck (results, above). The converter's 26 runs
+PASS. It exited 2 on integ1.toml's settle deck (results, above). The CI of a71cf28, with the
+deck's include and these documents, exited 0 in 4757 s (79 minutes; 13:51 to 15:10 UTC, the
+machine shared with the crossings' runs at the lowest priority for its first 40 minutes and
+one crossing corner at low priority for its last 7): spec phase 4033 s, faults 696 s, pytest
+410 passed, column.toml and integ1.toml SIGNOFF PASS, every figure of values.csv the same as
+in the CI of 99ddab1. The converter's 26 runs
 took 5,408,138 Newton iterations against 5,385,136 in the CI of 56f0a89, but 373 counted
 minutes against 319: the preamplifiers add 57 PSP devices to every converter run (9 % of its 644
 analog MOS), which accounts for part of the rise; the rest is not traced (the counted

@@ -30,7 +30,7 @@ them under "Limitations".
 | VCM | input | analog | 1.5 V common mode; specified with a 25 Ohm source |
 | VREFP, VREFN | input | analog | VCM + 0.45 V and VCM - 0.45 V (span 0.9 V, wider than the input range so that the loop stays bounded at the range's edges); 25 Ohm sources |
 | CLK | input | 1.2 V | 12.8 MHz, 50 % duty; gated inside the macro while PD is high |
-| PD | input | 1.2 V | high: every branch off, every node driven, outputs low |
+| PD | input | 1.2 V | high: every branch off, every node driven but the comparators' preamplifier outputs (Limitations), outputs low |
 | START | input | 1.2 V | sampled at each CLK rise; starts a frame when READY is high and no frame runs |
 | ROT | input | 1.2 V | high: the first DAC's units rotate (below); registered at the CLK rise whose START opens a frame, so a change mid-frame waits for the next frame; low: no rotation, the macro converts as without the pin |
 | CODE[1:0] | output | 1.2 V | the loop's code of each cycle, 0 to 3 (the number of comparators above threshold) |
@@ -68,7 +68,8 @@ level must be held from E0 to E66; the converter samples it in every phi1 (CLK h
 PD high gates the clock at the pin, holds every register of the sequencer at reset (CODE,
 VALID, READY low), turns off the bias generator and both OTAs, keeps the comparators in reset and
 drives every analog node (integrators shorted, the summer's plates and the comparators' sum
-nodes held at VCM, the preamplifiers' tails off). PD is asynchronous. After PD
+nodes held at VCM, the preamplifiers' tails off) but the preamplifiers' outputs and tail nodes,
+which only leakage holds (Limitations). PD is asynchronous. After PD
 falls, the bias generator restarts on its own (its start-up re-arms at each PD fall) and READY
 rises at the 16th CLK rise; the bias is then within 1 % of its final value at every corner
 (table below). Apply START only after READY.
@@ -328,6 +329,11 @@ who integrates the macro should know:
   summer's division), against the offsets of tens of mV that the gains already hold; it is not
   simulated. The comparators' mean offset, 24.2 mV outward at tt (the samples above), is not
   trimmed; the ramp rows assume thresholds at +-45 mV, three times the comparator row's bound.
+- **Power-down nodes.** In PD the comparators' preamplifier outputs and tail nodes are held only
+  by leakage. At the sf_cold crossing the wake-up bench stopped in its supply ramp with PD high
+  (doc/crossings.md; doc/failures.md, entry 50); pull-ups on the outputs in PD are the planned
+  fix (signoff/pending, preamp_pd_outputs). The power-down current and the sum nodes' distance
+  from VCM in PD are met at every sign-off corner (table above).
 - **Quantizer power.** The preamplifiers alone take 0.198 mW of the plan's 0.2 mW for the
   whole quantizer, which with the StrongARMs' switching is over it (signoff/pending,
   quantizer_power); the macro's active power, 3.2254 mW at

@@ -542,3 +542,16 @@ corner named (ngspice, kit models), unless an entry says otherwise.
     not among those includes, so in the CI of 99ddab1 its four runs stopped on the unknown
     subcircuit (SIGNOFF FAIL, exit 2) while column.toml, which lists the cell, passed. The
     scratch runs before it were all column.toml's. Fix: the include (69eb76e).
+50. **The wake-up bench stopped at the sf_cold crossing ('timestep too small').** `make
+    crossings` on 69eb76e: the wakeup run at sf_cold (sf, AVDD 3.6 V, -40 C) stopped 61 ns into
+    the supply ramp, while PD is high. In scratch runs of the same bench and corner, the tree
+    before the margins (de9c927) and the committed tree with two PMOS of 1/0.45 um that pull
+    each preamplifier's outputs to AVDD while PD is high both went past that point: each ran 88 s
+    of CPU without stopping, against the 20 s of transient analysis after which the committed
+    tree stopped; both were stopped there, not run to the end (low-priority runs beside a CI).
+    Likely cause, not proven: in PD the preamplifier's outputs and its tail node are held only
+    by leakage (the tail is off and its diode loads carry no current), so they are not driven
+    as the rest of the macro's nodes are. Not fixed in this tree: the pull-ups add devices ahead
+    of most of the quantizer's in the netlist, so every mismatch sample draws anew and each
+    figure quoted from the CI of 99ddab1 would need a new CI, which did not fit the session
+    (signoff/pending, preamp_pd_outputs).
