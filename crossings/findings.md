@@ -1,35 +1,42 @@
-**What ran.** `make crossings CROSSINGS_JOBS=4` on the tree of ae98508 (the power-down bench
-with its CLK and PD edges drawn in straight pieces, doc/failures.md, entry 39): eight benches at
-each of the four corners, one nominal sample each. integ1 was its extraction with the fingers
-merged in every bench that holds it; every other cell was its schematic (the lists under each
-bench below).
+**What ran.** `make crossings CROSSINGS_JOBS=3` on the tree of 69eb76e (the margins: ota1's
+100 uA output branch with integ1 redrawn, and each comparator a preamplifier with auto-zero
+ahead of its StrongARM), at the lowest priority beside a CI run: it gave sf_cold whole, but
+its wakeup run at fs_hot ran out of signoff's 45-minute budget while starved by the CI and was
+stopped, and the target was stopped during ss_cold_rc. fs_hot, ss_cold_rc and ff_hot_rc were
+then run again by the target's own command (`signoff sim crossings/column.toml` with the eight
+benches, one corner a call, three runs at a time: ff_hot_rc from the CI's last minutes at low
+priority, fs_hot and ss_cold_rc after it on an otherwise idle machine), and
+this page was written from the four corners' folders by the target's last step. integ1 was its
+extraction with the fingers merged in every bench that holds it; every other cell was its
+schematic (the lists under each bench below).
 
-**Every run gave its figures and every row was met.** The power-down bench, which had stopped
-with 'timestep too small' at sf_cold (and earlier decks at other crossings, doc/failures.md,
-entries 27, 35 and 37), went through at all four, at 0.144, 0.246, 0.143 and 0.497 uA. The
-mismatch row (comparator_offset) is left out, as the crossings run one nominal sample.
+**One run stopped, on the circuit.** The wake-up bench at sf_cold stopped with 'timestep too
+small' 61 ns into its supply ramp, while PD is high, so bias_at_ready and ready_delay have no
+value there. The tree before the margins and this tree with pull-ups on the preamplifiers'
+outputs in PD went past that point in scratch runs: in PD those outputs and the preamplifiers'
+tail nodes are held only by leakage (doc/failures.md, entry 50; signoff/pending,
+preamp_pd_outputs). Every other run gave its figures and every other row was met. The mismatch
+row (comparator_offset) is left out, as the crossings run one nominal sample.
 
-**Margins.** Settling is the closest row: 26.50 ns at ff_hot_rc against 30 ns (ota1's loop
-crosses unity at 80.8 MHz there, tau 1.97 ns, the slowest of the crossings); at the sign-off
-corners ss_cold is closer still (29.81 ns, signoff/pending, settling_margin). Power-down
-current is largest at ff_hot_rc, about 0.50 uA, nearly all of it the logic's leakage from DVDD
-(id_a against ia_a in the table). The lowest differential phase margins are at sf_cold,
-82.2 deg (ota1) and 83.8 deg (ota2). Noise is largest at ss_cold_rc, 18.84 uV at 85 C (the
-best-case capacitors are the smallest).
+**Margins.** Settling is at most 19.93 ns (ff_hot_rc) against 30 ns and the 27 ns stretch
+(26.50 ns there before ota1's output branch grew). Noise is largest at ss_cold_rc, 19.53 uV at
+85 C against 30 (the stretch 20). Power-down current is largest at ff_hot_rc, 0.62 uA, and the
+sum nodes stay within 0.021 mV of VCM in PD. The lowest differential phase margins are at
+sf_cold, 87.0 deg (ota1) and 83.8 deg (ota2). ota1's 10 % swing is 0.928, 0.545, 0.835 and
+0.677 V at sf_cold, fs_hot, ss_cold_rc and ff_hot_rc, and its noise excess gamma*n_f 1.526 to
+1.626 (signoff/pending, ota1_swing and ota1_noise_excess).
+
+**Comparator timing, the closest margin.** At 1 mV overdrive the outer comparator decides
+2.58 ns (sf_cold), 4.90 ns (fs_hot), 4.06 ns (ss_cold_rc) and 4.18 ns (ff_hot_rc) after the CLK
+fall, and P2D rises 0.81, 0.38, 0.34 and 0.68 ns later. Before the preamplifier, fs_hot, the
+latest, decided 1.0 ns before P2D. The project's DAC-gate slack row (at least 0.3 ns) is
+judged by the clkgen bench at the sign-off corners only (0.571 ns at least there, CI of
+a71cf28); at ss_cold_rc and fs_hot the decision's lead over P2D is within 0.1 ns of it. Not
+traced: at AVDD = 3.0 V with slow PMOS loads the preamplifier's output level, AVDD - Vsg, is
+lowest, and with it the StrongARM's gate drive.
 
 **The outer comparator's systematic offset.** With no mismatch, the comparator of the +0.6 V
-threshold trips 17.9 mV (ff_hot_rc) to 48.1 mV (ss_cold_rc) above its threshold, referred to y;
-the mismatch samples at tt had a mean of 36.3 mV (doc/failures.md, entry 22). The shift is
-outward, which holds the integrator swings lower: with both outer thresholds 53 mV outward (more than the 48.1 mV seen) and
-every comparator +-49 mV (3 times 16.35 mV, the sigma measured before issue 7's quantizer,
-and more than 3 times today's 14.70 mV) in the worst sign pattern, the ideal loop
-with the committed gains keeps |x1| under 0.65 V and |x2| under 0.47 V over 100% of full scale
-against 0.8 V (column/decimate.py, a scratch run of this issue). The model's ramp bench puts
-the thresholds at 3 times the row's bound, 45 mV, in the worst sign pattern (design review
-R14), which covers this shift only in part: the largest systematic offset is not in its figure.
-
-**Comparator timing.** The comparators decide 3.02 to 4.22 ns after the CLK fall at 1 mV
-overdrive (fs_hot the latest, 1.0 ns before P2D there), and the DAC drivers switch 3.47 to
-5.41 ns after it, set by clkgen's P2D delay (3.38 to 5.26 ns), against 4 ns in the
-plan's phi2 budget; the settle bench, which times the DAC through the same clkgen, still
-settles within 30 ns at every crossing.
+threshold trips 22.1 mV (ff_hot_rc) to 26.4 mV (sf_cold) outward of its threshold, referred to
+y, against 17.9 to 48.1 mV with the StrongARM alone; the ten mismatch samples at tt have a mean
+of 24.2 mV (CI of a71cf28). The model's ramp bench puts the thresholds at +-45 mV, three times
+the row's bound, in the worst sign pattern (design review R14), which covers this shift.

@@ -15,20 +15,22 @@ The crossings are the corners that the specification's ranges allow beyond the f
 
 | row | limit | sf_cold | fs_hot | ss_cold_rc | ff_hot_rc |
 |---|---|---|---|---|---|
-| noise | at most 30 uV (at temp = 85) | 17.635 uV, met on the schematic | 17.755 uV, met on the schematic | 18.836 uV, met on the schematic | 16.752 uV, met on the schematic |
-| settling | at most 30 ns | 21.52 ns, met on the schematic | 22.33 ns, met on the schematic | 19.735 ns, met on the schematic | 26.497 ns, met on the schematic |
-| bias_at_ready | at most 1 % | 0.02469 %, met on the schematic | 0.005572 %, met on the schematic | 0.0050461 %, met on the schematic | 0.0078296 %, met on the schematic |
-| pd_current | at most 1 uA | 0.14395 uA, met on the schematic | 0.24564 uA, met on the schematic | 0.14319 uA, met on the schematic | 0.49728 uA, met on the schematic |
-| noise_stretch | at most 20 uV (at temp = 85) | 17.635 uV, met on the schematic (stretch) | 17.755 uV, met on the schematic (stretch) | 18.836 uV, met on the schematic (stretch) | 16.752 uV, met on the schematic (stretch) |
-| ready_delay | at least 16 and at most 16 cycles | 16 cycles, met on the schematic | 16 cycles, met on the schematic | 16 cycles, met on the schematic | 16 cycles, met on the schematic |
-| bias_startup | at most 1 % | 2.0325e-14 %, met on the schematic | 0 %, met on the schematic | 0 %, met on the schematic | 1.7962e-14 %, met on the schematic |
+| noise | at most 30 uV (at temp = 85) | 18.341 uV, met on the schematic | 18.437 uV, met on the schematic | 19.53 uV, met on the schematic | 17.413 uV, met on the schematic |
+| settling | at most 30 ns | 15.57 ns, met on the schematic | 18.964 ns, met on the schematic | 15.241 ns, met on the schematic | 19.932 ns, met on the schematic |
+| bias_at_ready | at most 1 % | not measured | 0.14281 %, met on the schematic | 0.10026 %, met on the schematic | 0.077793 %, met on the schematic |
+| pd_current | at most 1 uA | 0.14795 uA, met on the schematic | 0.2745 uA, met on the schematic | 0.14667 uA, met on the schematic | 0.62381 uA, met on the schematic |
+| noise_stretch | at most 20 uV (at temp = 85) | 18.341 uV, met on the schematic (stretch) | 18.437 uV, met on the schematic (stretch) | 19.53 uV, met on the schematic (stretch) | 17.413 uV, met on the schematic (stretch) |
+| ready_delay | at least 16 and at most 16 cycles | not measured | 16 cycles, met on the schematic | 16 cycles, met on the schematic | 16 cycles, met on the schematic |
+| bias_startup | at most 1 % | 3.6017e-11 %, met on the schematic | 0 %, met on the schematic | 1.7136e-14 %, met on the schematic | 0 %, met on the schematic |
 | bias_startup_mismatch | at most 1 % | mismatch row, left out | mismatch row, left out | mismatch row, left out | mismatch row, left out |
-| ota1_dm_pm | at least 60 deg | 82.229 deg, met on the schematic | 90.995 deg, met on the schematic | 87.718 deg, met on the schematic | 89.985 deg, met on the schematic |
-| ota1_cm_pm | at least 45 deg | 94.802 deg, met on the schematic | 96.039 deg, met on the schematic | 95.839 deg, met on the schematic | 95.311 deg, met on the schematic |
+| ota1_dm_pm | at least 60 deg | 87.006 deg, met on the schematic | 96.532 deg, met on the schematic | 93.509 deg, met on the schematic | 94.985 deg, met on the schematic |
+| ota1_cm_pm | at least 45 deg | 95.577 deg, met on the schematic | 96.877 deg, met on the schematic | 96.715 deg, met on the schematic | 96.101 deg, met on the schematic |
 | ota2_dm_pm | at least 60 deg | 83.755 deg, met on the schematic | 90.427 deg, met on the schematic | 88.021 deg, met on the schematic | 89.541 deg, met on the schematic |
 | ota2_cm_pm | at least 45 deg | 89.116 deg, met on the schematic | 90.316 deg, met on the schematic | 89.985 deg, met on the schematic | 89.766 deg, met on the schematic |
-| pd_nodes_driven | at most 5 mV | 0.0018043 mV, met on the schematic | 0.006534 mV, met on the schematic | 0.003248 mV, met on the schematic | 0.0056806 mV, met on the schematic |
+| pd_nodes_driven | at most 5 mV | 0.0045826 mV, met on the schematic | 0.021068 mV, met on the schematic | 0.010361 mV, met on the schematic | 0.017667 mV, met on the schematic |
 | comparator_offset | at most 15 mV | mismatch row, left out | mismatch row, left out | mismatch row, left out | mismatch row, left out |
+| settling_stretch | at most 27 ns | 15.57 ns, met on the schematic (stretch) | 18.964 ns, met on the schematic (stretch) | 15.241 ns, met on the schematic (stretch) | 19.932 ns, met on the schematic (stretch) |
+| comparator_offset_stretch | at most 13.5 mV | mismatch row, left out | mismatch row, left out | mismatch row, left out | mismatch row, left out |
 
 ## Figures
 
@@ -36,17 +38,17 @@ Every figure that each bench printed, one nominal run a corner.
 
 ### settle
 
-- sf_cold: `build/crossings/sf_cold/spec/settle/sf_cold`, integ1 extracted by the project; schematic: levelshift, clkgen, bias, sc_int2, ota2, summer, strongarm; 2 kit cells from the kit's netlist
-- fs_hot: `build/crossings/fs_hot/spec/settle/fs_hot`, integ1 extracted by the project; schematic: levelshift, clkgen, bias, sc_int2, ota2, summer, strongarm; 2 kit cells from the kit's netlist
-- ss_cold_rc: `build/crossings/ss_cold_rc/spec/settle/ss_cold_rc`, integ1 extracted by the project; schematic: levelshift, clkgen, bias, sc_int2, ota2, summer, strongarm; 2 kit cells from the kit's netlist
-- ff_hot_rc: `build/crossings/ff_hot_rc/spec/settle/ff_hot_rc`, integ1 extracted by the project; schematic: levelshift, clkgen, bias, sc_int2, ota2, summer, strongarm; 2 kit cells from the kit's netlist
+- sf_cold: `build/crossings/sf_cold/spec/settle/sf_cold`, integ1 extracted by the project; schematic: levelshift, clkgen, bias, sc_int2, ota2, summer, preamp, strongarm; 2 kit cells from the kit's netlist
+- fs_hot: `build/crossings/fs_hot/spec/settle/fs_hot`, integ1 extracted by the project; schematic: levelshift, clkgen, bias, sc_int2, ota2, summer, preamp, strongarm; 2 kit cells from the kit's netlist
+- ss_cold_rc: `build/crossings/ss_cold_rc/spec/settle/ss_cold_rc`, integ1 extracted by the project; schematic: levelshift, clkgen, bias, sc_int2, ota2, summer, preamp, strongarm; 2 kit cells from the kit's netlist
+- ff_hot_rc: `build/crossings/ff_hot_rc/spec/settle/ff_hot_rc`, integ1 extracted by the project; schematic: levelshift, clkgen, bias, sc_int2, ota2, summer, preamp, strongarm; 2 kit cells from the kit's netlist
 
 | figure | sf_cold | fs_hot | ss_cold_rc | ff_hot_rc |
 |---|---|---|---|---|
-| settle_ns | 21.52 | 22.33 | 19.735 | 26.497 |
-| step_v | 0.39866 | 0.39693 | 0.39647 | 0.39821 |
-| final_v | 0.39951 | 0.39918 | 0.39856 | 0.39947 |
-| cpu_seconds | 0.25 | 0.2 | 0.21 | 0.27 |
+| settle_ns | 15.57 | 18.964 | 15.241 | 19.932 |
+| step_v | 0.39742 | 0.39694 | 0.39674 | 0.39747 |
+| final_v | 0.39913 | 0.3991 | 0.39901 | 0.39912 |
+| cpu_seconds | 0.22 | 0.31 | 0.29 | 0.29 |
 
 ### ota1_loop
 
@@ -57,19 +59,23 @@ Every figure that each bench printed, one nominal run a corner.
 
 | figure | sf_cold | fs_hot | ss_cold_rc | ff_hot_rc |
 |---|---|---|---|---|
-| ugfd | 9.3911e+07 | 9.7936e+07 | 1.1679e+08 | 8.0804e+07 |
-| ugfc | 1.4467e+07 | 1.219e+07 | 1.5845e+07 | 1.0995e+07 |
-| phd | -97.771 | -89.005 | -92.282 | -90.015 |
-| phc | -85.198 | -83.961 | -84.161 | -84.689 |
-| iavg | -0.00046686 | -0.00063145 | -0.00054911 | -0.00052653 |
-| dm_pm_deg | 82.229 | 90.995 | 87.718 | 89.985 |
-| cm_pm_deg | 94.802 | 96.039 | 95.839 | 95.311 |
-| a0_db | 73.78 | 71.843 | 74.458 | 72.183 |
-| ugf_mhz | 93.912 | 97.936 | 116.79 | 80.804 |
-| tau_ns | 1.6947 | 1.6251 | 1.3627 | 1.9696 |
-| gm_ms | 2.568 | 2.4289 | 2.7807 | 2.2081 |
-| noise_gamma_nf | 1.3326 | 1.3939 | 1.4288 | 1.3404 |
-| idd_ua | 466.86 | 631.45 | 549.11 | 526.53 |
+| ugfd | 9.9456e+07 | 1.0551e+08 | 1.2564e+08 | 8.6264e+07 |
+| ugfc | 1.6298e+07 | 1.3724e+07 | 1.7745e+07 | 1.2453e+07 |
+| phd | -92.994 | -83.468 | -86.491 | -85.015 |
+| phc | -84.423 | -83.123 | -83.285 | -83.899 |
+| iavg | -0.00053278 | -0.00072142 | -0.00062719 | -0.00060138 |
+| dm_pm_deg | 87.006 | 96.532 | 93.509 | 94.985 |
+| cm_pm_deg | 95.577 | 96.877 | 96.715 | 96.101 |
+| a0_db | 73.558 | 71.673 | 74.195 | 72.003 |
+| ugf_mhz | 99.456 | 105.51 | 125.64 | 86.264 |
+| tau_ns | 1.6002 | 1.5085 | 1.2668 | 1.845 |
+| gm_ms | 2.64 | 2.499 | 2.8488 | 2.2748 |
+| noise_gamma_nf | 1.5263 | 1.5898 | 1.6256 | 1.534 |
+| idd_ua | 532.78 | 721.42 | 627.19 | 601.38 |
+| swing_a0 | 4765.7 | 3834.2 | 5127.6 | 3983.7 |
+| swing_pos_v | 0.9314 | 0.5447 | 0.837 | 0.6782 |
+| swing_neg_v | 0.9281 | 0.5453 | 0.8352 | 0.6774 |
+| swing_10pct_v | 0.9281 | 0.5447 | 0.8352 | 0.6774 |
 
 ### ota2_loop
 
@@ -90,23 +96,23 @@ Every figure that each bench printed, one nominal run a corner.
 | a0_db | 74.704 | 71.727 | 75.457 | 72.144 |
 | ugf_mhz | 122.73 | 126.9 | 150.75 | 104.53 |
 | tau_ns | 1.2968 | 1.2541 | 1.0557 | 1.5226 |
-| gm_ms | 0.61799 | 0.58364 | 0.66626 | 0.53282 |
-| noise_gamma_nf | 1.3449 | 1.384 | 1.4064 | 1.3505 |
+| gm_ms | 0.61799 | 0.58364 | 0.66629 | 0.53284 |
+| noise_gamma_nf | 1.345 | 1.384 | 1.4064 | 1.3504 |
 | idd_ua | 137.69 | 186.28 | 161.95 | 155.34 |
 
 ### comparator
 
-- sf_cold: `build/crossings/sf_cold/spec/comparator/sf_cold`, schematic: levelshift, clkgen, summer, strongarm; 2 kit cells from the kit's netlist
-- fs_hot: `build/crossings/fs_hot/spec/comparator/fs_hot`, schematic: levelshift, clkgen, summer, strongarm; 2 kit cells from the kit's netlist
-- ss_cold_rc: `build/crossings/ss_cold_rc/spec/comparator/ss_cold_rc`, schematic: levelshift, clkgen, summer, strongarm; 2 kit cells from the kit's netlist
-- ff_hot_rc: `build/crossings/ff_hot_rc/spec/comparator/ff_hot_rc`, schematic: levelshift, clkgen, summer, strongarm; 2 kit cells from the kit's netlist
+- sf_cold: `build/crossings/sf_cold/spec/comparator/sf_cold`, schematic: levelshift, clkgen, bias, summer, preamp, strongarm; 2 kit cells from the kit's netlist
+- fs_hot: `build/crossings/fs_hot/spec/comparator/fs_hot`, schematic: levelshift, clkgen, bias, summer, preamp, strongarm; 2 kit cells from the kit's netlist
+- ss_cold_rc: `build/crossings/ss_cold_rc/spec/comparator/ss_cold_rc`, schematic: levelshift, clkgen, bias, summer, preamp, strongarm; 2 kit cells from the kit's netlist
+- ff_hot_rc: `build/crossings/ff_hot_rc/spec/comparator/ff_hot_rc`, schematic: levelshift, clkgen, bias, summer, preamp, strongarm; 2 kit cells from the kit's netlist
 
 | figure | sf_cold | fs_hot | ss_cold_rc | ff_hot_rc |
 |---|---|---|---|---|
-| offset_y_mv | 29.639 | 26.416 | 48.096 | 17.92 |
-| decision_ns | 3.018 | 4.2236 | 3.5839 | 3.8696 |
-| dac_ns | 3.47 | 5.406 | 4.5031 | 4.9759 |
-| p2d_ns | 3.3756 | 5.2563 | 4.383 | 4.8429 |
+| offset_y_mv | 26.416 | 23.193 | 24.463 | 22.119 |
+| decision_ns | 2.5807 | 4.9024 | 4.063 | 4.1846 |
+| dac_ns | 3.4808 | 5.4255 | 4.5228 | 4.9957 |
+| p2d_ns | 3.3868 | 5.2817 | 4.4014 | 4.8672 |
 
 ### startup
 
@@ -119,47 +125,47 @@ Every figure that each bench printed, one nominal run a corner.
 |---|---|---|---|---|
 | ib1_final_ua | 8.3347 | 11.341 | 9.8861 | 9.4315 |
 | ib2_final_ua | 8.3347 | 11.341 | 9.8861 | 9.4315 |
-| bias_error_pct | 2.0325e-14 | 0 | 0 | 1.7962e-14 |
-| cpu_seconds | 0.16 | 0.19 | 0.16 | 0.19 |
+| bias_error_pct | 3.6017e-11 | 0 | 1.7136e-14 | 0 |
+| cpu_seconds | 0.2 | 0.23 | 0.27 | 0.22 |
 
 ### wakeup
 
-- sf_cold: `build/crossings/sf_cold/spec/wakeup/sf_cold`, integ1 extracted by the project; schematic: levelshift, clkgen, bias, sc_int2, ota2, summer, strongarm; 4 kit cells from the kit's netlist
-- fs_hot: `build/crossings/fs_hot/spec/wakeup/fs_hot`, integ1 extracted by the project; schematic: levelshift, clkgen, bias, sc_int2, ota2, summer, strongarm; 4 kit cells from the kit's netlist
-- ss_cold_rc: `build/crossings/ss_cold_rc/spec/wakeup/ss_cold_rc`, integ1 extracted by the project; schematic: levelshift, clkgen, bias, sc_int2, ota2, summer, strongarm; 4 kit cells from the kit's netlist
-- ff_hot_rc: `build/crossings/ff_hot_rc/spec/wakeup/ff_hot_rc`, integ1 extracted by the project; schematic: levelshift, clkgen, bias, sc_int2, ota2, summer, strongarm; 4 kit cells from the kit's netlist
+- sf_cold: `build/crossings/sf_cold/spec/wakeup/sf_cold`, integ1 extracted by the project; schematic: levelshift, clkgen, bias, sc_int2, ota2, summer, preamp, strongarm; 4 kit cells from the kit's netlist
+- fs_hot: `build/crossings/fs_hot/spec/wakeup/fs_hot`, integ1 extracted by the project; schematic: levelshift, clkgen, bias, sc_int2, ota2, summer, preamp, strongarm; 4 kit cells from the kit's netlist
+- ss_cold_rc: `build/crossings/ss_cold_rc/spec/wakeup/ss_cold_rc`, integ1 extracted by the project; schematic: levelshift, clkgen, bias, sc_int2, ota2, summer, preamp, strongarm; 4 kit cells from the kit's netlist
+- ff_hot_rc: `build/crossings/ff_hot_rc/spec/wakeup/ff_hot_rc`, integ1 extracted by the project; schematic: levelshift, clkgen, bias, sc_int2, ota2, summer, preamp, strongarm; 4 kit cells from the kit's netlist
 
 | figure | sf_cold | fs_hot | ss_cold_rc | ff_hot_rc |
 |---|---|---|---|---|
-| ready_cycles | 16, 16 | 16, 16 | 16, 16 | 16, 16 |
-| ib1_final_ua | 8.3347 | 11.341 | 9.8861 | 9.4315 |
-| ib2_final_ua | 8.3347 | 11.341 | 9.8861 | 9.4315 |
-| bias_error_pct | 0.02469 | 0.005572 | 0.0050461 | 0.0078296 |
-| cpu_seconds | 0.26 | 0.28 | 0.35 | 0.28 |
+| ready_cycles | none | 16, 16 | 16, 16 | 16, 16 |
+| ib1_final_ua | none | 11.341 | 9.8854 | 9.4311 |
+| ib2_final_ua | none | 11.341 | 9.8854 | 9.4311 |
+| bias_error_pct | none | 0.14281 | 0.10026 | 0.077793 |
+| cpu_seconds | none | 0.38 | 0.45 | 0.35 |
 
 ### powerdown
 
-- sf_cold: `build/crossings/sf_cold/spec/powerdown/sf_cold`, integ1 extracted by the project; schematic: levelshift, clkgen, bias, sc_int2, ota2, summer, strongarm; 20 kit cells from the kit's netlist
-- fs_hot: `build/crossings/fs_hot/spec/powerdown/fs_hot`, integ1 extracted by the project; schematic: levelshift, clkgen, bias, sc_int2, ota2, summer, strongarm; 20 kit cells from the kit's netlist
-- ss_cold_rc: `build/crossings/ss_cold_rc/spec/powerdown/ss_cold_rc`, integ1 extracted by the project; schematic: levelshift, clkgen, bias, sc_int2, ota2, summer, strongarm; 20 kit cells from the kit's netlist
-- ff_hot_rc: `build/crossings/ff_hot_rc/spec/powerdown/ff_hot_rc`, integ1 extracted by the project; schematic: levelshift, clkgen, bias, sc_int2, ota2, summer, strongarm; 20 kit cells from the kit's netlist
+- sf_cold: `build/crossings/sf_cold/spec/powerdown/sf_cold`, integ1 extracted by the project; schematic: levelshift, clkgen, bias, sc_int2, ota2, summer, preamp, strongarm; 23 kit cells from the kit's netlist
+- fs_hot: `build/crossings/fs_hot/spec/powerdown/fs_hot`, integ1 extracted by the project; schematic: levelshift, clkgen, bias, sc_int2, ota2, summer, preamp, strongarm; 23 kit cells from the kit's netlist
+- ss_cold_rc: `build/crossings/ss_cold_rc/spec/powerdown/ss_cold_rc`, integ1 extracted by the project; schematic: levelshift, clkgen, bias, sc_int2, ota2, summer, preamp, strongarm; 23 kit cells from the kit's netlist
+- ff_hot_rc: `build/crossings/ff_hot_rc/spec/powerdown/ff_hot_rc`, integ1 extracted by the project; schematic: levelshift, clkgen, bias, sc_int2, ota2, summer, preamp, strongarm; 23 kit cells from the kit's netlist
 
 | figure | sf_cold | fs_hot | ss_cold_rc | ff_hot_rc |
 |---|---|---|---|---|
-| ia_a | -4.4783e-09 | -9.2689e-09 | -4.904e-09 | -1.2897e-08 |
-| id_a | -1.3947e-07 | -2.3637e-07 | -1.3828e-07 | -4.8438e-07 |
-| ipd_a_ua | 0.14395 | 0.24564 | 0.14319 | 0.49728 |
-| ia_b | -4.4384e-09 | -9.2725e-09 | -4.9093e-09 | -1.2862e-08 |
-| id_b | -2.5464e-09 | -6.2411e-08 | -7.1199e-10 | -3.3832e-07 |
-| ipd_b_ua | 0.0069848 | 0.071684 | 0.0056212 | 0.35118 |
-| ipd_ua | 0.14395 | 0.24564 | 0.14319 | 0.49728 |
-| m0p | 9.9267e-07 | 5.1807e-06 | 1.8175e-06 | 4.4772e-06 |
-| m0n | 9.9267e-07 | 5.1808e-06 | 1.8175e-06 | 4.4772e-06 |
-| m1p | 1.7939e-06 | 6.5206e-06 | 3.2396e-06 | 5.6683e-06 |
-| m1n | 1.7939e-06 | 6.5206e-06 | 3.2396e-06 | 5.6683e-06 |
-| m2p | 1.8043e-06 | 6.534e-06 | 3.248e-06 | 5.6805e-06 |
-| m2n | 1.8043e-06 | 6.534e-06 | 3.248e-06 | 5.6805e-06 |
-| pd_node_dev_mv | 0.0018043 | 0.006534 | 0.003248 | 0.0056806 |
+| ia_a | -7.6128e-09 | -1.4892e-08 | -8.224e-09 | -1.9712e-08 |
+| id_a | -1.4033e-07 | -2.5961e-07 | -1.3845e-07 | -6.041e-07 |
+| ipd_a_ua | 0.14795 | 0.2745 | 0.14667 | 0.62381 |
+| ia_b | -7.6979e-09 | -1.5215e-08 | -8.3964e-09 | -2.0003e-08 |
+| id_b | -3.3724e-09 | -8.4798e-08 | -9.3607e-10 | -4.5385e-07 |
+| ipd_b_ua | 0.01107 | 0.10001 | 0.0093325 | 0.47385 |
+| ipd_ua | 0.14795 | 0.2745 | 0.14667 | 0.62381 |
+| m0p | 4.3886e-06 | 2.1068e-05 | 1.0361e-05 | 1.7667e-05 |
+| m0n | 4.2192e-06 | 2.0473e-05 | 1.0025e-05 | 1.7109e-05 |
+| m1p | 4.5826e-06 | 2.0686e-05 | 1.0221e-05 | 1.7383e-05 |
+| m1n | 4.5325e-06 | 2.048e-05 | 1.011e-05 | 1.7203e-05 |
+| m2p | 4.4737e-06 | 2.0499e-05 | 1.011e-05 | 1.7207e-05 |
+| m2n | 4.5231e-06 | 2.0715e-05 | 1.0223e-05 | 1.7394e-05 |
+| pd_node_dev_mv | 0.0045826 | 0.021068 | 0.010361 | 0.017667 |
 
 ### noise
 
@@ -172,51 +178,61 @@ Every figure that each bench printed, one nominal run a corner.
 |---|---|---|---|---|
 | switch_sim_uv | 5.721 | 6.241 | 6.903 | 5.758 |
 | switch_uv | 9.05 | 9.05 | 9.54 | 8.629 |
-| ota_uv | 11.237 | 11.405 | 12.229 | 10.657 |
-| flicker_uv | 10.14 | 10.161 | 10.688 | 9.622 |
-| c1_gain | 0.9997 | 0.9998 | 0.9997 | 0.9998 |
-| ota_white_nv_rthz | 4.506 | 5.132 | 5.022 | 5.178 |
-| input_noise_uv | 17.635 | 17.755 | 18.836 | 16.752 |
-| cpu_seconds | 0.57 | 0.49 | 0.7 | 0.78 |
+| ota_uv | 11.944 | 12.058 | 12.886 | 11.298 |
+| flicker_uv | 10.575 | 10.612 | 11.151 | 10.055 |
+| c1_gain | 0.9997 | 0.9997 | 0.9996 | 0.9998 |
+| ota_white_nv_rthz | 4.726 | 5.353 | 5.213 | 5.417 |
+| input_noise_uv | 18.341 | 18.437 | 19.53 | 17.413 |
+| cpu_seconds | 0.58 | 0.68 | 0.73 | 1.02 |
 
 ## Runs that stopped and rows not met
 
-None.
+- sf_cold, wakeup: no figure printed (build/crossings/sf_cold/spec/wakeup/sf_cold)
+- sf_cold, wakeup: doAnalyses: TRAN:  Timestep too small; time = 6.10976e-08, timestep = 2.5e-21: cause unrecorded. (build/crossings/sf_cold/spec/wakeup/sf_cold)
+- sf_cold, row bias_at_ready: not measured
+- sf_cold, row ready_delay: not measured
 
 ## Findings
 
-**What ran.** `make crossings CROSSINGS_JOBS=4` on the tree of ae98508 (the power-down bench
-with its CLK and PD edges drawn in straight pieces, doc/failures.md, entry 39): eight benches at
-each of the four corners, one nominal sample each. integ1 was its extraction with the fingers
-merged in every bench that holds it; every other cell was its schematic (the lists under each
-bench below).
+**What ran.** `make crossings CROSSINGS_JOBS=3` on the tree of 69eb76e (the margins: ota1's
+100 uA output branch with integ1 redrawn, and each comparator a preamplifier with auto-zero
+ahead of its StrongARM), at the lowest priority beside a CI run: it gave sf_cold whole, but
+its wakeup run at fs_hot ran out of signoff's 45-minute budget while starved by the CI and was
+stopped, and the target was stopped during ss_cold_rc. fs_hot, ss_cold_rc and ff_hot_rc were
+then run again by the target's own command (`signoff sim crossings/column.toml` with the eight
+benches, one corner a call, three runs at a time: ff_hot_rc from the CI's last minutes at low
+priority, fs_hot and ss_cold_rc after it on an otherwise idle machine), and
+this page was written from the four corners' folders by the target's last step. integ1 was its
+extraction with the fingers merged in every bench that holds it; every other cell was its
+schematic (the lists under each bench below).
 
-**Every run gave its figures and every row was met.** The power-down bench, which had stopped
-with 'timestep too small' at sf_cold (and earlier decks at other crossings, doc/failures.md,
-entries 27, 35 and 37), went through at all four, at 0.144, 0.246, 0.143 and 0.497 uA. The
-mismatch row (comparator_offset) is left out, as the crossings run one nominal sample.
+**One run stopped, on the circuit.** The wake-up bench at sf_cold stopped with 'timestep too
+small' 61 ns into its supply ramp, while PD is high, so bias_at_ready and ready_delay have no
+value there. The tree before the margins and this tree with pull-ups on the preamplifiers'
+outputs in PD went past that point in scratch runs: in PD those outputs and the preamplifiers'
+tail nodes are held only by leakage (doc/failures.md, entry 50; signoff/pending,
+preamp_pd_outputs). Every other run gave its figures and every other row was met. The mismatch
+row (comparator_offset) is left out, as the crossings run one nominal sample.
 
-**Margins.** Settling is the closest row: 26.50 ns at ff_hot_rc against 30 ns (ota1's loop
-crosses unity at 80.8 MHz there, tau 1.97 ns, the slowest of the crossings); at the sign-off
-corners ss_cold is closer still (29.81 ns, signoff/pending, settling_margin). Power-down
-current is largest at ff_hot_rc, about 0.50 uA, nearly all of it the logic's leakage from DVDD
-(id_a against ia_a in the table). The lowest differential phase margins are at sf_cold,
-82.2 deg (ota1) and 83.8 deg (ota2). Noise is largest at ss_cold_rc, 18.84 uV at 85 C (the
-best-case capacitors are the smallest).
+**Margins.** Settling is at most 19.93 ns (ff_hot_rc) against 30 ns and the 27 ns stretch
+(26.50 ns there before ota1's output branch grew). Noise is largest at ss_cold_rc, 19.53 uV at
+85 C against 30 (the stretch 20). Power-down current is largest at ff_hot_rc, 0.62 uA, and the
+sum nodes stay within 0.021 mV of VCM in PD. The lowest differential phase margins are at
+sf_cold, 87.0 deg (ota1) and 83.8 deg (ota2). ota1's 10 % swing is 0.928, 0.545, 0.835 and
+0.677 V at sf_cold, fs_hot, ss_cold_rc and ff_hot_rc, and its noise excess gamma*n_f 1.526 to
+1.626 (signoff/pending, ota1_swing and ota1_noise_excess).
+
+**Comparator timing, the closest margin.** At 1 mV overdrive the outer comparator decides
+2.58 ns (sf_cold), 4.90 ns (fs_hot), 4.06 ns (ss_cold_rc) and 4.18 ns (ff_hot_rc) after the CLK
+fall, and P2D rises 0.81, 0.38, 0.34 and 0.68 ns later. Before the preamplifier, fs_hot, the
+latest, decided 1.0 ns before P2D. The project's DAC-gate slack row (at least 0.3 ns) is
+judged by the clkgen bench at the sign-off corners only (0.571 ns at least there, CI of
+a71cf28); at ss_cold_rc and fs_hot the decision's lead over P2D is within 0.1 ns of it. Not
+traced: at AVDD = 3.0 V with slow PMOS loads the preamplifier's output level, AVDD - Vsg, is
+lowest, and with it the StrongARM's gate drive.
 
 **The outer comparator's systematic offset.** With no mismatch, the comparator of the +0.6 V
-threshold trips 17.9 mV (ff_hot_rc) to 48.1 mV (ss_cold_rc) above its threshold, referred to y;
-the mismatch samples at tt had a mean of 36.3 mV (doc/failures.md, entry 22). The shift is
-outward, which holds the integrator swings lower: with both outer thresholds 53 mV outward (more than the 48.1 mV seen) and
-every comparator +-49 mV (3 times 16.35 mV, the sigma measured before issue 7's quantizer,
-and more than 3 times today's 14.70 mV) in the worst sign pattern, the ideal loop
-with the committed gains keeps |x1| under 0.65 V and |x2| under 0.47 V over 100% of full scale
-against 0.8 V (column/decimate.py, a scratch run of this issue). The model's ramp bench puts
-the thresholds at 3 times the row's bound, 45 mV, in the worst sign pattern (design review
-R14), which covers this shift only in part: the largest systematic offset is not in its figure.
-
-**Comparator timing.** The comparators decide 3.02 to 4.22 ns after the CLK fall at 1 mV
-overdrive (fs_hot the latest, 1.0 ns before P2D there), and the DAC drivers switch 3.47 to
-5.41 ns after it, set by clkgen's P2D delay (3.38 to 5.26 ns), against 4 ns in the
-plan's phi2 budget; the settle bench, which times the DAC through the same clkgen, still
-settles within 30 ns at every crossing.
+threshold trips 22.1 mV (ff_hot_rc) to 26.4 mV (sf_cold) outward of its threshold, referred to
+y, against 17.9 to 48.1 mV with the StrongARM alone; the ten mismatch samples at tt have a mean
+of 24.2 mV (CI of a71cf28). The model's ramp bench puts the thresholds at +-45 mV, three times
+the row's bound, in the worst sign pattern (design review R14), which covers this shift.

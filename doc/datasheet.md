@@ -155,7 +155,11 @@ through clkgen's P2D gates.
 - **Decision time.** A decision 1 mV past the trip point (referred to y) reaches the driver
   node 3.42 to 3.48 ns after the CLK fall at tt (the same samples), and the DAC gate it
   selects settles 0.571 ns (ss_hot) to 0.737 ns (tt) before P2D rises (dac_gate_slack, clkgen
-  bench, schematic, CI of 99ddab1; at least 0.3 ns, stretch 0.33 ns).
+  bench, schematic, CI of 99ddab1; at least 0.3 ns, stretch 0.33 ns). At the crossings beyond
+  the sign-off corners the decision leads the P2D rise by only 0.34 ns (ss_cold_rc) and 0.38 ns
+  (fs_hot), against 1.0 ns at fs_hot before the preamplifier (comparator bench, nominal;
+  doc/crossings.md): at AVDD = 3.0 V with slow PMOS the preamplifier's output level, and with
+  it the StrongARM's drive, is lowest (not traced further).
 - **Power.** The three preamplifiers draw 20 uA each from AVDD (0.198 mW at 3.3 V), their
   tails mirrored from the bias cell's reference (port VBN) and off in PD.
 
