@@ -149,14 +149,19 @@ def test_swings_match_the_loop_trajectories_on_both_sides():
     assert x1.max() != pytest.approx(-x1.min(), rel=1e-3) or x2.max() != pytest.approx(-x2.min(), rel=1e-3)
 
 
+def committed_gains():
+    """The gains that column/gains.toml commits."""
+    data = tomllib.loads(TOML.read_text())["gains"]
+    return Gains(**{name: data[name] for name in ("c1", "c2", "k1", "k2", "b")})
+
+
 def test_committed_gains_hold_the_measured_comparator():
     # The comparator of doc/failures.md, entry 22, attempt 3 (a StrongARM on the sum node, no
     # preamplifier; comparator bench, schematic, tt): the outer thresholds sat 32.7 mV outward
     # referred to y with no mismatch, and the offset sigma of 10 samples was 16.35 mV, above the
     # 15 mV that the gains were chosen for. The committed gains still hold the swings with the
     # outward shift and +-3 sigma on every threshold.
-    data = tomllib.loads(TOML.read_text())["gains"]
-    gains = Gains(**{name: data[name] for name in ("c1", "c2", "k1", "k2", "b")})
+    gains = committed_gains()
     mean = np.array([-0.0327, 0.0, 0.0327])
     shifts, errors = G.error_patterns(sigma=0.01635)
     shifts = shifts + mean
@@ -174,8 +179,7 @@ def test_committed_gains_hold_the_preamplified_comparator():
     # the ten samples' mean lies 24.2 mV outward referred to y, their sigma is 6.12 mV. Outward
     # and inward, with +-3 sigma on every threshold, x1 and x2 stay inside the 0.8 V budget,
     # where the sigma of the StrongARM alone (22.65 mV) swung x2 to 1.09 V inward (entry 47).
-    data = tomllib.loads(TOML.read_text())["gains"]
-    gains = Gains(**{name: data[name] for name in ("c1", "c2", "k1", "k2", "b")})
+    gains = committed_gains()
     mean = np.array([-0.0242, 0.0, 0.0242])
     shifts, errors = G.error_patterns(sigma=0.00612)
     out1, out2, _, _ = G.swings(gains, shifts + mean, errors, n_inputs=401)
