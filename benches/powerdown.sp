@@ -1,4 +1,4 @@
-* powerdown: macro current and comparator inputs
+* powerdown: macro current, comparator inputs and the input pairs' tails
 .include ../build/netlist/column_seq.spice
 .include ../spice/adc_column.spice
 .param vddd=1.2 tck=78.125n t0=10n vcm=1.5 vref=0.45 u=0.3
@@ -74,7 +74,43 @@ bdev2n dev2n 0 v='abs(v(xdut.xq.s2n)-v(vcm))'
 .meas tran m2p max v(dev2p) from='tstop+2*tck' to='tend'
 .meas tran m2n max v(dev2n) from='tstop+2*tck' to='tend'
 .meas tran pd_node_dev_mv param='1000*max(max(max(m0p,m0n),max(m1p,m1n)),max(m2p,m2n))'
-.save v(dev0p) v(dev0n) v(dev1p) v(dev1n) v(dev2p) v(dev2n) i(vavdd) i(vdvdd) v(clk) v(pd)
+* The tails of the OTAs' PMOS input pairs (held at VSS in PD) and of the StrongARMs' NMOS input
+* pairs (held at AVDD in PD): pd_tail_dev_mv is the largest distance of the five from the rail
+* that holds them, over both leakage windows; pd_tail_move_mv the largest change of one of them
+* within a window (a node held by leakage alone still moves).
+* ota1's tail is named as the extraction of integ1 names it (xota_tail), as every run of this
+* bench simulates the extracted integ1: signoff renames an extracted cell's inner nets only
+* where the deck itself instantiates the cell, and here integ1 sits inside adc_column. A run
+* with --schematic stops on that name (singular matrix), it does not pass.
+bdt1 dt1 0 v='abs(v(xdut.xi1.xota_tail))'
+bdt2 dt2 0 v='abs(v(xdut.xi2.xota.tail))'
+bdt3 dt3 0 v='abs(v(avdd)-v(xdut.xq.xc0.t))'
+bdt4 dt4 0 v='abs(v(avdd)-v(xdut.xq.xc1.t))'
+bdt5 dt5 0 v='abs(v(avdd)-v(xdut.xq.xc2.t))'
+.meas tran ta1x1 max v(dt1) from='ta1' to='ta2'
+.meas tran ta1n1 min v(dt1) from='ta1' to='ta2'
+.meas tran ta1x2 max v(dt2) from='ta1' to='ta2'
+.meas tran ta1n2 min v(dt2) from='ta1' to='ta2'
+.meas tran ta1x3 max v(dt3) from='ta1' to='ta2'
+.meas tran ta1n3 min v(dt3) from='ta1' to='ta2'
+.meas tran ta1x4 max v(dt4) from='ta1' to='ta2'
+.meas tran ta1n4 min v(dt4) from='ta1' to='ta2'
+.meas tran ta1x5 max v(dt5) from='ta1' to='ta2'
+.meas tran ta1n5 min v(dt5) from='ta1' to='ta2'
+.meas tran tb1x1 max v(dt1) from='tb1' to='tb2'
+.meas tran tb1n1 min v(dt1) from='tb1' to='tb2'
+.meas tran tb1x2 max v(dt2) from='tb1' to='tb2'
+.meas tran tb1n2 min v(dt2) from='tb1' to='tb2'
+.meas tran tb1x3 max v(dt3) from='tb1' to='tb2'
+.meas tran tb1n3 min v(dt3) from='tb1' to='tb2'
+.meas tran tb1x4 max v(dt4) from='tb1' to='tb2'
+.meas tran tb1n4 min v(dt4) from='tb1' to='tb2'
+.meas tran tb1x5 max v(dt5) from='tb1' to='tb2'
+.meas tran tb1n5 min v(dt5) from='tb1' to='tb2'
+.meas tran pd_tail_dev_mv param='1000*max(max(max(max(ta1x1,ta1x2),max(ta1x3,ta1x4)),max(ta1x5,tb1x1)),max(max(tb1x2,tb1x3),max(tb1x4,tb1x5)))'
+.meas tran pd_tail_move_mv param='1000*max(max(max(max(ta1x1-ta1n1,ta1x2-ta1n2),max(ta1x3-ta1n3,ta1x4-ta1n4)),max(ta1x5-ta1n5,tb1x1-tb1n1)),max(max(tb1x2-tb1n2,tb1x3-tb1n3),max(tb1x4-tb1n4,tb1x5-tb1n5)))'
+.save v(dev0p) v(dev0n) v(dev1p) v(dev1n) v(dev2p) v(dev2n) v(dt1) v(dt2) v(dt3) v(dt4) v(dt5)
++ i(vavdd) i(vdvdd) v(clk) v(pd)
 * Steps up to 2 ns: with 5 ns ngspice stopped ('timestep too small') in the bench's PD buffer
 * at tt (CI) and in its CLK buffer at ff_hot (doc/failures.md, entries 24 and 27).
 .tran 5n {tend} 0 2n uic

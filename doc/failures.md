@@ -555,3 +555,13 @@ corner named (ngspice, kit models), unless an entry says otherwise.
     of most of the quantizer's in the netlist, so every mismatch sample draws anew and each
     figure quoted from the CI of 99ddab1 would need a new CI, which did not fit the session
     (signoff/pending, preamp_pd_outputs).
+51. **Power-down: the input pairs' tails floated.** The specification asks that no node float
+    while PD is high. Both OTAs' TAIL (the PMOS pair's common source) had no PD device: M9 is
+    off, and the pair, its gates and drains at VSS, carries only M9's leakage. Each StrongARM's
+    T had none either: M1 is off with CK low, and T follows the preamplifier's outputs through
+    the input pair. The power-down bench read only the six comparator inputs. It now reads the
+    five tails as well (pd_tails_driven: the distance from the rail each should be held to, in
+    both leakage windows). On the tree before the fix (b1f123e's circuits, extracted integ1,
+    scratch runs of that bench): 1042.6 mV at ff_hot and 1462.5 mV at ss_cold, the OTA tails
+    at 0.95 to 1.13 V, the StrongARM tails 1.02 to 1.46 V below AVDD, each moving by up to
+    22.7 mV within a 0.78 us window.
