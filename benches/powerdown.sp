@@ -117,7 +117,7 @@ bdt5 dt5 0 v='abs(v(avdd)-v(xdut.xq.xc2.t))'
 .control
 run
 rusage all
-wrdata powerdown.txt i(vavdd) i(vdvdd) v(pd) v(clk)
+wrdata powerdown.txt i(vavdd) i(vdvdd) v(pd) v(clk) v(dt1) v(dt2) v(dt3) v(dt4) v(dt5)
 * batch mode would run the netlist's analysis a second time after this block: stop here
 quit
 .endc

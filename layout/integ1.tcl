@@ -250,17 +250,18 @@ proc ota {ox oy low} {
     # Half width of the rows (taps, well, risers): the mirror row's 62 fingers and M2 set it
     set hw 49
 
-    # Small NMOS: CMFB switches, power-down pull-downs, the VCN stack's triode device
+    # Small NMOS: CMFB switches, power-down pull-downs (the tail's at the right end, beside
+    # its riser), the VCN stack's triode device
     set y [expr {$oy + [channel g0 $oy {P1 P2 PD VCN}] - $oy + 0.9}]
     set small {
         -18.5 CBN VBN P2 -16.5 CBN CMC P1 -14.5 CTN VCM P2 -12.5 CTN OUTN P1
         -10.5 OUTN VSS PD -8.5 FN VSS PD -6 CMC VSS PD -3.5 VCN VSS PD
         3.5 VBN VSS PD 8.5 VSS FP PD 10.5 VSS OUTP PD 12.5 OUTP CTP P1
-        14.5 VCM CTP P2 16.5 CMC CBP P1 18.5 VBN CBP P2
+        14.5 VCM CTP P2 16.5 CMC CBP P1 18.5 VBN CBP P2 20.5 VSS TAIL PD
     }
     set top [expr {$y + 1.0}]
     set c0 [expr {$top + 1.6}]
-    set end [channel c0 $c0 {{CBN CBP} {CTN CTP} VCM {OUTN OUTP} CMC {FN FP} VCS VCN VSS VBN}]
+    set end [channel c0 $c0 {{CBN CBP} {CTN CTP} VCM {OUTN OUTP} {CMC TAIL} {FN FP} VCS VCN VSS VBN}]
     foreach {x a b gate} $small {
         mos nmos 1 0.45 1 [expr {$ox + $x}] [expr {$y + 0.5}] [list $a $b] $gate c0 g0
     }

@@ -9,7 +9,7 @@ T {Currents (IB = 10 uA): tail 400 uA, output branches 2 x 100 uA, sinks 2 x 300
 T {Bias: IB enters the PMOS diode M1; VBN (sink diode), VCN (cascode replica on a triode device) and VCP (PMOS diode) are derived inside.} -600 -1300 0 0 0.25 0.25 {}
 T {Folding: INP lowers the current into FN, so OUTN falls: Ci from INP to OUTN closes the loop. Output 1.0 to 2.0 V a side (+-1 V differential). Slew: a rising output gets at most its output branch (100 uA), a falling one 200 uA.} -600 -1270 0 0 0.25 0.25 {}
 T {SC CMFB: Cc senses the outputs on CMC; each P2 charges Cs to VCM - VBN, each P1 puts Cs across Cc, so OUT CM = VCM + (CMC - VBN).} -600 -1240 0 0 0.25 0.25 {}
-T {PD = 1 (PDB = 0): PMOS gates and SN/SP to AVDD, NMOS gates, CMC, FN/FP and the outputs to VSS; P2 = 1 keeps Cs at VCM and VBN = 0.} -600 -1210 0 0 0.25 0.25 {}
+T {PD = 1 (PDB = 0): PMOS gates and SN/SP to AVDD, NMOS gates, CMC, FN/FP, TAIL and the outputs to VSS; P2 = 1 keeps Cs at VCM and VBN = 0.} -600 -1210 0 0 0.25 0.25 {}
 T {Loop and budgets: benches/ota1_loop.sp (Ci1 2 to 6 units, Cs1 2.5 pF): gm >= 1.6 mS, A0 >= 66 dB, tau <= 3 ns at ss_hot, gamma*n_f <= 1.5 (1.53 to 1.58 measured: the 100 uA output branch), <= 2.2 mW (2.11 mW).} -600 -1180 0 0 0.25 0.25 {}
 C {ipin.sym} -600 -900 0 0 {name=p1 lab=INP}
 C {ipin.sym} -600 -860 0 0 {name=p2 lab=INN}
@@ -329,3 +329,9 @@ C {lab_pin.sym} 6780 1100 0 0 {name=l298 sig_type=std_logic lab=PDB}
 C {lab_pin.sym} 6820 1130 0 1 {name=l299 sig_type=std_logic lab=SN}
 C {lab_pin.sym} 6820 1100 0 1 {name=l300 sig_type=std_logic lab=AVDD}
 T {PD: cascode source SN to AVDD} 6890 1080 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 6800 1300 0 0 {name=M49 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 6820 1270 0 1 {name=l401 sig_type=std_logic lab=TAIL}
+C {lab_pin.sym} 6780 1300 0 0 {name=l402 sig_type=std_logic lab=PD}
+C {lab_pin.sym} 6820 1330 0 1 {name=l403 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 6820 1300 0 1 {name=l404 sig_type=std_logic lab=VSS}
+T {PD: the input pair's tail to VSS. Its gates (the virtual grounds, shorted to the outputs) and drains (FN, FP) sit at VSS, so the pair stays off; to AVDD it would conduct into FN/FP} 6890 1280 0 0 0.2 0.2 {}

@@ -8,12 +8,13 @@ T {strongarm} -400 -420 0 0 0.3 0.3 {}
 C {ipin.sym} -300 -300 0 0 {name=p1 lab=INP}
 C {ipin.sym} -300 -270 0 0 {name=p2 lab=INN}
 C {ipin.sym} -300 -240 0 0 {name=p3 lab=CK}
+C {ipin.sym} -300 -60 0 0 {name=p9 lab=PDB}
 C {opin.sym} -300 -210 0 0 {name=p4 lab=D}
 C {opin.sym} -300 -180 0 0 {name=p5 lab=DL}
 C {iopin.sym} -300 -150 0 0 {name=p6 lab=AVDD}
 C {iopin.sym} -300 -120 0 0 {name=p7 lab=DVDD}
 C {iopin.sym} -300 -90 0 0 {name=p8 lab=VSS}
-T {strongarm: StrongARM latch, NOR SR latch with no invalid state, one full-swing driver node D (D = 1 when INP > INN at the CK rise), down-shift DL = D on DVDD. CK low: reset, no current.} 50 -40 0 0 0.2 0.2 {}
+T {strongarm: StrongARM latch, NOR SR latch with no invalid state, one full-swing driver node D (D = 1 when INP > INN at the CK rise), down-shift DL = D on DVDD. CK low: reset, no current. PDB low (PD): T held at AVDD.} 50 -40 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 620 0 0 0 {name=M1 l=0.45u w=4u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 640 -30 0 0 {name=l1 sig_type=std_logic lab=T}
 C {lab_pin.sym} 600 0 2 0 {name=l2 sig_type=std_logic lab=CK}
@@ -179,3 +180,9 @@ C {lab_pin.sym} 640 1030 0 0 {name=l121 sig_type=std_logic lab=DL}
 C {lab_pin.sym} 600 1000 2 0 {name=l122 sig_type=std_logic lab=DLB}
 C {lab_pin.sym} 640 970 0 0 {name=l123 sig_type=std_logic lab=DVDD}
 C {lab_pin.sym} 640 1000 0 0 {name=l124 sig_type=std_logic lab=DVDD}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1040 1000 0 0 {name=MPD l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1060 970 0 0 {name=l125 sig_type=std_logic lab=AVDD}
+C {lab_pin.sym} 1020 1000 2 0 {name=l126 sig_type=std_logic lab=PDB}
+C {lab_pin.sym} 1060 1030 0 0 {name=l127 sig_type=std_logic lab=T}
+C {lab_pin.sym} 1060 1000 0 0 {name=l128 sig_type=std_logic lab=AVDD}
+T {PD (PDB low): the tail T to AVDD, so that no node floats while CK is held low. The input pair's gates (the preamplifier's outputs) lie below AVDD, so the pair and M1 stay off; to VSS it would conduct through the pair and the reset devices. Off in operation: only its drain's junction on T} 1080 950 0 0 0.18 0.18 {}

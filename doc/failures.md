@@ -565,3 +565,15 @@ corner named (ngspice, kit models), unless an entry says otherwise.
     scratch runs of that bench): 1042.6 mV at ff_hot and 1462.5 mV at ss_cold, the OTA tails
     at 0.95 to 1.13 V, the StrongARM tails 1.02 to 1.46 V below AVDD, each moving by up to
     22.7 mV within a 0.78 us window.
+    Fix: in ota1 and ota2 an NMOS of 1/0.45 um from TAIL to VSS, gated by PD (M49): with its
+    gates and drains at VSS the pair stays off, where a pull-up to AVDD would conduct into FN
+    and FP. In the StrongARM a PMOS of 1/0.45 um from T to AVDD, gated by PDB (MPD, on a new
+    port PDB that the quantizer feeds from PDOB): the pair's gates lie below AVDD, so it stays
+    off, where a pull-down to VSS would conduct through the pair and the reset devices. integ1
+    redrawn with M49 at the end of ota1's row of small NMOS (its track shares a height with
+    CMC's; the size stays 333.1 x 222.3 um); `signoff run signoff/integ1.toml --only drawn`:
+    DRC and LVS pass. Scratch runs of the power-down bench on the fixed tree: pd_tails_driven
+    0.0042 mV at ff_hot and 0.00077 mV at ss_cold, no tail moving by more than 0.3 uV in a
+    window; pd_current 0.7718 uA at ff_hot (0.7754 before). The comparator bench at tt draws
+    its ten samples anew (the added MOS move the draws): sigma 7.85 mV, samples 11.6 to
+    41.7 mV outward, mean 25.6 mV.

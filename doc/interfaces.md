@@ -34,7 +34,8 @@ T = 78.125 ns (12.8 MHz). phi1 = CLK high, phi2 = CLK low.
 
 While PD is high, clkgen holds: P1 = P1E = 0, P2 = P2D = 1, CK = 0 (comparators in reset, no
 current), RSTI = 1, whatever CLK does (the summer's far plates stay reset and the preamplifiers
-hold the sum nodes at VCM, no node floats).
+hold the sum nodes at VCM). Every node is then driven but the preamplifiers' outputs and tail
+nodes, which leakage alone holds (signoff/pending, preamp_pd_outputs).
 
 ## Loop (per cycle n; both integrators delaying)
 
@@ -53,7 +54,7 @@ The gains are chosen by column/gains.py and written to column/gains.toml (genera
 | sc_int2 | INP INN VGP VGN OUTP OUTN VCM P1 P1B P1E P1EB P2 P2B RSTI RSTIB AVDD VSS |
 | summer | UP UN X1P X1N X2P X2N VCM VREFP VREFN S0P S0N S1P S1N S2P S2N P1 P1B P2D P2DB AVDD VSS |
 | preamp | SP SN OP ON P2D P2DB PD PDB VBN VCM AVDD VSS |
-| strongarm | INP INN CK D DL AVDD DVDD VSS |
+| strongarm | INP INN CK PDB D DL AVDD DVDD VSS |
 | bias | IB1 IB2 VBN PD PDB AVDD VSS |
 | quantizer (spice/quantizer.spice) | UP UN X1P X1N X2P X2N VCM VREFP VREFN P1 P1B P2D P2DB CK D0 D1 D2 DL0 DL1 DL2 VBN PDO PDOB AVDD DVDD VSS |
 | levelshift | A Y AVDD DVDD VSS |
@@ -62,13 +63,14 @@ The gains are chosen by column/gains.py and written to column/gains.toml (genera
 
 - ota: INP/INN are its inputs (the virtual grounds). IB is a bias current input: the bias cell sinks its current
   out of IB, and the OTA's own diode-connected PMOS takes it. PD = 1 (PDB = 0): every gate at its
-  off rail, OUTP/OUTN pulled to VSS, no current.
+  off rail, OUTP/OUTN and the input pair's tail pulled to VSS, no current.
 - preamp: OP - ON = about 4.9 (SP - SN) in phi1; while P2D is high and PD low each input is
   tied to its own device's drain (auto-zero: the sum node stores the stage's offset and sits at
   its level, about AVDD - 1.5 V); PD = 1: tail off through VBN, switches open, SP and SN at VCM.
 - strongarm: D is the one full-swing 3.3 V driver node of the decision (1 when INP > INN at the
   CK rise), held by an SR latch with no invalid state through the reset phase; DL is D shifted
   down to DVDD. The DAC (through clkgen) and the logic both read this node (review R2).
+  PDB low (PD): the input pair's tail held at AVDD, CK low keeps it in reset.
 - bias: IB1, IB2 sink currents for ota1 and ota2; VBN is the reference diode's gate for the
   preamplifiers' tails (20 uA each); PD high turns every branch off and disables
   the start-up; each PD fall re-arms it (review R6).
