@@ -3,16 +3,18 @@ Design review
 
 This is the project's one review table. It holds each finding of the plan's reviews (R1 to R9
 before the first circuit, R10 to R16 after the first landing, R17 to R21 from the third review,
-after the third landing) and the two cases of the second review of the first landing, with what
+after the third landing), the two cases of the second review of the first landing and the
+floating input-pair tails in PD (PD tails), with what
 the design does about each, the test or run that shows it, and what that run showed. Runs
 outside CI are make targets. Every figure names its run and says whether it comes from the
 schematic or the extracted integ1 (the rest of the macro is schematic everywhere). CI means
 `signoff run signoff/column.toml` on a clean clone. The latest whole CI run is the clean-clone
-CI of 99ddab1 (README.md, results), the margins': ota1's 100 uA output branch with integ1
-redrawn, and each comparator a preamplifier with auto-zero ahead of its StrongARM. Rows R1, R9,
-R11, R16, R20 and R21 quote it. The rotation's rows (R19) quote the CI of 56f0a89 and the
-others the CI of e00a90b; where the margins moved their figures (settling, noise, function,
-power, the ramp rows), the present ones are in README.md's results, from the CI of 99ddab1.
+CI of 67dd3fe (README.md, results): ota1's 100 uA output branch with integ1 redrawn, each
+comparator a preamplifier with auto-zero ahead of its StrongARM, and a PD device on each input
+pair's tail. Rows R1, R9, R11, R16, R20, R21 and PD tails quote it. The rotation's rows (R19)
+quote the CI of 56f0a89 and the others the CI of e00a90b; where later changes moved their
+figures (settling, noise, function, power, the ramp rows), the present ones are in README.md's
+results, from the CI of 67dd3fe.
 Figures are quoted in signoff's words.
 
 .. list-table::
@@ -41,7 +43,7 @@ Figures are quoted in signoff's words.
        with the mirror values (+119.1, +17.6, +208.0 mV). Largest \|x2\| 0.267 and 0.251 V. The
        first cycle decides as the ideal loop does in both frames.
 
-       CI of 99ddab1 (the sum nodes reset by the auto-zero; tt, u = -0.79 V, extracted integ1):
+       CI of 67dd3fe (the sum nodes reset by the auto-zero; tt, u = -0.79 V, extracted integ1):
        first code 0 in both frames, the comparators' inputs at the first strobe -24.55, -126.45
        and -217.68 mV (first_y_v -0.6323 V).
    * - R2
@@ -116,14 +118,14 @@ Figures are quoted in signoff's words.
      - gains.py holds the swings under +-3 sigma threshold shifts referred to y and +-1% gain
        errors; the comparator's offset referred to y has its own row (R16).
      - tests/test_gains.py (CI); the comparator bench (R16).
-     - tests/test_gains.py passes (pytest in the CI of 99ddab1, clean clone). It holds the
+     - tests/test_gains.py passes (pytest in the CI of 67dd3fe, clean clone). It holds the
        committed gains against two comparators. The one of doc/failures.md entry 22, attempt 3
        (outer thresholds 32.7 mV outward, sigma 16.35 mV): with +-3 sigma on every threshold and
        +-1 % gain errors over 401 inputs, the largest \|x1\| is 0.703 V and \|x2\| 0.477 V, and
        with the same shifts inward 0.7999 and 0.734 V against the 0.8 V swing limit. The
-       committed one, a preamplifier with auto-zero ahead of the StrongARM (R16; mean 24.2 mV
-       outward, sigma 6.12 mV over the comparator bench's ten samples in the CI of 99ddab1):
-       0.650/0.423 V outward and 0.751/0.476 V inward. With the StrongARM alone (22.65 mV,
+       committed one, a preamplifier with auto-zero ahead of the StrongARM (R16; mean 25.6 mV
+       outward, sigma 7.85 mV over the comparator bench's ten samples in the CI of 67dd3fe):
+       0.654/0.425 V outward and 0.751/0.477 V inward. With the StrongARM alone (22.65 mV,
        entry 47) x2 reaches 1.09 V inward, and the test checks that this case breaks the limit.
    * - R10
      - high
@@ -148,12 +150,11 @@ Figures are quoted in signoff's words.
      - Each bench budgeted in CPU minutes; wakeup ends at the second READY; integ1.toml runs
        beside column.toml.
      - CI on a clean clone, total and per bench, in README.md.
-     - The clean-clone CI of 99ddab1, the machine otherwise idle, took 4753 s (79 minutes): spec
-       phase 4073 s, faults phase 647 s. Every bench's minutes are counted, commands by their
-       CPU time: the converter's 26 runs take 373 of the 540 counted minutes (319 of 458 in the
-       CI of 56f0a89, 67 minutes; the preamplifiers add 57 PSP devices to each converter run).
-       column.toml ended in SIGNOFF PASS; integ1.toml in SIGNOFF FAIL on its settle deck, which
-       lacked the preamplifier's include (mended in 69eb76e; README.md, results). The block runs
+     - The clean-clone CI of 67dd3fe took 4467 s (74 minutes): spec phase 3869 s, faults phase
+       573 s. Every bench's minutes are counted, commands by their CPU time: the converter's 26
+       runs take 347 of the 504 counted minutes (319 of 458 in the CI of 56f0a89, 67 minutes;
+       the preamplifiers add 57 PSP devices to each converter run). column.toml and integ1.toml
+       ended in SIGNOFF PASS. The block runs
        shared within a run, KLU in the converter deck and the rotation's rows queued first among
        the project's own took back what the rotation's 93 PSP devices cost (doc/failures.md,
        entry 42) (README.md, run time; signoff/pending, ci_runtime).
@@ -188,7 +189,7 @@ Figures are quoted in signoff's words.
        kit's capacitor mismatch library beside the corner's cornerCAP.lib) for the unit as drawn
        (23.5 x 23.5 um a half, both halves averaged), puts the three first-DAC units at +-3
        sigma and the comparator thresholds at +-45 mV (three times the comparator row's
-       bound), and keeps the worst of the 64 sign patterns (column/model.py).
+       bound), and keeps the one of the 64 sign patterns worst in rms (column/model.py).
      - model_ramp in CI prints dac_unit_sigma_pct, the offsets, the DAC errors and the swings.
      - A scratch model_ramp run at tt (block runs on the extracted integ1) printed 0.0301 % a unit
        (+-903 ppm at 3 sigma). Its worst pattern gives 0.142 mV rms, 0.660 mV peak, \|x1\| 0.730 V
@@ -207,10 +208,10 @@ Figures are quoted in signoff's words.
      - A comparator bench with 10 fixed-seed samples and the project's own row
        comparator_offset (sigma referred to y at most 15 mV).
      - comparator (CI, 10 samples at tt, and the corners without mismatch).
-     - CI of 99ddab1 (clean clone, schematic). comparator_offset: 6.117095 mV (at most 15) at tt,
+     - CI of 67dd3fe (clean clone, schematic). comparator_offset: 7.846886 mV (at most 15) at tt,
        sigma of 10 samples [pass]; comparator_offset_stretch (13.5 mV) met. The samples trip
-       13.4 to 33.3 mV outward of the threshold referred to y (mean 24.2 mV). Each comparator is
-       now a preamplifier with input offset storage ahead of the StrongARM (R20; doc/failures.md,
+       11.6 to 41.7 mV outward of the threshold referred to y (mean 25.6 mV). Each comparator is
+       a preamplifier with input offset storage ahead of the StrongARM (R20; doc/failures.md,
        entry 48). The StrongARM alone on the sum nodes read 14.70 mV (CI of e00a90b) and
        22.65 mV (CI of 56f0a89) from two draws of the same devices.
    * - case 1
@@ -302,12 +303,12 @@ Figures are quoted in signoff's words.
      - settle at 4 corners on the extracted integ1; the comparator bench (sigma and decision
        time); the clkgen bench (DAC-gate slack); the stretch rows settling_stretch and
        comparator_offset_stretch (CI).
-     - CI of 99ddab1 (clean clone). settling: 23.458 ns (at most 30) at ss_hot; 4 values from
-       13.088 to 23.458 [pass], settling_stretch (27 ns) met (extracted integ1; 29.823 ns at
-       ss_cold in the CI of 56f0a89). comparator_offset: 6.117095 mV (at most 15) [pass],
-       comparator_offset_stretch (13.5 mV) met (schematic); decisions at 1 mV 3.42 to 3.48 ns
-       after the CLK fall at tt. dac_gate_slack: 0.5708 ns (at least 0.3) at ss_hot; 4 values
-       from 0.5708 to 0.737 [pass]. active_power 3.2254 mW at tt (at most 5.3, the issue's cap
+     - CI of 67dd3fe (clean clone). settling: 23.488 ns (at most 30) at ss_hot; 4 values from
+       13.109 to 23.488 [pass], settling_stretch (27 ns) met (extracted integ1; 29.823 ns at
+       ss_cold in the CI of 56f0a89). comparator_offset: 7.846886 mV (at most 15) [pass],
+       comparator_offset_stretch (13.5 mV) met (schematic); decisions at 1 mV 3.43 to 3.46 ns
+       after the CLK fall at tt. dac_gate_slack: 0.5711 ns (at least 0.3) at ss_hot; 4 values
+       from 0.5711 to 0.7368 [pass]. active_power 3.2255 mW at tt (at most 5.3, the issue's cap
        3.5). The preamplifiers use up the plan's 0.2 mW quantizer estimate (signoff/pending,
        quantizer_power), and ota1's noise excess passes its 1.5 (ota1_noise_excess).
    * - R21
@@ -318,9 +319,14 @@ Figures are quoted in signoff's words.
        swept through its DC loop, column/swing.py, tests/test_swing.py) at every corner;
        column/results.py --swing puts it beside the largest \|x1\| of the converter runs at
        that corner in the datasheet.
-     - CI of 99ddab1 (clean clone; ota1_loop on the extracted integ1): ota1's 10 % swing 0.747,
-       0.992, 0.568 and 0.455 V at tt, ss_cold, ss_hot and ff_hot; the largest \|x1\| of the
-       converter runs 0.974, 0.888, 0.962 and 0.622 V. At ss_cold, the corner R21 names, 0.104 V
+     - CI of 67dd3fe (clean clone; ota1_loop on the extracted integ1): ota1's 10 % swing 0.749,
+       0.991, 0.565 and 0.454 V at tt, ss_cold, ss_hot and ff_hot; the largest \|x1\| of the
+       converter runs 0.934, 0.888, 0.845 and 0.621 V. At ss_cold, the corner R21 names, 0.103 V
        is left; at the other three corners x1 passes the 10 % level in the converter runs,
        whose function rows are met. The plan's +-1 V for ota1 stays open (signoff/pending,
        ota1_swing).
+   * - PD tails
+     - medium
+     - A PD device holds each input pair's tail: ota1's and ota2's at VSS, each StrongARM's at AVDD.
+     - powerdown (CI, every corner): pd_tails_driven.
+     - CI of 67dd3fe: at most 0.0042 mV from the rail (at most 5) [pass].

@@ -175,19 +175,19 @@ def test_committed_gains_hold_the_measured_comparator():
 
 def test_committed_gains_hold_the_preamplified_comparator():
     # The committed comparator, a preamplifier with auto-zero ahead of the StrongARM
-    # (doc/failures.md, entry 48; comparator bench, schematic, tt, a scratch run of this tree):
-    # the ten samples' mean lies 24.2 mV outward referred to y, their sigma is 6.12 mV. Outward
+    # (doc/failures.md, entries 48 and 51; comparator bench, schematic, tt, the CI of 67dd3fe):
+    # the ten samples' mean lies 25.6 mV outward referred to y, their sigma is 7.85 mV. Outward
     # and inward, with +-3 sigma on every threshold, x1 and x2 stay inside the 0.8 V budget,
     # where the sigma of the StrongARM alone (22.65 mV) swung x2 to 1.09 V inward (entry 47).
     gains = committed_gains()
-    mean = np.array([-0.0242, 0.0, 0.0242])
-    shifts, errors = G.error_patterns(sigma=0.00612)
+    mean = np.array([-0.0256, 0.0, 0.0256])
+    shifts, errors = G.error_patterns(sigma=0.00785)
     out1, out2, _, _ = G.swings(gains, shifts + mean, errors, n_inputs=401)
     in1, in2, _, _ = G.swings(gains, shifts - mean, errors, n_inputs=401)
     assert max(out1, out2, in1, in2) <= G.SWING_LIMIT
-    # the figures of entry 48: outward 0.650/0.423 V, inward 0.751/0.476 V
-    assert (out1, out2) == pytest.approx((0.6504, 0.4232), abs=2e-3)
-    assert (in1, in2) == pytest.approx((0.7514, 0.4757), abs=2e-3)
+    # outward 0.654/0.425 V, inward 0.751/0.477 V (entry 51)
+    assert (out1, out2) == pytest.approx((0.6545, 0.4249), abs=2e-3)
+    assert (in1, in2) == pytest.approx((0.7514, 0.4774), abs=2e-3)
     # and with the StrongARM alone (entry 47) the inward x2 breaks the budget
     old = np.array([-0.03315, 0.0, 0.03315])
     shifts, errors = G.error_patterns(sigma=0.02265)

@@ -39,7 +39,7 @@ levels: doc/interfaces.md.
 
 ## Results
 
-From one `signoff run signoff/column.toml`, that of the clean-clone CI of 99ddab1 (eight
+From one `signoff run signoff/column.toml`, that of the clean-clone CI of 67dd3fe (eight
 cores, empty HOME; the run folders under build/signoff/column/spec): each cell is the worst value at that corner over the three inputs
 and, at tt, the mismatch samples; E marks a figure from runs that hold the extracted integ1,
 S a figure from schematics alone. Corners: tt 3.3 V 27 C; ss_cold 3.0 V -40 C; ss_hot 3.0 V
@@ -56,22 +56,22 @@ specification says so. The table and the run-time table are written by
 | ramp_rms | <= 0.25 mV | 0.1429 E | 0.1401 E | 0.1431 E | 0.1446 E |
 | ramp_peak | <= 1.2 mV | 0.6624 E | 0.495 E | 0.6594 E | 0.4848 E |
 | noise | <= 30 uV | 18.38 E | 17.68 E | 17.68 E | 19.3 E |
-| settling | <= 30 ns | 14.14 E | 19.06 E | 23.46 E | 13.09 E |
+| settling | <= 30 ns | 13.99 E | 19.18 E | 23.49 E | 13.11 E |
 | function | <= 1 %FS | 0.012 E | 0.03 E | 0.03 E | 0.012 E |
-| bias_at_ready | <= 1 % | 0.08796 E | 0.09303 E | 0.1719 E | 0.1193 E |
-| pd_current | <= 1 uA | 0.1758 E | 0.1468 E | 0.1547 E | 0.7754 E |
+| bias_at_ready | <= 1 % | 0.08827 E | 0.09322 E | 0.1719 E | 0.122 E |
+| pd_current | <= 1 uA | 0.1701 E | 0.1419 E | 0.1475 E | 0.7718 E |
 | active_power | <= 5.3 mW | 3.225 E |  |  |  |
 | ramp_rms_stretch (stretch) | <= 0.18 mV | 0.1429 E | 0.1401 E | 0.1431 E | 0.1446 E |
 | noise_stretch (stretch) | <= 20 uV | 18.38 E | 17.68 E | 17.68 E | 19.3 E |
 | function_tt | <= 1 %FS | 0.012 E |  |  |  |
 | function_mismatch | <= 1 %FS | 0.3005 E |  |  |  |
 | ready_delay | >= 16 and <= 16 cycles | 16 E | 16 E | 16 E | 16 E |
-| bias_startup | <= 1 % | 1.737e-14 S | 5.307e-12 S | 1.672e-14 S | 2.481e-14 S |
-| bias_startup_mismatch | <= 1 % | 2.026e-10 S |  |  |  |
-| ota1_dm_pm | >= 60 deg | 91.23 E | 94.95 E | 100.4 E | 89.47 E |
-| ota1_cm_pm | >= 45 deg | 96.08 E | 95.64 E | 96.7 E | 96.91 E |
+| bias_startup | <= 1 % | 3.925e-12 S | 2.385e-14 S | 0 S | 2.481e-14 S |
+| bias_startup_mismatch | <= 1 % | 1.517e-09 S |  |  |  |
+| ota1_dm_pm | >= 60 deg | 91.18 E | 94.91 E | 100.4 E | 89.42 E |
+| ota1_cm_pm | >= 45 deg | 96.43 E | 95.95 E | 97.01 E | 97.29 E |
 | ota2_dm_pm | >= 60 deg | 86.79 S | 89.58 S | 93.51 S | 85.08 S |
-| ota2_cm_pm | >= 45 deg | 89.43 S | 89.63 S | 90.44 S | 89.55 S |
+| ota2_cm_pm | >= 45 deg | 89.43 S | 89.63 S | 90.44 S | 89.54 S |
 | model_agreement | <= 0.3 %FS | 0 E | 0.018 E | 0.018 E | 0 E |
 | logic_bench | <= 0 count | 0 S |  |  |  |
 | logic_reset | <= 0 count | 0 S |  |  |  |
@@ -84,13 +84,14 @@ specification says so. The table and the run-time table are written by
 | function_rot | <= 1 %FS | 0.006 E | 0.006 E |  |  |
 | code_matches_dac_rot | <= 0 count | 0 E | 0 E |  |  |
 | model_agreement_rot | <= 0.3 %FS | 0 E | 0 E |  |  |
-| dac_gate_slack | >= 0.3 ns | 0.737 S | 0.6779 S | 0.5708 S | 0.6681 S |
-| dac_gate_slack_stretch (stretch) | >= 0.33 ns | 0.737 S | 0.6779 S | 0.5708 S | 0.6681 S |
+| dac_gate_slack | >= 0.3 ns | 0.7368 S | 0.6771 S | 0.5711 S | 0.6677 S |
+| dac_gate_slack_stretch (stretch) | >= 0.33 ns | 0.7368 S | 0.6771 S | 0.5711 S | 0.6677 S |
 | dac_gate_selection | <= 0 count | 0 S | 0 S | 0 S | 0 S |
 | dac_gate_glitches | <= 0 count | 0 S | 0 S | 0 S | 0 S |
 | code_matches_dac | <= 0 count | 0 E | 0 E | 0 E | 0 E |
-| pd_nodes_driven | <= 5 mV | 0.01079 E | 0.01011 E | 0.02564 E | 0.01173 E |
-| settling_stretch (stretch) | <= 27 ns | 14.14 E | 19.06 E | 23.46 E | 13.09 E |
+| pd_nodes_driven | <= 5 mV | 0.01078 E | 0.01009 E | 0.02585 E | 0.01161 E |
+| pd_tails_driven | <= 5 mV | 0.0008643 E | 0.0007735 E | 0.001569 E | 0.004183 E |
+| settling_stretch (stretch) | <= 27 ns | 13.99 E | 19.18 E | 23.49 E | 13.11 E |
 
 S: schematic; E: the extracted integ1 in the run (the rest of the macro schematic).
 
@@ -98,21 +99,21 @@ S: schematic; E: the extracted integ1 in the run (the rest of the macro schemati
 |---|---|---|
 | ramp_rms | pass | 0.144629 mV (at most 0.25) at ff_hot; 4 values from 0.14011 to 0.14463 |
 | ramp_peak | pass | 0.662442 mV (at most 1.2) at tt; 4 values from 0.48477 to 0.66244 |
-| noise | pass | 19.296 uV (at most 30) at ff_hot temp=85; 4 values from 17.679 to 19.296 |
-| settling | pass | 23.458 ns (at most 30) at ss_hot; 4 values from 13.088 to 23.458 |
+| noise | pass | 19.295 uV (at most 30) at ff_hot temp=85; 4 values from 17.678 to 19.295 |
+| settling | pass | 23.488 ns (at most 30) at ss_hot; 4 values from 13.109 to 23.488 |
 | function | pass | 0.03 %FS (at most 1) at ss_cold u=-0.79; 12 values from 0.0012 to 0.03 |
-| bias_at_ready | pass | 0.171872 % (at most 1) at ss_hot; 4 values from 0.087955 to 0.17187 |
-| pd_current | pass | 0.775351 uA (at most 1) at ff_hot; 4 values from 0.14676 to 0.77535 |
-| active_power | pass | 3.2254 mW (at most 5.3) at tt u=0.013; 3 values from 3.2153 to 3.2254 |
+| bias_at_ready | pass | 0.171855 % (at most 1) at ss_hot; 4 values from 0.088271 to 0.17186 |
+| pd_current | pass | 0.771825 uA (at most 1) at ff_hot; 4 values from 0.14189 to 0.77182 |
+| active_power | pass | 3.2255 mW (at most 5.3) at tt u=0.013; 3 values from 3.2154 to 3.2255 |
 | function_tt | pass | 0.012 %FS (at most 1) at tt u=-0.79; 3 values from 0.0012 to 0.012 |
-| function_mismatch | pass | 0.3005 %FS (at most 1) at tt frames=1 u=-0.79 sample 3; 12 values from 0.0481 to 0.3005 |
+| function_mismatch | pass | 0.3005 %FS (at most 1) at tt frames=1 u=-0.79 sample 3; 12 values from 0.0553 to 0.3005 |
 | ready_delay | pass | 16 cycles (at least 16, at most 16) at tt; 4 values from 16 to 16 |
-| bias_startup | pass | 5.30666e-12 % (at most 1) at ss_cold; 4 values from 1.6718e-14 to 5.3067e-12 |
-| bias_startup_mismatch | pass | 2.02578e-10 % (at most 1) at tt sample 8; 10 values from 1.7261e-14 to 2.0258e-10 |
-| ota1_dm_pm | pass | 89.4687 deg (at least 60) at ff_hot; 4 values from 89.469 to 100.43 |
-| ota1_cm_pm | pass | 95.6418 deg (at least 45) at ss_cold; 4 values from 95.642 to 96.914 |
+| bias_startup | pass | 3.92496e-12 % (at most 1) at tt; 4 values from 0 to 3.925e-12 |
+| bias_startup_mismatch | pass | 1.51723e-09 % (at most 1) at tt sample 8; 10 values from 1.6832e-14 to 1.5172e-09 |
+| ota1_dm_pm | pass | 89.4212 deg (at least 60) at ff_hot; 4 values from 89.421 to 100.37 |
+| ota1_cm_pm | pass | 95.9525 deg (at least 45) at ss_cold; 4 values from 95.953 to 97.292 |
 | ota2_dm_pm | pass | 85.0827 deg (at least 60) at ff_hot; 4 values from 85.083 to 93.511 |
-| ota2_cm_pm | pass | 89.4317 deg (at least 45) at tt; 4 values from 89.432 to 90.439 |
+| ota2_cm_pm | pass | 89.4313 deg (at least 45) at tt; 4 values from 89.431 to 90.439 |
 | model_agreement | pass | 0.018 %FS (at most 0.3) at ss_cold u=-0.79; 12 values from 0 to 0.018 |
 | logic_bench | pass | 0 count (at most 0) at tt |
 | logic_reset | pass | 0 count (at most 0) at tt |
@@ -124,63 +125,59 @@ S: schematic; E: the extracted integ1 in the run (the rest of the macro schemati
 | function_rot | pass | 0.006 %FS (at most 1) at tt frames=1 rot=1 u=-0.41; 2 values from 0.006 to 0.006 |
 | code_matches_dac_rot | pass | 0 count (at most 0) at tt frames=1 rot=1 u=-0.41; 2 values from 0 to 0 |
 | model_agreement_rot | pass | 0 %FS (at most 0.3) at tt frames=1 rot=1 u=-0.41; 2 values from 0 to 0 |
-| dac_gate_slack | pass | 0.5708 ns (at least 0.3) at ss_hot; 4 values from 0.5708 to 0.737 |
+| dac_gate_slack | pass | 0.5711 ns (at least 0.3) at ss_hot; 4 values from 0.5711 to 0.7368 |
 | dac_gate_selection | pass | 0 count (at most 0) at tt; 4 values from 0 to 0 |
 | dac_gate_glitches | pass | 0 count (at most 0) at tt; 4 values from 0 to 0 |
 | code_matches_dac | pass | 0 count (at most 0) at tt u=-0.79; 12 values from 0 to 0 |
-| pd_nodes_driven | pass | 0.0256423 mV (at most 5) at ss_hot; 4 values from 0.010114 to 0.025642 |
-| comparator_offset | pass | 6.117095 mV (at most 15) at tt, sigma of 10 samples |
+| pd_nodes_driven | pass | 0.0258536 mV (at most 5) at ss_hot; 4 values from 0.010087 to 0.025854 |
+| pd_tails_driven | pass | 0.00418282 mV (at most 5) at ff_hot; 4 values from 0.00077352 to 0.0041828 |
+| comparator_offset | pass | 7.846886 mV (at most 15) at tt, sigma of 10 samples |
 
 Each bench's run time below adds up its runs. A deck's run counts the analysis time that ngspice's `rusage all` prints, which is wall-clock time and reads above the CPU time on a machine shared by parallel runs. A command bench or a post script counts the CPU time that it prints as cpu_seconds (user plus system, its child processes included). Newton iterations are ngspice's transient iterations.
 
 | bench | runs | Newton iterations | minutes, all runs | longest run (min) |
 |---|---|---|---|---|
-| clkgen | 4 | 153,554 | 7.0 | 1.9 |
-| comparator | 10 | 502,668 | 21.2 | 2.2 |
-| converter | 26 | 5,408,138 | 373.1 | 22.2 |
-| flow | 1 | not counted (a command) | 1.0 | 1.0 |
+| clkgen | 4 | 153,315 | 7.4 | 1.9 |
+| comparator | 10 | 502,463 | 22.7 | 2.4 |
+| converter | 26 | 5,405,737 | 347.3 | 20.0 |
+| flow | 1 | not counted (a command) | 1.1 | 1.1 |
 | logic | 1 | not counted (a command) | 0.1 | 0.1 |
-| model_ramp | 4 | not counted (a command) | 33.0 | 8.5 |
-| noise | 4 | none (AC and noise only) | 0.2 | 0.1 |
+| model_ramp | 4 | not counted (a command) | 30.0 | 7.7 |
+| noise | 4 | none (AC and noise only) | 0.2 | < 0.1 |
 | ota1_loop | 4 | 16,056 | 1.0 | 0.3 |
-| ota2_loop | 4 | 16,056 | 0.4 | 0.1 |
-| powerdown | 4 | 188,375 | 32.5 | 8.5 |
-| settle | 4 | 233,578 | 18.7 | 5.1 |
-| startup | 14 | 74,874 | 0.6 | < 0.1 |
-| wakeup | 4 | 600,654 | 51.5 | 13.5 |
+| ota2_loop | 4 | 16,056 | 0.5 | 0.1 |
+| powerdown | 4 | 188,806 | 30.2 | 8.1 |
+| settle | 4 | 233,835 | 22.2 | 6.6 |
+| startup | 14 | 74,992 | 0.6 | < 0.1 |
+| wakeup | 4 | 600,623 | 40.7 | 10.6 |
 <!-- results: end -->
 
 - The converter rows (function, function_tt, active_power, model_agreement, code_matches_dac)
   come from two conversions back to back in each corner run, both frames judged; the mismatch
   samples (function_mismatch) convert once, as the lock's row passes frames = 1.
-- pd_current and pd_nodes_driven have values at all four corners: the power-down bench's CLK
-  edges are drawn in straight pieces, and the run at ss_cold goes through (doc/failures.md,
-  entry 39).
+- pd_current, pd_nodes_driven and pd_tails_driven have values at all four corners: the
+  power-down bench's CLK edges are drawn in straight pieces, and the run at ss_cold goes
+  through (doc/failures.md, entry 39). pd_tails_driven judges the input pairs' tails of both
+  OTAs (held at VSS) and of the three StrongARMs (held at AVDD) in PD (entry 51).
 - The ramp rows come from the real-number model with its parameters from block runs at the
   same corner on the extracted integ1 (E), model_agreement from the model against each
   converter run; the logic rows are RTL in Icarus and the flow rows the sequencer through the
   stock OpenROAD flow (their S means only that no extracted cell is in them).
-- comparator_offset: 6.12 mV sigma referred to y against 15 mV and its 13.5 mV stretch (10
-  samples at tt, schematic): each comparator is now a preamplifier with auto-zero ahead of the
+- comparator_offset: 7.85 mV sigma referred to y against 15 mV and its 13.5 mV stretch (10
+  samples at tt, schematic): each comparator is a preamplifier with auto-zero ahead of the
   StrongARM (doc/failures.md, entry 48; the datasheet's section "Comparators").
-- The stretch rows, printed as notes in the same run: settling_stretch 23.458 ns at ss_hot
-  against 27 ns, comparator_offset_stretch 6.12 mV against 13.5 mV, dac_gate_slack_stretch
-  0.5708 ns against 0.33 ns, noise_stretch 19.296 uV against 20 uV, ramp_rms_stretch and
+- The stretch rows, printed as notes in the same run: settling_stretch 23.488 ns at ss_hot
+  against 27 ns, comparator_offset_stretch 7.85 mV against 13.5 mV, dac_gate_slack_stretch
+  0.5711 ns against 0.33 ns, noise_stretch 19.295 uV against 20 uV, ramp_rms_stretch and
   ramp_rms_rot_stretch 0.1446 and 0.0928 mV against 0.18 mV: all met.
 - integ1 alone (`signoff run signoff/integ1.toml`, Magic's extraction with every finger, not
-  merged; area 333.1 x 222.3 um): SIGNOFF FAIL in the same CI run, on its settling row alone:
-  its four settle runs stopped on the preamplifier's subcircuit, which the settle deck did not
-  include for a configuration that lists integ1 alone (doc/failures.md, entry 49). 69eb76e
-  adds the include: `signoff run signoff/integ1.toml -j 2` on a clean clone of 69eb76e (beside
-  the shared lock, 13:37 to 13:51 UTC, the machine shared with the crossings' runs at low
-  priority) ended in SIGNOFF PASS: lock, DRC, LVS, extraction, settling 14.276, 18.872, 23.457
-  and 13.106 ns at tt, ss_cold, ss_hot and ff_hot (Magic's extraction, fingers not merged)
-  and its fault.
+  merged; area 333.1 x 222.3 um), in the same CI run: SIGNOFF PASS, with DRC, LVS, extraction,
+  its settling row at the four corners and its fault.
 - The datasheet, doc/datasheet.md, holds the same table with the pins, the timing, the
   curves and the limitations. Outside CI: the design review runs (doc/design_review.rst) and
   the crossings, the corners beyond the sign-off four (doc/crossings.md).
 
-![Integrator outputs over the wake-up and two conversions back to back at u = 0.013 V, converter bench at tt (CI of 99ddab1), extracted integ1](doc/img/converter_states.png)
+![Integrator outputs over the wake-up and two conversions back to back at u = 0.013 V, converter bench at tt (CI of 67dd3fe), extracted integ1](doc/img/converter_states.png)
 
 ![The first integrator's 0.4 V step at ss_cold, settle bench, extracted integ1](doc/img/settle_step.png)
 
@@ -200,13 +197,11 @@ the ramp rows in both modes. The sequencer has a self-checking logic bench, a re
 run through the kit's stock OpenROAD flow. The datasheet is doc/datasheet.md.
 
 `signoff` is the project's sign-off, and only its last line SIGNOFF PASS means signed off.
-In the CI of 99ddab1 column.toml ends in **SIGNOFF PASS**: every locked row at every corner
-and sample, every row of the project's own (the comparator's offset among them since the
-preamplifier, doc/failures.md, entry 48), every rotation row and all four planted faults. Its
+In the CI of 67dd3fe column.toml and integ1.toml end in **SIGNOFF PASS**: every locked row
+at every corner and sample, every row of the project's own (the input pairs' tails driven in
+PD among them, doc/failures.md, entry 51), every rotation row and all four planted faults. Its
 stretch rows are met, settling within 27 ns and the comparator offset within 13.5 mV among
-them. integ1.toml in the same run ended in SIGNOFF FAIL on its settle deck's missing include
-(results, above), mended in 69eb76e. The CI of a71cf28 (the include and these documents) ended
-in SIGNOFF PASS for both configurations, with the same figures (run time, below). Open, the
+them. Open, the
 project's own: the CI time against its 30-minute aim, ota1's noise excess and linear swing
 against the plan's figures, the quantizer's power against its 0.2 mW estimate, and the
 preamplifiers' outputs in PD, held only by leakage, on which the wake-up bench stopped at the
@@ -224,13 +219,13 @@ and its fault. No release run has been made of the present tree.
 
 ![integ1 as drawn in Magic (layout/integ1.tcl), rendered by layout/png.py](doc/img/integ1_layout.png)
 
-integ1, 333.1 x 222.3 um (redrawn for ota1's 100 uA output branch, doc/failures.md, entry 44): a 7 x 5 array of 0.832 pF MIM units whose outer ring is dummies;
+integ1, 333.1 x 222.3 um (redrawn for ota1's 100 uA output branch and its tail's PD device, doc/failures.md, entries 44 and 51): a 7 x 5 array of 0.832 pF MIM units whose outer ring is dummies;
 the 15 inner places hold Cs1 (three units a side, each also a DAC unit) and Ci1 (three units a
 side) of both halves, each group centred on the array so that a linear gradient cancels, and
 three dummies. The switches lie in one PMOS and one NMOS row under the array; ota1 stands to its right, with
 its four compensation and CMFB caps above it. `make layout` draws it,
 `make extract` extracts it (signoff's extraction) and merges each MOS's fingers into one
-device (flow/merge_fingers.py: 373 fingers into 99 devices), the netlist that the benches
+device (flow/merge_fingers.py: 374 fingers into 100 devices), the netlist that the benches
 simulate. doc/failures.md, entries 25 and 26, record what the drawing and the extraction took.
 
 ## Files
@@ -282,20 +277,17 @@ PDK_ROOT.
 
 ## Run time
 
-CI (`.ci/run` on a clean clone of 99ddab1, empty HOME, eight cores, the machine otherwise
-idle) ran from 12:12 to 13:31 UTC on 2026-12-25: 4753 s (79 minutes), of which the spec phase
-of column.toml took 4073 s and its faults phase 647 s; pytest 410 passed; column.toml SIGNOFF
-PASS. It exited 2 on integ1.toml's settle deck (results, above). The CI of a71cf28, with the
-deck's include and these documents, exited 0 in 4757 s (79 minutes; 13:51 to 15:10 UTC, the
-machine shared with the crossings' runs at the lowest priority for its first 40 minutes and
-one crossing corner at low priority for its last 7): spec phase 4033 s, faults 696 s, pytest
-410 passed, column.toml and integ1.toml SIGNOFF PASS, every figure of values.csv the same as
-in the CI of 99ddab1. The converter's 26 runs
-took 5,408,138 Newton iterations against 5,385,136 in the CI of 56f0a89, but 373 counted
-minutes against 319: the preamplifiers add 57 PSP devices to every converter run (9 % of its 644
-analog MOS), which accounts for part of the rise; the rest is not traced (the counted
-minutes are wall-clock analysis times, and wakeup and powerdown rose as well, 52 and 33 minutes
-against 34 and 26). Before them, the CI of 56f0a89 (idle machine) took
+CI (`.ci/run` on a clean clone of 67dd3fe, empty HOME, eight cores, the machine shared for its
+first 13 minutes with one scratch power-down run) ran from 03:36 to 04:50 UTC on 2026-12-26:
+4467 s (74 minutes), of which the spec phase of column.toml took 3869 s and its faults phase
+573 s, and integ1.toml's settle runs 1061 s; pytest 410 passed; column.toml and integ1.toml
+SIGNOFF PASS. The converter's 26 runs took 5,405,737 Newton iterations and 347 counted
+minutes. The CI of 99ddab1, before the tails' five PD devices, took 4753 s (79 minutes; spec
+phase 4073 s, faults 647 s) with 5,408,138 iterations and 373 counted minutes in the
+converter, on the same iterations within 0.1 %: the counted minutes are wall-clock analysis
+times, which vary from run to run on the same work. The preamplifiers added 57 PSP devices to
+every converter run (9 % of its analog MOS), against the CI of 56f0a89's 5,385,136 iterations
+and 319 minutes. Before them, the CI of 56f0a89 (idle machine) took
 4026 s (67 minutes), spec phase 3500 s and faults phase 492 s; integ1.toml SIGNOFF PASS; it
 exited 2 on comparator_offset alone. The CI of 1daa091, the same circuits and benches with that pending line and these documents,
 exited 0 in 5231 s (87 minutes) on a machine shared with two scratch ngspice runs of the next
@@ -315,10 +307,10 @@ The per-bench table in the results above is that CI's and counts every bench: ea
 analysis time from ngspice's `rusage all` (wall-clock time, which reads above the CPU time
 while parallel runs share the machine) and each command's CPU time (cpu_seconds). The
 converter's 26 runs, twelve corner runs of two conversions (154.25 cycles), twelve mismatch
-runs of one (87.25 cycles) and the two rotation runs of one, take 373 of its 540 counted
-minutes. Its cost is the kit's PSP model: 644 analog MOS in the macro's netlists (integ1's
+runs of one (87.25 cycles) and the two rotation runs of one, take 347 of its 504 counted
+minutes. Its cost is the kit's PSP model: 649 analog MOS in the macro's netlists (integ1's
 extraction with its fingers merged, 57 of them the preamplifiers') and the sequencer co-simulated in Icarus. At tt, u = 0.013 V
-the bench takes 278,202 iterations over 154.25 cycles, 1,804 a cycle (3,163 a cycle in the one-conversion bench of 38d4d99, before its sources
+the bench takes 277,454 iterations over 154.25 cycles, 1,799 a cycle (3,163 a cycle in the one-conversion bench of 38d4d99, before its sources
 were drawn in straight pieces and its truncation tolerance was raised to 40: doc/failures.md,
 entry 38). The converter's corner-run posts read the block runs that model_ramp made at their
 corner (1.3 to 1.6 s of CPU a post), and model_ramp's planted fault runs model_ramp at the four

@@ -30,7 +30,7 @@ them under "Limitations".
 | VCM | input | analog | 1.5 V common mode; specified with a 25 Ohm source |
 | VREFP, VREFN | input | analog | VCM + 0.45 V and VCM - 0.45 V (span 0.9 V, wider than the input range so that the loop stays bounded at the range's edges); 25 Ohm sources |
 | CLK | input | 1.2 V | 12.8 MHz, 50 % duty; gated inside the macro while PD is high |
-| PD | input | 1.2 V | high: every branch off, every node driven but the comparators' preamplifier outputs (Limitations), outputs low |
+| PD | input | 1.2 V | high: every branch off, every node driven but the comparators' preamplifier outputs and tail nodes (Limitations), outputs low. Hold PD high while the supplies come up: PD is the sequencer's only reset. |
 | START | input | 1.2 V | sampled at each CLK rise; starts a frame when READY is high and no frame runs |
 | ROT | input | 1.2 V | high: the first DAC's units rotate (below); registered at the CLK rise whose START opens a frame, so a change mid-frame waits for the next frame; low: no rotation, the macro converts as without the pin |
 | CODE[1:0] | output | 1.2 V | the loop's code of each cycle, 0 to 3 (the number of comparators above threshold) |
@@ -68,11 +68,17 @@ level must be held from E0 to E66; the converter samples it in every phi1 (CLK h
 PD high gates the clock at the pin, holds every register of the sequencer at reset (CODE,
 VALID, READY low), turns off the bias generator and both OTAs, keeps the comparators in reset and
 drives every analog node (integrators shorted, the summer's plates and the comparators' sum
-nodes held at VCM, the preamplifiers' tails off) but the preamplifiers' outputs and tail nodes,
-which only leakage holds (Limitations). PD is asynchronous. After PD
+nodes held at VCM, the OTAs' input-pair tails at VSS and the StrongARMs' at AVDD, the
+preamplifiers' tail currents off) but the preamplifiers' outputs and tail nodes, which only leakage
+holds (Limitations). PD is asynchronous. After PD
 falls, the bias generator restarts on its own (its start-up re-arms at each PD fall) and READY
 rises at the 16th CLK rise; the bias is then within 1 % of its final value at every corner
 (table below). Apply START only after READY.
+
+Hold PD high while the supplies come up: PD is the sequencer's only reset. No register of
+rtl/column_seq.sv is reset at power-up, so with PD low from the start the counter, VALID and
+READY begin wherever the supplies leave them: a frame of codes that no START asked for, and a
+READY that no wake-up count preceded, can follow.
 
 ## Element rotation (ROT)
 
@@ -101,12 +107,13 @@ number of comparators above threshold, so your decimation does not change.
   built, the active power at tt with ROT low was 2.7639 mW at u = 0.013 V (2.7582 mW before it,
   CI of e00a90b) and with ROT high 2.7788 mW at u = -0.41 V (CI of 56f0a89), and the power-down
   current at ff_hot rose from 0.619 to 0.769 uA (against 1 uA), the added devices' leakage at
-  85 C. With the margins' ota1 and the comparators' preamplifiers (next sections) the figures
-  are 3.2254 mW with ROT low, 3.2423 mW with ROT high and 0.7754 uA (CI of 99ddab1).
+  85 C. With the margins' ota1, the comparators' preamplifiers (next sections) and the input
+  pairs' PD devices the figures are 3.2255 mW with ROT low, 3.2425 mW with ROT high and
+  0.7718 uA (CI of 67dd3fe).
 
 Every rotation row beside its ROT-low twin, from the same sign-off run as the performance
 table below (the ramp rows from the same block runs and the same 3-sigma units in both modes,
-each mode's worst sign pattern; function_rot and its twins at u = -0.41 V, one conversion, at
+in each mode the sign pattern worst in rms, the peak rows giving that pattern's peak; function_rot and its twins at u = -0.41 V, one conversion, at
 tt and ss_cold, where the ROT-low rows take the three inputs of the function row):
 
 <!-- rotation: begin -->
@@ -124,8 +131,8 @@ tt and ss_cold, where the ROT-low rows take the three inputs of the function row
 | model_agreement_rot | high | <= 0.3 %FS | 0 E | 0 E |  |  |
 | code_matches_dac | low | <= 0 count | 0 E | 0 E | 0 E | 0 E |
 | code_matches_dac_rot | high | <= 0 count | 0 E | 0 E |  |  |
-| dac_gate_slack (slack_norot_ns) | low | >= 0.3 ns | 0.7404 S | 0.6818 S | 0.5751 S | 0.6711 S |
-| dac_gate_slack (slack_rot_ns) | high | >= 0.3 ns | 0.737 S | 0.6779 S | 0.5708 S | 0.6681 S |
+| dac_gate_slack (slack_norot_ns) | low | >= 0.3 ns | 0.7403 S | 0.6808 S | 0.5741 S | 0.6706 S |
+| dac_gate_slack (slack_rot_ns) | high | >= 0.3 ns | 0.7368 S | 0.6771 S | 0.5711 S | 0.6677 S |
 
 S: schematic; E: the extracted integ1 in the run (the rest of the macro schematic).
 <!-- rotation: end -->
@@ -147,27 +154,28 @@ divided by the gain. The StrongARM strobes at the CLK fall; its decision reaches
 through clkgen's P2D gates.
 
 - **Offset.** The outer comparator (threshold +0.6 V) in the comparator bench, ten fixed-seed
-  mismatch samples at tt, schematic, CI of 99ddab1: trip points 13.4 to 33.3 mV outward of the
-  threshold referred to y, mean 24.2 mV, sigma 6.12 mV against the project's 15 mV (and its
+  mismatch samples at tt, schematic, CI of 67dd3fe: trip points 11.6 to 41.7 mV outward of the
+  threshold referred to y, mean 25.6 mV, sigma 7.85 mV against the project's 15 mV (and its
   13.5 mV stretch). The StrongARM alone on the sum nodes read 14.70 and 22.65 mV over two sets
   of ten samples (doc/failures.md, entries 43, 46 and 48). The gains hold the swings with
   three of these sigmas on every threshold, outward and inward (tests/test_gains.py).
 - **Decision time.** A decision 1 mV past the trip point (referred to y) reaches the driver
-  node 3.42 to 3.48 ns after the CLK fall at tt (the same samples), and the DAC gate it
+  node 3.43 to 3.46 ns after the CLK fall at tt (the same samples), and the DAC gate it
   selects settles 0.571 ns (ss_hot) to 0.737 ns (tt) before P2D rises (dac_gate_slack, clkgen
-  bench, schematic, CI of 99ddab1; at least 0.3 ns, stretch 0.33 ns). At the crossings beyond
+  bench, schematic, CI of 67dd3fe; at least 0.3 ns, stretch 0.33 ns). At the crossings beyond
   the sign-off corners the decision leads the P2D rise by only 0.34 ns (ss_cold_rc) and 0.38 ns
   (fs_hot), against 1.0 ns at fs_hot before the preamplifier (comparator bench, nominal;
   doc/crossings.md): at AVDD = 3.0 V with slow PMOS the preamplifier's output level, and with
   it the StrongARM's drive, is lowest (not traced further).
 - **Power.** The three preamplifiers draw 20 uA each from AVDD (0.198 mW at 3.3 V), their
-  tails mirrored from the bias cell's reference (port VBN) and off in PD.
+  tails mirrored from the bias cell's reference (port VBN) and off in PD. In PD each
+  StrongARM's tail is held at AVDD (pd_tails_driven).
 
 ## First integrator: settling and swing
 
 ota1's output branch carries 100 uA a side (doc/failures.md, entry 44). The settle bench's
-0.4 V step settles to 0.05 % within 14.14, 19.06, 23.46 and 13.09 ns at tt, ss_cold, ss_hot and
-ff_hot (extracted integ1, CI of 99ddab1) against 30 ns, inside the project's 27 ns stretch.
+0.4 V step settles to 0.05 % within 13.99, 19.18, 23.49 and 13.11 ns at tt, ss_cold, ss_hot and
+ff_hot (extracted integ1, CI of 67dd3fe) against 30 ns, inside the project's 27 ns stretch.
 
 The level at which ota1's differential gain falls by 10 % (ota1_loop: ota1's output swept
 through its DC loop, column/swing.py) beside the largest |x1| that the converter's transistor
@@ -179,10 +187,10 @@ from the same sign-off run as the performance table:
 
 | corner | ota1's 10 % swing (V, differential) | largest \|x1\| on transistors (V) | room (V) | converter runs |
 |---|---|---|---|---|
-| tt | 0.747 | 0.974 | -0.227 | 16 |
-| ss_cold | 0.992 | 0.888 | +0.104 | 4 |
-| ss_hot | 0.568 | 0.962 | -0.394 | 3 |
-| ff_hot | 0.455 | 0.622 | -0.167 | 3 |
+| tt | 0.749 | 0.934 | -0.185 | 16 |
+| ss_cold | 0.991 | 0.888 | +0.103 | 4 |
+| ss_hot | 0.565 | 0.845 | -0.280 | 3 |
+| ff_hot | 0.454 | 0.621 | -0.167 | 3 |
 <!-- swing: end -->
 
 The largest x1 passes ota1's 10 % level at tt, ss_hot and ff_hot in the converter's runs, where
@@ -204,7 +212,7 @@ block at the kit's slow (1.08 V, 125 C) and fast (1.32 V, -40 C) corners with a 
 ## Performance
 
 Every row of the specification and of the project's own reviews, from one `signoff run
-signoff/column.toml`: that of the clean-clone CI of 99ddab1 (E: a figure from runs that hold
+signoff/column.toml`: that of the clean-clone CI of 67dd3fe (E: a figure from runs that hold
 the extracted integ1, the rest of the macro schematic; S: no extracted cell in the run, which
 for the logic and flow rows means RTL in Icarus and the sequencer through the stock OpenROAD
 flow).
@@ -217,22 +225,22 @@ flow).
 | ramp_rms | <= 0.25 mV | 0.1429 E | 0.1401 E | 0.1431 E | 0.1446 E |
 | ramp_peak | <= 1.2 mV | 0.6624 E | 0.495 E | 0.6594 E | 0.4848 E |
 | noise | <= 30 uV | 18.38 E | 17.68 E | 17.68 E | 19.3 E |
-| settling | <= 30 ns | 14.14 E | 19.06 E | 23.46 E | 13.09 E |
+| settling | <= 30 ns | 13.99 E | 19.18 E | 23.49 E | 13.11 E |
 | function | <= 1 %FS | 0.012 E | 0.03 E | 0.03 E | 0.012 E |
-| bias_at_ready | <= 1 % | 0.08796 E | 0.09303 E | 0.1719 E | 0.1193 E |
-| pd_current | <= 1 uA | 0.1758 E | 0.1468 E | 0.1547 E | 0.7754 E |
+| bias_at_ready | <= 1 % | 0.08827 E | 0.09322 E | 0.1719 E | 0.122 E |
+| pd_current | <= 1 uA | 0.1701 E | 0.1419 E | 0.1475 E | 0.7718 E |
 | active_power | <= 5.3 mW | 3.225 E |  |  |  |
 | ramp_rms_stretch (stretch) | <= 0.18 mV | 0.1429 E | 0.1401 E | 0.1431 E | 0.1446 E |
 | noise_stretch (stretch) | <= 20 uV | 18.38 E | 17.68 E | 17.68 E | 19.3 E |
 | function_tt | <= 1 %FS | 0.012 E |  |  |  |
 | function_mismatch | <= 1 %FS | 0.3005 E |  |  |  |
 | ready_delay | >= 16 and <= 16 cycles | 16 E | 16 E | 16 E | 16 E |
-| bias_startup | <= 1 % | 1.737e-14 S | 5.307e-12 S | 1.672e-14 S | 2.481e-14 S |
-| bias_startup_mismatch | <= 1 % | 2.026e-10 S |  |  |  |
-| ota1_dm_pm | >= 60 deg | 91.23 E | 94.95 E | 100.4 E | 89.47 E |
-| ota1_cm_pm | >= 45 deg | 96.08 E | 95.64 E | 96.7 E | 96.91 E |
+| bias_startup | <= 1 % | 3.925e-12 S | 2.385e-14 S | 0 S | 2.481e-14 S |
+| bias_startup_mismatch | <= 1 % | 1.517e-09 S |  |  |  |
+| ota1_dm_pm | >= 60 deg | 91.18 E | 94.91 E | 100.4 E | 89.42 E |
+| ota1_cm_pm | >= 45 deg | 96.43 E | 95.95 E | 97.01 E | 97.29 E |
 | ota2_dm_pm | >= 60 deg | 86.79 S | 89.58 S | 93.51 S | 85.08 S |
-| ota2_cm_pm | >= 45 deg | 89.43 S | 89.63 S | 90.44 S | 89.55 S |
+| ota2_cm_pm | >= 45 deg | 89.43 S | 89.63 S | 90.44 S | 89.54 S |
 | model_agreement | <= 0.3 %FS | 0 E | 0.018 E | 0.018 E | 0 E |
 | logic_bench | <= 0 count | 0 S |  |  |  |
 | logic_reset | <= 0 count | 0 S |  |  |  |
@@ -245,13 +253,14 @@ flow).
 | function_rot | <= 1 %FS | 0.006 E | 0.006 E |  |  |
 | code_matches_dac_rot | <= 0 count | 0 E | 0 E |  |  |
 | model_agreement_rot | <= 0.3 %FS | 0 E | 0 E |  |  |
-| dac_gate_slack | >= 0.3 ns | 0.737 S | 0.6779 S | 0.5708 S | 0.6681 S |
-| dac_gate_slack_stretch (stretch) | >= 0.33 ns | 0.737 S | 0.6779 S | 0.5708 S | 0.6681 S |
+| dac_gate_slack | >= 0.3 ns | 0.7368 S | 0.6771 S | 0.5711 S | 0.6677 S |
+| dac_gate_slack_stretch (stretch) | >= 0.33 ns | 0.7368 S | 0.6771 S | 0.5711 S | 0.6677 S |
 | dac_gate_selection | <= 0 count | 0 S | 0 S | 0 S | 0 S |
 | dac_gate_glitches | <= 0 count | 0 S | 0 S | 0 S | 0 S |
 | code_matches_dac | <= 0 count | 0 E | 0 E | 0 E | 0 E |
-| pd_nodes_driven | <= 5 mV | 0.01079 E | 0.01011 E | 0.02564 E | 0.01173 E |
-| settling_stretch (stretch) | <= 27 ns | 14.14 E | 19.06 E | 23.46 E | 13.09 E |
+| pd_nodes_driven | <= 5 mV | 0.01078 E | 0.01009 E | 0.02585 E | 0.01161 E |
+| pd_tails_driven | <= 5 mV | 0.0008643 E | 0.0007735 E | 0.001569 E | 0.004183 E |
+| settling_stretch (stretch) | <= 27 ns | 13.99 E | 19.18 E | 23.49 E | 13.11 E |
 
 S: schematic; E: the extracted integ1 in the run (the rest of the macro schematic).
 
@@ -259,21 +268,21 @@ S: schematic; E: the extracted integ1 in the run (the rest of the macro schemati
 |---|---|---|
 | ramp_rms | pass | 0.144629 mV (at most 0.25) at ff_hot; 4 values from 0.14011 to 0.14463 |
 | ramp_peak | pass | 0.662442 mV (at most 1.2) at tt; 4 values from 0.48477 to 0.66244 |
-| noise | pass | 19.296 uV (at most 30) at ff_hot temp=85; 4 values from 17.679 to 19.296 |
-| settling | pass | 23.458 ns (at most 30) at ss_hot; 4 values from 13.088 to 23.458 |
+| noise | pass | 19.295 uV (at most 30) at ff_hot temp=85; 4 values from 17.678 to 19.295 |
+| settling | pass | 23.488 ns (at most 30) at ss_hot; 4 values from 13.109 to 23.488 |
 | function | pass | 0.03 %FS (at most 1) at ss_cold u=-0.79; 12 values from 0.0012 to 0.03 |
-| bias_at_ready | pass | 0.171872 % (at most 1) at ss_hot; 4 values from 0.087955 to 0.17187 |
-| pd_current | pass | 0.775351 uA (at most 1) at ff_hot; 4 values from 0.14676 to 0.77535 |
-| active_power | pass | 3.2254 mW (at most 5.3) at tt u=0.013; 3 values from 3.2153 to 3.2254 |
+| bias_at_ready | pass | 0.171855 % (at most 1) at ss_hot; 4 values from 0.088271 to 0.17186 |
+| pd_current | pass | 0.771825 uA (at most 1) at ff_hot; 4 values from 0.14189 to 0.77182 |
+| active_power | pass | 3.2255 mW (at most 5.3) at tt u=0.013; 3 values from 3.2154 to 3.2255 |
 | function_tt | pass | 0.012 %FS (at most 1) at tt u=-0.79; 3 values from 0.0012 to 0.012 |
-| function_mismatch | pass | 0.3005 %FS (at most 1) at tt frames=1 u=-0.79 sample 3; 12 values from 0.0481 to 0.3005 |
+| function_mismatch | pass | 0.3005 %FS (at most 1) at tt frames=1 u=-0.79 sample 3; 12 values from 0.0553 to 0.3005 |
 | ready_delay | pass | 16 cycles (at least 16, at most 16) at tt; 4 values from 16 to 16 |
-| bias_startup | pass | 5.30666e-12 % (at most 1) at ss_cold; 4 values from 1.6718e-14 to 5.3067e-12 |
-| bias_startup_mismatch | pass | 2.02578e-10 % (at most 1) at tt sample 8; 10 values from 1.7261e-14 to 2.0258e-10 |
-| ota1_dm_pm | pass | 89.4687 deg (at least 60) at ff_hot; 4 values from 89.469 to 100.43 |
-| ota1_cm_pm | pass | 95.6418 deg (at least 45) at ss_cold; 4 values from 95.642 to 96.914 |
+| bias_startup | pass | 3.92496e-12 % (at most 1) at tt; 4 values from 0 to 3.925e-12 |
+| bias_startup_mismatch | pass | 1.51723e-09 % (at most 1) at tt sample 8; 10 values from 1.6832e-14 to 1.5172e-09 |
+| ota1_dm_pm | pass | 89.4212 deg (at least 60) at ff_hot; 4 values from 89.421 to 100.37 |
+| ota1_cm_pm | pass | 95.9525 deg (at least 45) at ss_cold; 4 values from 95.953 to 97.292 |
 | ota2_dm_pm | pass | 85.0827 deg (at least 60) at ff_hot; 4 values from 85.083 to 93.511 |
-| ota2_cm_pm | pass | 89.4317 deg (at least 45) at tt; 4 values from 89.432 to 90.439 |
+| ota2_cm_pm | pass | 89.4313 deg (at least 45) at tt; 4 values from 89.431 to 90.439 |
 | model_agreement | pass | 0.018 %FS (at most 0.3) at ss_cold u=-0.79; 12 values from 0 to 0.018 |
 | logic_bench | pass | 0 count (at most 0) at tt |
 | logic_reset | pass | 0 count (at most 0) at tt |
@@ -285,12 +294,13 @@ S: schematic; E: the extracted integ1 in the run (the rest of the macro schemati
 | function_rot | pass | 0.006 %FS (at most 1) at tt frames=1 rot=1 u=-0.41; 2 values from 0.006 to 0.006 |
 | code_matches_dac_rot | pass | 0 count (at most 0) at tt frames=1 rot=1 u=-0.41; 2 values from 0 to 0 |
 | model_agreement_rot | pass | 0 %FS (at most 0.3) at tt frames=1 rot=1 u=-0.41; 2 values from 0 to 0 |
-| dac_gate_slack | pass | 0.5708 ns (at least 0.3) at ss_hot; 4 values from 0.5708 to 0.737 |
+| dac_gate_slack | pass | 0.5711 ns (at least 0.3) at ss_hot; 4 values from 0.5711 to 0.7368 |
 | dac_gate_selection | pass | 0 count (at most 0) at tt; 4 values from 0 to 0 |
 | dac_gate_glitches | pass | 0 count (at most 0) at tt; 4 values from 0 to 0 |
 | code_matches_dac | pass | 0 count (at most 0) at tt u=-0.79; 12 values from 0 to 0 |
-| pd_nodes_driven | pass | 0.0256423 mV (at most 5) at ss_hot; 4 values from 0.010114 to 0.025642 |
-| comparator_offset | pass | 6.117095 mV (at most 15) at tt, sigma of 10 samples |
+| pd_nodes_driven | pass | 0.0258536 mV (at most 5) at ss_hot; 4 values from 0.010087 to 0.025854 |
+| pd_tails_driven | pass | 0.00418282 mV (at most 5) at ff_hot; 4 values from 0.00077352 to 0.0041828 |
+| comparator_offset | pass | 7.846886 mV (at most 15) at tt, sigma of 10 samples |
 <!-- results: end -->
 
 The table above is written by `python3 -m column.results build/signoff/column/spec/values.csv
@@ -302,7 +312,11 @@ at 85 C where the specification says so. The ramp rows come from the real-number
 (model/column_model.sv) with its parameters from block runs at the same corner on the extracted
 integ1, the first DAC's three units at +-3 sigma of the kit's cap_cmim mismatch for the unit
 as drawn (0.030 % a unit, both halves averaged) and the comparator thresholds at +-45 mV (three
-times the comparator row's bound), in the worst of the 64 sign patterns. The logic and flow
+times the comparator row's bound). Of the 64 sign patterns of units and thresholds,
+column/model.py keeps the one with the largest rms error: ramp_rms is that pattern's rms error
+and ramp_peak that same pattern's peak error, not the largest peak over the 64 patterns, which
+model_ramp prints apart as peak_error_any_pattern_mv (0.672, 0.559, 0.669 and 0.558 mV at tt,
+ss_cold, ss_hot and ff_hot in the same run, against 1.2 mV). The logic and flow
 rows have no corner: the logic bench is RTL in Icarus, and the flow times its own slow
 (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners with a 5 % derate.
 
@@ -310,7 +324,7 @@ rows have no corner: the logic bench is RTL in Icarus, and the flow times its ow
 
 ![Ramp error of the model at tt in the worst DAC and threshold pattern](img/ramp_error.png)
 
-![Integrator outputs over the wake-up and two conversions back to back at u = 0.013 V, converter bench at tt (CI of 99ddab1), extracted integ1](img/converter_states.png)
+![Integrator outputs over the wake-up and two conversions back to back at u = 0.013 V, converter bench at tt (CI of 67dd3fe), extracted integ1](img/converter_states.png)
 
 ![First-integrator settling at ss_cold, settle bench, extracted integ1](img/settle_step.png)
 
@@ -331,7 +345,7 @@ who integrates the macro should know:
   transients. The auto-zero samples the preamplifier's noise on each 0.25 pF sum node every
   cycle: about 1 mV rms referred to y by a hand estimate (kT/C on both sum nodes, times the
   summer's division), against the offsets of tens of mV that the gains already hold; it is not
-  simulated. The comparators' mean offset, 24.2 mV outward at tt (the samples above), is not
+  simulated. The comparators' mean offset, 25.6 mV outward at tt (the samples above), is not
   trimmed; the ramp rows assume thresholds at +-45 mV, three times the comparator row's bound.
 - **Power-down nodes.** In PD the comparators' preamplifier outputs and tail nodes are held only
   by leakage. At the sf_cold crossing the wake-up bench stopped in its supply ramp with PD high

@@ -576,4 +576,10 @@ corner named (ngspice, kit models), unless an entry says otherwise.
     0.0042 mV at ff_hot and 0.00077 mV at ss_cold, no tail moving by more than 0.3 uV in a
     window; pd_current 0.7718 uA at ff_hot (0.7754 before). The comparator bench at tt draws
     its ten samples anew (the added MOS move the draws): sigma 7.85 mV, samples 11.6 to
-    41.7 mV outward, mean 25.6 mV.
+    41.7 mV outward, mean 25.6 mV; with those, the gains' swings stay at 0.654/0.425 V outward
+    and 0.751/0.477 V inward on x1/x2 against 0.8 V (tests/test_gains.py). The clean-clone CI
+    of 67dd3fe: column.toml and integ1.toml SIGNOFF PASS, pd_tails_driven 0.0008 to 0.0042 mV
+    over the four corners, pd_current 0.7718 uA at ff_hot, the comparator's figures as in the
+    scratch run, ota1's noise excess 1.529 to 1.579 and its 10 % swing 0.749, 0.991, 0.565 and
+    0.454 V at tt, ss_cold, ss_hot and ff_hot (0.747, 0.992, 0.568 and 0.455 V before), the
+    run 74 minutes.
