@@ -185,4 +185,4 @@ C {lab_pin.sym} 1060 970 0 0 {name=l125 sig_type=std_logic lab=AVDD}
 C {lab_pin.sym} 1020 1000 2 0 {name=l126 sig_type=std_logic lab=PDB}
 C {lab_pin.sym} 1060 1030 0 0 {name=l127 sig_type=std_logic lab=T}
 C {lab_pin.sym} 1060 1000 0 0 {name=l128 sig_type=std_logic lab=AVDD}
-T {PD (PDB low): the tail T to AVDD, so that no node floats while CK is held low. The input pair's gates (the preamplifier's outputs) lie below AVDD, so the pair and M1 stay off; to VSS it would conduct through the pair and the reset devices. Off in operation: only its drain's junction on T} 1080 950 0 0 0.18 0.18 {}
+T {PD (PDB low): the tail T to AVDD, so that no node floats while CK is held low. The input pair's gates (the preamplifier's outputs) are at most AVDD, so the pair and M1 stay off; to VSS it would conduct through the pair and the reset devices. Off in operation: only its drain's junction on T} 1080 950 0 0 0.18 0.18 {}

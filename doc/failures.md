@@ -583,3 +583,6 @@ corner named (ngspice, kit models), unless an entry says otherwise.
     scratch run, ota1's noise excess 1.529 to 1.579 and its 10 % swing 0.749, 0.991, 0.565 and
     0.454 V at tt, ss_cold, ss_hot and ff_hot (0.747, 0.992, 0.568 and 0.455 V before), the
     run 74 minutes.
+    The crossings on 67dd3fe hold the tails within 0.0031 mV of their rails at all four; the
+    wake-up bench at sf_cold still stops in its supply ramp (entry 50), as the preamplifiers'
+    outputs are left as they were.
