@@ -282,10 +282,13 @@ first 13 minutes with one scratch power-down run) ran from 03:36 to 04:50 UTC on
 4467 s (74 minutes), of which the spec phase of column.toml took 3869 s and its faults phase
 573 s, and integ1.toml's settle runs 1061 s; pytest 410 passed; column.toml and integ1.toml
 SIGNOFF PASS. The converter's 26 runs took 5,405,737 Newton iterations and 347 counted
-minutes. The CI of 99ddab1, before the tails' five PD devices, took 4753 s (79 minutes; spec
+minutes. The CI of f9c43d3 (these documents, the crossings' page and the gains' test with this
+run's comparator) exited 0 in 4496 s (75 minutes; 05:12 to 06:27 UTC, the machine otherwise
+idle): spec phase 3900 s, faults 568 s, pytest 410 passed, column.toml and integ1.toml SIGNOFF
+PASS, values.csv the same as in the CI of 67dd3fe. The CI of 99ddab1, before the tails' five PD devices, took 4753 s (79 minutes; spec
 phase 4073 s, faults 647 s) with 5,408,138 iterations and 373 counted minutes in the
-converter, on the same iterations within 0.1 %: the counted minutes are wall-clock analysis
-times, which vary from run to run on the same work. The preamplifiers added 57 PSP devices to
+converter: the converter's counted minutes fell 7 % on the same iterations within 0.1 %, not
+traced (they are wall-clock analysis times). The preamplifiers added 57 PSP devices to
 every converter run (9 % of its analog MOS), against the CI of 56f0a89's 5,385,136 iterations
 and 319 minutes. Before them, the CI of 56f0a89 (idle machine) took
 4026 s (67 minutes), spec phase 3500 s and faults phase 492 s; integ1.toml SIGNOFF PASS; it
