@@ -87,29 +87,23 @@ bdt2 dt2 0 v='abs(v(xdut.xi2.xota.tail))'
 bdt3 dt3 0 v='abs(v(avdd)-v(xdut.xq.xc0.t))'
 bdt4 dt4 0 v='abs(v(avdd)-v(xdut.xq.xc1.t))'
 bdt5 dt5 0 v='abs(v(avdd)-v(xdut.xq.xc2.t))'
-.meas tran ta1x1 max v(dt1) from='ta1' to='ta2'
-.meas tran ta1n1 min v(dt1) from='ta1' to='ta2'
-.meas tran ta1x2 max v(dt2) from='ta1' to='ta2'
-.meas tran ta1n2 min v(dt2) from='ta1' to='ta2'
-.meas tran ta1x3 max v(dt3) from='ta1' to='ta2'
-.meas tran ta1n3 min v(dt3) from='ta1' to='ta2'
-.meas tran ta1x4 max v(dt4) from='ta1' to='ta2'
-.meas tran ta1n4 min v(dt4) from='ta1' to='ta2'
-.meas tran ta1x5 max v(dt5) from='ta1' to='ta2'
-.meas tran ta1n5 min v(dt5) from='ta1' to='ta2'
-.meas tran tb1x1 max v(dt1) from='tb1' to='tb2'
-.meas tran tb1n1 min v(dt1) from='tb1' to='tb2'
-.meas tran tb1x2 max v(dt2) from='tb1' to='tb2'
-.meas tran tb1n2 min v(dt2) from='tb1' to='tb2'
-.meas tran tb1x3 max v(dt3) from='tb1' to='tb2'
-.meas tran tb1n3 min v(dt3) from='tb1' to='tb2'
-.meas tran tb1x4 max v(dt4) from='tb1' to='tb2'
-.meas tran tb1n4 min v(dt4) from='tb1' to='tb2'
-.meas tran tb1x5 max v(dt5) from='tb1' to='tb2'
-.meas tran tb1n5 min v(dt5) from='tb1' to='tb2'
-.meas tran pd_tail_dev_mv param='1000*max(max(max(max(ta1x1,ta1x2),max(ta1x3,ta1x4)),max(ta1x5,tb1x1)),max(max(tb1x2,tb1x3),max(tb1x4,tb1x5)))'
-.meas tran pd_tail_move_mv param='1000*max(max(max(max(ta1x1-ta1n1,ta1x2-ta1n2),max(ta1x3-ta1n3,ta1x4-ta1n4)),max(ta1x5-ta1n5,tb1x1-tb1n1)),max(max(tb1x2-tb1n2,tb1x3-tb1n3),max(tb1x4-tb1n4,tb1x5-tb1n5)))'
-.save v(dev0p) v(dev0n) v(dev1p) v(dev1n) v(dev2p) v(dev2n) v(dt1) v(dt2) v(dt3) v(dt4) v(dt5)
+* the five distances' largest in each window, and each tail's peak-to-peak change in each
+bdtx dtx 0 v='max(max(max(v(dt1),v(dt2)),max(v(dt3),v(dt4))),v(dt5))'
+.meas tran dxa max v(dtx) from='ta1' to='ta2'
+.meas tran dxb max v(dtx) from='tb1' to='tb2'
+.meas tran pda1 pp v(dt1) from='ta1' to='ta2'
+.meas tran pda2 pp v(dt2) from='ta1' to='ta2'
+.meas tran pda3 pp v(dt3) from='ta1' to='ta2'
+.meas tran pda4 pp v(dt4) from='ta1' to='ta2'
+.meas tran pda5 pp v(dt5) from='ta1' to='ta2'
+.meas tran pdb1 pp v(dt1) from='tb1' to='tb2'
+.meas tran pdb2 pp v(dt2) from='tb1' to='tb2'
+.meas tran pdb3 pp v(dt3) from='tb1' to='tb2'
+.meas tran pdb4 pp v(dt4) from='tb1' to='tb2'
+.meas tran pdb5 pp v(dt5) from='tb1' to='tb2'
+.meas tran pd_tail_dev_mv param='1000*max(dxa,dxb)'
+.meas tran pd_tail_move_mv param='1000*max(max(max(max(pda1,pda2),max(pda3,pda4)),max(pda5,pdb1)),max(max(pdb2,pdb3),max(pdb4,pdb5)))'
+.save v(dev0p) v(dev0n) v(dev1p) v(dev1n) v(dev2p) v(dev2n) v(dt1) v(dt2) v(dt3) v(dt4) v(dt5) v(dtx)
 + i(vavdd) i(vdvdd) v(clk) v(pd)
 * Steps up to 2 ns: with 5 ns ngspice stopped ('timestep too small') in the bench's PD buffer
 * at tt (CI) and in its CLK buffer at ff_hot (doc/failures.md, entries 24 and 27).
