@@ -285,7 +285,10 @@ SIGNOFF PASS. The converter's 26 runs took 5,405,737 Newton iterations and 347 c
 minutes. The CI of f9c43d3 (these documents, the crossings' page and the gains' test with this
 run's comparator) exited 0 in 4496 s (75 minutes; 05:12 to 06:27 UTC, the machine otherwise
 idle): spec phase 3900 s, faults 568 s, pytest 410 passed, column.toml and integ1.toml SIGNOFF
-PASS, values.csv the same as in the CI of 67dd3fe. The CI of 99ddab1, before the tails' five PD devices, took 4753 s (79 minutes; spec
+PASS, values.csv the same as in the CI of 67dd3fe. The CI of 6926ae7 (the power-down deck's tail
+measures written with ngspice's pp measure, the same figures) exited 0 in 4637 s (77 minutes;
+06:41 to 07:58 UTC, the machine otherwise idle): spec phase 4054 s, faults 556 s, pytest 410
+passed, both configurations SIGNOFF PASS, values.csv the same again. The CI of 99ddab1, before the tails' five PD devices, took 4753 s (79 minutes; spec
 phase 4073 s, faults 647 s) with 5,408,138 iterations and 373 counted minutes in the
 converter: the converter's counted minutes fell 7 % on the same iterations within 0.1 %, not
 traced (they are wall-clock analysis times). The preamplifiers added 57 PSP devices to
